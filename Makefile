@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# Makefile  darsize main job and checks
+# ------------------------------------------------------------------
+
+PYTHON ?= python3
+VENV   := .venv
+CONFIG := signoff/ds_preamp.toml
+REBUILT := build/rebuilt
+
+export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all views check test rebuild signoff clean
+
+# main job
+all: views
+
+views: $(VENV)/.installed
+	darsize netlist
+	darsize layout
+	darsize benches
+
+# tests, rebuilt views and the whole sign-off
+check: test rebuild signoff
+
+test: $(VENV)/.installed
+	pytest -q
+
+rebuild: $(VENV)/.installed
+	rm -rf $(REBUILT)
+	darsize netlist --out $(REBUILT)
+	darsize layout  --out $(REBUILT)
+	darsize benches --out $(REBUILT)
+
+signoff: rebuild
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# python environment
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+clean:
+	rm -rf build

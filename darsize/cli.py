@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------
+# cli.py  darsize commands
+# ------------------------------------------------------------------
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from darsize import design, spice
+
+BENCHES = ("op", "sp")
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def _context(data, source):
+    return dict(data, source=source)
+
+
+# ------------------------------------------------------------------
+# views
+# ------------------------------------------------------------------
+
+def write_netlist(data, source, out):
+    cell = data["cell"]
+    text = spice.render(f"{cell}.spice.j2", **_context(data, source))
+    return [spice.write(Path(out) / "cells" / f"{cell}.spice", text)]
+
+
+def write_layout(data, source, out, gds):
+    cell = data["cell"]
+    text = spice.render(f"{cell}.tcl.j2", gds=str(gds), **_context(data, source))
+    return [spice.write(Path(out) / "layout" / f"{cell}.tcl", text)]
+
+
+def write_benches(data, source, out):
+    written = []
+    for bench in BENCHES:
+        text = spice.render(f"{bench}.sp.j2", **_context(data, source))
+        written.append(spice.write(Path(out) / "benches" / f"{bench}.sp", text))
+    return written
+
+
+def build_gds(tcl, gds):
+    """Run the layout script in batch Magic; fail when no GDS comes out."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / MAGICRC
+    if not rcfile.is_file():
+        raise RuntimeError(f"{rcfile}: no Magic start-up file")
+
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if gds.exists():
+        gds.unlink()
+    log = gds.with_suffix(".magic.log")
+    with log.open("w") as handle:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl)],
+                                stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, timeout=900)
+    if result.returncode != 0 or not gds.is_file():
+        raise RuntimeError(f"Magic did not write {gds} (exit {result.returncode}), see {log}")
+    return gds
+
+
+# ------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="darsize", description="DS linearizer sizing on SKY130")
+    parser.add_argument("--design", default=str(design.DESIGN), help="design file")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name, text in (("netlist", "write cells/*.spice"),
+                       ("layout", "write layout/*.tcl and build the GDS"),
+                       ("benches", "write benches/*.sp")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--out", default=".", help="root of the written views")
+        if name == "layout":
+            command.add_argument("--gds", default=None, help="GDS path (default build/gds/CELL.gds)")
+            command.add_argument("--no-build", action="store_true", help="write the Tcl only")
+
+    args = parser.parse_args(argv)
+    try:
+        data = design.load(args.design)
+        source = args.design
+        if args.command == "netlist":
+            written = write_netlist(data, source, args.out)
+        elif args.command == "benches":
+            written = write_benches(data, source, args.out)
+        else:
+            gds = Path(args.gds or f"build/gds/{data['cell']}.gds")
+            written = write_layout(data, source, args.out, gds)
+            if not args.no_build:
+                written.append(build_gds(written[0], gds))
+    except (design.DesignError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"darsize: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"darsize: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------
+# design.py  design file and limits reader
+# ------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+DESIGN = Path("design/ds_preamp.toml")
+LIMITS = Path("signoff/ds_preamp.limits.toml")
+
+# required tables and keys
+DEVICE_KEYS   = ("model", "w_um", "l_um", "fingers", "rows")
+PASSIVE_KEYS  = ("model", "w_um", "l_um")
+REQUIRED      = {
+    "main":             DEVICE_KEYS,
+    "aux":              DEVICE_KEYS,
+    "coupling.main":    PASSIVE_KEYS + ("units",),
+    "coupling.aux":     PASSIVE_KEYS + ("units",),
+    "termination":      PASSIVE_KEYS + ("units",),
+    "damping.resistor": PASSIVE_KEYS,
+    "damping.capacitor": PASSIVE_KEYS,
+    "bias.main":        PASSIVE_KEYS,
+    "bias.aux":         PASSIVE_KEYS,
+    "drive":            ("main_ma", "vba_off", "vba_levels"),
+    "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
+}
+COUNTS = ("fingers", "rows", "units", "points")
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _table(data, dotted):
+    node = data
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise DesignError(f"missing table [{dotted}]")
+        node = node[part]
+    if not isinstance(node, dict):
+        raise DesignError(f"[{dotted}] is not a table")
+    return node
+
+
+def check(data):
+    """Raise DesignError on a missing key or a value out of its kind."""
+    if not isinstance(data.get("cell"), str) or not data["cell"]:
+        raise DesignError("missing key cell")
+
+    for dotted, keys in REQUIRED.items():
+        table = _table(data, dotted)
+        for key in keys:
+            if key not in table:
+                raise DesignError(f"[{dotted}] has no key {key}")
+            value = table[key]
+            if key == "model":
+                if not isinstance(value, str) or not value.startswith("sky130_fd_pr__"):
+                    raise DesignError(f"[{dotted}] model {value!r} is not a kit device")
+            elif key in COUNTS:
+                if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                    raise DesignError(f"[{dotted}] {key} must be a whole number of at least 1")
+            elif key == "vba_levels":
+                if (not isinstance(value, list) or not value
+                        or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                   for v in value)):
+                    raise DesignError(f"[{dotted}] vba_levels must be a list of numbers")
+                if sorted(value) != value or len(set(value)) != len(value):
+                    raise DesignError(f"[{dotted}] vba_levels must rise at every step")
+            else:
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise DesignError(f"[{dotted}] {key} must be a number")
+                if key.endswith(("_um", "_hz")) and value <= 0:
+                    raise DesignError(f"[{dotted}] {key} must be positive")
+
+    for name in ("main", "aux"):
+        device = data[name]
+        if device["fingers"] % device["rows"]:
+            raise DesignError(f"[{name}] fingers {device['fingers']} do not split "
+                              f"into {device['rows']} rows")
+    if data["sp"]["fstart_hz"] >= data["sp"]["fstop_hz"]:
+        raise DesignError("[sp] fstart_hz must lie below fstop_hz")
+    return data
+
+
+def load(path=DESIGN):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    try:
+        return check(data)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None

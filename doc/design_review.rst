@@ -1,0 +1,214 @@
+=============
+Design review
+=============
+
+The plan in the darsize architecture was reviewed before any design work, in
+one round, by three reviewers who had only the requirements and the plan. Each
+looked for one kind of failure across the whole design (ordinary operation,
+limits and mode changes, budgets) and worked concrete cases with short ngspice
+runs of single devices, mirrors and a bare stage, without layout or
+extraction. The nine findings R1 to R9 are recorded in the design review of
+the darsize plan, and each of them changed the plan. No requirement was eased.
+Section numbers in the tables below refer to the darsize architecture.
+
+
+1 Findings
+==========
+
+The status column says what exists in the project now. It claims no result,
+and a bench that exists is not taken to have been run unless the run record
+says so. The project is at its first issue, which contains the DS stage cell
+(main and aux nfet_01v8_lvt, 50 ohm termination, MIM coupling capacitors,
+poly bias resistors and guard ring), the op and sp benches and the K and mu
+module with its tests.
+
+Each finding is listed in the following table with its failing case, severity,
+fix, covering test or run, and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+     - Status
+   * - R1
+     - The g3 null taken from device curves at fixed Vds lands 40 to 60 mV
+       from the IM3 null of the loaded stage, because the 50 ohm drain swing
+       adds cross terms, and the loaded a3 is 2.3 to 3.7 dB larger. At the
+       least-area aux width the loaded stage has no null at ss and ff, so the
+       im3 row, the 30 mV acceptance check and the model rows fail.
+     - high
+     - The whole stage is characterised on the load line of the bench, with
+       both derivative routes on that transfer. The loaded coefficients set
+       the null, the aux width, the trim range, the 3/4 a3 A^3 check and the
+       model fit (sections 1.2 and 3.2).
+     - Sizing acceptance test (predicted null within 30 mV of the transient
+       IM3 minimum at tt, ss and ff). Comparison of the loaded DC a3 with a
+       transient two-tone of the same stage, aux off.
+     - Not built yet, use case 1.
+   * - R2
+     - The doubled aux width fault is trimmed away. If the replica doubles
+       with the device, the aux current per code is unchanged and suppression
+       stays at 10 to 18 dB. If it does not, the aux null current spreads 2.7
+       to 3.9 to 1 over temperature, so a trim range wide enough for the
+       corners also reaches the doubled-width null.
+     - high
+     - The patch doubles only the aux device of the stage, and the sizing
+       record keeps the replica as a separate entry. The aux DAC takes a PTAT
+       reference, which narrows the spread to about 1.7 to 1. darsize
+       predicts the doubled-width suppression at each sign-off corner and
+       requires it to fall below 12 dB by 3 dB at one corner or more
+       (sections 1.1, 3.2 and 4.2).
+     - Fault aux_width_doubled, which must fail spec:im3. Unit test of the
+       prediction with a case just past the 3 dB margin.
+     - Not built yet. The prediction and its test come with use case 1, the
+       fault with use case 2 and the PTAT aux DAC with use case 3.
+   * - R3
+     - The main bias does not deliver its set current. DIBL lowers the mirror
+       output current with Vsd even in weak inversion, so a plain diode
+       replica gives 64 to 73% of the set current (S21 -1.2 dB at ss 85 C).
+       An nfet_03v3_nvt follower has Vgs of +0.005 to +0.06 V at ss -40 C and
+       0.76 V, so the DAC output rises above the gate and the main current
+       falls to 1.2 mA. A longer main device breaks the area row.
+     - high
+     - The diode connection of the main replica is closed through a
+       level-shifting stage (a pfet_01v8_lvt follower in its own n-well, or a
+       one-stage amplifier that holds the replica drain). The DAC output then
+       stays at least 0.2 V below the rail, at the same Vsd as its reference
+       branch. The plain diode, the native follower and the level-shifted
+       replica are compared at every corner and crossing (section 1.3).
+     - dac bench rows at tt, ss and ff. Crossing runs at ss -40 C, 0.76 V and
+       at ff 85 C. The replica comparison report. The startup row.
+     - Not built yet, use case 3.
+   * - R4
+     - There is no mismatch budget. With 8/0.5 DAC units, 7 of the 40
+       samples exceed 0.5 LSB DNL (worst 0.87 LSB), and a main current sigma
+       of about 9% puts the highest sample over 3.0 mA.
+     - high
+     - DAC units are sized from the mismatch coefficients of the kit (about
+       16 um2, 16/1), the replica and reference are made about four times
+       larger, and the sigma of DNL and of the main current become
+       constraints of the search (section 1.4).
+     - Rows dac_main_dnl_mc, dac_aux_dnl_mc and idd_mc over the 40 samples.
+     - Not built yet. The DACs come with use case 3, the search constraint
+       with use case 1 and the 40-sample runs with use case 2. The op bench of
+       this issue exists, but without the bias generator it cannot show the
+       spread of the main current.
+   * - R5
+     - CI time does not close. The trim search needs 17 transients per corner
+       or sample, 782 in a whole run, at 17 s each for a bare stage and 45 s
+       with a stand-in bias generator, which is hours on 2 cores. A short
+       pre-roll with a rectangular window reads the null 10 dB high.
+     - high
+     - The gate bias time constant is kept near 50 ns. A coarse run ranks the
+       codes, and the aux-off case and the best three are repeated at full
+       accuracy. The noise and model benches reuse the best code. A shorter
+       pre-roll is used only where a test shows it within 1 dB of the settled
+       figure. The budget is kept in core-minutes and measured on the
+       extracted block (sections 3.3 and 5).
+     - CI time printed by the CI job. Test that the short form gives the
+       settled null within 1 dB.
+     - Not built yet, use case 2 (twotone bench). The two-core budget stays
+       on the pending list until it is measured.
+   * - R6
+     - The half-width LSB mirror fault does not fail DNL. A pfet of half the
+       width falls in another model bin and gives 0.60 to 0.77 of the unit
+       current, so the worst DNL is 0.25 to 0.43 LSB and the dac_aux_dnl row
+       still passes.
+     - high
+     - Every DAC branch is built from identical fingers, two in the LSB, so
+       the patch removes one finger and gives half the current. New rows
+       dac_main_lsb and dac_aux_lsb hold the LSB weight between 0.75 and 1.25
+       (sections 1.4, 2.2 and 4.2).
+     - Fault lsb_half_width, which must fail spec:dac_aux_lsb. Rows
+       dac_main_lsb_mc and dac_aux_lsb_mc.
+     - Not built yet, use case 3.
+   * - R7
+     - K and mu have almost no margin. With a wide aux device and 5 to 10 fF
+       of wiring from out to the main gate, K falls to 0.95 to 0.99 and mu to
+       just under 1, because the aux coupling capacitor is about 40 ohm at
+       2 GHz and the drain is nearly lossless.
+     - medium
+     - K and mu at every corner, with auxen low and at the top code and with
+       an allowance for extracted wiring, are constraints of the search with
+       a margin of 0.05. A series gate resistance or a drain RC is added where
+       the margin needs it (section 1.5).
+     - Rows k, mu and k_mc on the extracted block.
+     - In part. The sp bench of this issue prints k_min and mu_min for the
+       extracted stage at tt, ss and ff, and the K and mu module has its own
+       tests. The search constraint is not built yet (use case 1), nor are
+       the k_mc samples (use case 2) or the table on the finished layout
+       extraction (use case 4).
+   * - R8
+     - S21 misses 0 dB at ss 85 C with low R and C (-0.31 dB at 2.5 mA), and
+       raising the current to mend it puts idd at 2.92 to 3.13 mA at ff
+       -40 C with the top aux code.
+     - medium
+     - gm is taken from width (about 350 um at 2.5 mA gives +0.35 dB at that
+       crossing), and the search sees that crossing and idd at ff -40 C with
+       the top aux code together (sections 1.2 and 3.2).
+     - Crossing run at ss 85 C with low R and C. Rows s21 and idd.
+     - In part. The op and sp benches of this issue print idd and s21 for the
+       extracted stage at tt, ss and ff. The sp bench is run once outside CI
+       at the ss 85 C crossing with low R and C, and that run is kept in the
+       run record. The search that weighs the crossing against idd is not
+       built yet (use case 1).
+   * - R9
+     - The NF definition counted the noise of the bench load resistor, which
+       reads 1.2 dB high, and the matched attenuator check would then read
+       its loss plus 3 dB. With a noiseless load the figure is still about
+       9.3 dB, because the main channel noise is six times that of the
+       source, and 8 dB would need about 2.2 times the current.
+     - medium
+     - NF is defined with a noiseless bench load (noisy=0), the attenuator
+       check is kept, and the stretch row is printed as unmet with its noise
+       breakdown (section 2.3).
+     - Attenuator test of the NF code. Stretch row nf_stretch printed.
+     - Not built yet, use case 2.
+
+
+2 Second review of the plan
+===========================
+
+The plan was reviewed again at a later date. Case 1 of that review is
+carried here.
+
+Both reference currents are drawn out of the block through PMOS mirror
+diodes, so the iref and iptat pins each sit one Vsg below vdd. At ss, -40 C
+and 0.76 V a diode can need more than the whole rail (section 1.3), which puts
+the pin at or below vss. A real sink returned to vss cannot draw 10 uA from
+such a pin. The ideal current source of the bench still draws it, so the
+failure does not show.
+
+The rule taken into the plan gives iref and iptat a least pin voltage of 0.2 V
+above vss. This value is to be confirmed when the bias generator is sized. The
+least pin voltage is held as a sizing constraint at every corner and crossing.
+Each bench sink is modelled as a current source in series with a device that
+needs that compliance, so the sink loses current when the pin falls below it.
+
+The case is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 26 20 24
+
+   * - Case
+     - Failing case
+     - Rule taken into the plan
+     - Covering test or run
+     - Status
+   * - 1
+     - Ideal reference sinks hide iref and iptat pins that sit at or below
+       ground.
+     - Least pin voltage of 0.2 V above vss on iref and iptat (to be
+       confirmed), held as a sizing constraint at every corner and crossing.
+       Bench sinks with that compliance.
+     - Sizing constraint on both pin voltages. The benches of the bias
+       generator run with the compliant sinks, including the crossing at ss
+       -40 C and 0.76 V.
+     - Not built yet, the bias generator comes with use case 3. The case is
+       carried on the pending list under the bias rows.
