@@ -2,6 +2,7 @@
 # design.py  design file and limits reader
 # ------------------------------------------------------------------
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -21,7 +22,7 @@ REQUIRED      = {
     "damping.capacitor": PASSIVE_KEYS,
     "bias.main":        PASSIVE_KEYS,
     "bias.aux":         PASSIVE_KEYS,
-    "drive":            ("main_ma", "vba_off", "vba_levels"),
+    "drive":            ("main_ma", "aux_ua"),
     "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
 }
 COUNTS = ("fingers", "rows", "units", "points")
@@ -29,6 +30,11 @@ COUNTS = ("fingers", "rows", "units", "points")
 
 class DesignError(ValueError):
     pass
+
+
+def _number(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
 
 
 def _table(data, dotted):
@@ -59,16 +65,15 @@ def check(data):
             elif key in COUNTS:
                 if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                     raise DesignError(f"[{dotted}] {key} must be a whole number of at least 1")
-            elif key == "vba_levels":
+            elif key == "aux_ua":
                 if (not isinstance(value, list) or not value
-                        or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
-                                   for v in value)):
-                    raise DesignError(f"[{dotted}] vba_levels must be a list of numbers")
+                        or not all(_number(v) and v > 0 for v in value)):
+                    raise DesignError(f"[{dotted}] aux_ua must be a list of positive numbers")
                 if sorted(value) != value or len(set(value)) != len(value):
-                    raise DesignError(f"[{dotted}] vba_levels must rise at every step")
+                    raise DesignError(f"[{dotted}] aux_ua must rise at every step")
             else:
-                if isinstance(value, bool) or not isinstance(value, (int, float)):
-                    raise DesignError(f"[{dotted}] {key} must be a number")
+                if not _number(value):
+                    raise DesignError(f"[{dotted}] {key} must be a finite number")
                 if key.endswith(("_um", "_hz")) and value <= 0:
                     raise DesignError(f"[{dotted}] {key} must be positive")
 

@@ -75,7 +75,7 @@ def sp_figures(tables, f0):
 
 
 def post_sp(folder, data):
-    levels = [data["drive"]["vba_off"]] + list(data["drive"]["vba_levels"])
+    levels = [0] + list(data["drive"]["aux_ua"])
     tables = level_tables(folder, len(levels))
     figures = sp_figures(tables, data["sp"]["f0_hz"])
 
@@ -83,7 +83,7 @@ def post_sp(folder, data):
     for name, (value, label, freq) in figures.items():
         lines.append(f"{name} = {value:.6g}")
     for name, (value, label, freq) in figures.items():
-        lines.append(f"* {name} worst at level {label} (vba {levels[label]} V), {freq / 1e6:g} MHz")
+        lines.append(f"* {name} worst at level {label} (aux {levels[label]:g} uA at 27 C), {freq / 1e6:g} MHz")
     return lines
 
 
@@ -101,7 +101,8 @@ def main(argv=None):
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        parser.error("no run folder: give one or set SIGNOFF_DIR")
+        print("darsize post: no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
     try:
         data = design.load(args.design)
         lines = post_sp(folder, data)

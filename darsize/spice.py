@@ -31,6 +31,10 @@ def run_ngspice(deck, folder, timeout_s=1800):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = write(folder / Path(deck).name, Path(deck).read_text())
+
+    # ngspice starts two threads unless told otherwise; OMP_NUM_THREADS alone
+    # does not hold it to one.
+    write(folder / ".spiceinit", "set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck_path.name],
                             cwd=folder, env=env, capture_output=True, text=True,
