@@ -6,9 +6,11 @@ import argparse
 import os
 import subprocess
 import sys
+import time
+import tomllib
 from pathlib import Path
 
-from darsize import design, spice
+from darsize import design, spice, twotone
 
 BENCHES = ("op", "sp")
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -66,6 +68,49 @@ def build_gds(tcl, gds):
 
 
 # ------------------------------------------------------------------
+# settled two-tone run outside sign-off
+# ------------------------------------------------------------------
+
+def corner_of(name, limits=design.LIMITS):
+    with Path(limits).open("rb") as handle:
+        corners = {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
+    if name not in corners:
+        raise RuntimeError(f"no corner {name} in {limits}")
+    corner = corners[name]
+    if corner.get("res") or corner.get("cap"):
+        raise RuntimeError(f"corner {name} has its own R and C corner; run it through signoff sim")
+    return corner
+
+
+def run_twotone(data, source, corner_name, iaux_ua, netlist, folder):
+    """One settled two-tone run of a netlist on one core; figures and seconds."""
+    corner = corner_of(corner_name)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist}: no netlist (run signoff extract first)")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+    deck = spice.render("twotone.sp.j2", **_context(data, source))
+    deck = deck.replace("{vdd}", f"{corner['vdd']}").replace("{iaux_ua}", f"{iaux_ua:g}")
+    head = (f".lib {library} {corner['process']}\n"
+            f".include {netlist}\n"
+            f".temp {corner['temp']}\n")
+    deck = deck.replace("\nxdut", "\n" + head + "xdut", 1)
+    folder = Path(folder)
+    path = spice.write(folder / "twotone.sp", deck)
+
+    start = time.monotonic()
+    spice.run_ngspice(path, folder)
+    seconds = time.monotonic() - start
+
+    tones = data["twotone"]
+    times, values = twotone.read_wave(folder / "twotone_load.txt")
+    samples = twotone.window(times, values, tones["start_s"], tones["stop_s"], tones["step_s"])
+    figures = twotone.im3(samples, tones["step_s"], tones["f1_hz"], tones["f2_hz"])
+    return figures, seconds
+
+
+# ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
 
@@ -83,6 +128,12 @@ def main(argv=None):
             command.add_argument("--gds", default=None, help="GDS path (default build/gds/CELL.gds)")
             command.add_argument("--no-build", action="store_true", help="write the Tcl only")
 
+    command = commands.add_parser("twotone", help="one settled two-tone run, timed")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--iaux", type=float, required=True, help="aux current at 27 C, uA")
+    command.add_argument("--netlist", default="build/extracted/ds_preamp.spice")
+    command.add_argument("--out", default=None, help="run folder")
+
     args = parser.parse_args(argv)
     try:
         data = design.load(args.design)
@@ -91,12 +142,21 @@ def main(argv=None):
             written = write_netlist(data, source, args.out)
         elif args.command == "benches":
             written = write_benches(data, source, args.out)
+        elif args.command == "twotone":
+            folder = args.out or f"build/runs/twotone_{args.corner}_{args.iaux:g}"
+            figures, seconds = run_twotone(data, source, args.corner, args.iaux,
+                                           args.netlist, folder)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            print(f"seconds = {seconds:.1f}")
+            return 0
         else:
             gds = Path(args.gds or f"build/gds/{data['cell']}.gds")
             written = write_layout(data, source, args.out, gds)
             if not args.no_build:
                 written.append(build_gds(written[0], gds))
-    except (design.DesignError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (design.DesignError, twotone.TwoToneError, RuntimeError, OSError,
+            subprocess.TimeoutExpired) as error:
         print(f"darsize: {error}", file=sys.stderr)
         return 1
     for path in written:
