@@ -40,6 +40,14 @@ The specification table is signoff/ds_preamp.limits.toml, an equal copy of
 the locked one. signoff/ds_preamp.toml names the cell, its layout and
 schematic, the benches and the committed views that CI rebuilds.
 
+Two kinds of run are made outside CI. `signoff sim
+signoff/ds_preamp.crossings.toml BENCH --corner NAME` runs a bench at one of
+the crossing corners of the specification (slow and cold, fast and hot at low
+supply, passives against transistors, skewed processes).
+`darsize twotone --iaux UA` makes one settled two-tone run of the extracted
+block (after `signoff extract signoff/ds_preamp.toml`) on one core and prints
+the tone and IM3 figures and its run time. doc/runs.rst records such runs.
+
 ## 3 Files
 
 The design files and the generated views are listed in the following table.
