@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -83,7 +84,7 @@ def corner_of(name, limits=design.LIMITS):
 
 
 def run_twotone(data, source, corner_name, iaux_ua, netlist, folder):
-    """One settled two-tone run of a netlist on one core; figures and seconds."""
+    """One settled two-tone run of a netlist on one core; figures and times."""
     corner = corner_of(corner_name)
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
@@ -100,8 +101,11 @@ def run_twotone(data, source, corner_name, iaux_ua, netlist, folder):
     path = spice.write(folder / "twotone.sp", deck)
 
     start = time.monotonic()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run_ngspice(path, folder)
-    seconds = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = {"wall_s": time.monotonic() - start,
+               "cpu_s":  (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)}
 
     tones = data["twotone"]
     times, values = twotone.read_wave(folder / "twotone_load.txt")
@@ -148,7 +152,8 @@ def main(argv=None):
                                            args.netlist, folder)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
-            print(f"seconds = {seconds:.1f}")
+            for name, value in seconds.items():
+                print(f"{name} = {value:.1f}")
             return 0
         else:
             gds = Path(args.gds or f"build/gds/{data['cell']}.gds")
