@@ -16,11 +16,12 @@ Section numbers in the tables below refer to the darsize architecture.
 ==========
 
 The status column says what exists in the project now. It claims no result,
-and a bench that exists is not taken to have been run unless the run record
-says so. The project is at its first issue, which contains the DS stage cell
-(main and aux nfet_01v8_lvt, 50 ohm termination, MIM coupling capacitors,
-poly bias resistors and guard ring), the op and sp benches and the K and mu
-module with its tests.
+and a bench that exists is not taken to have been run unless the run records
+say so. The project holds the DS stage cell (main and aux nfet_01v8_lvt,
+50 ohm termination, MIM coupling capacitors, poly bias resistors, a drain
+damping network and the guard ring), its layout, the op and sp benches and
+the K and mu module with its tests. The bias generator is not built, and the
+benches drive both gates from replicas.
 
 Each finding is listed in the following table with its failing case, severity,
 fix, covering test or run, and status.
@@ -112,8 +113,11 @@ fix, covering test or run, and status.
        extracted block (sections 3.3 and 5).
      - CI time printed by the CI job. Test that the short form gives the
        settled null within 1 dB.
-     - Not built yet, use case 2 (twotone bench). The two-core budget stays
-       on the pending list until it is measured.
+     - In part. One settled two-tone run of the extracted stage was timed
+       at about 20 s of one core (run records, section 1). The twotone bench,
+       the coarse ranking and the pre-roll test are not built yet (use case
+       2). The two-core budget stays on the pending list until it is
+       measured.
    * - R6
      - The half-width LSB mirror fault does not fail DNL. A pfet of half the
        width falls in another model bin and gives 0.60 to 0.77 of the unit
@@ -138,11 +142,15 @@ fix, covering test or run, and status.
        a margin of 0.05. A series gate resistance or a drain RC is added where
        the margin needs it (section 1.5).
      - Rows k, mu and k_mc on the extracted block.
-     - In part. The sp bench of this issue prints k_min and mu_min for the
-       extracted stage at tt, ss and ff, and the K and mu module has its own
-       tests. The search constraint is not built yet (use case 1), nor are
-       the k_mc samples (use case 2) or the table on the finished layout
-       extraction (use case 4).
+     - In part. A drain damping network (200 ohm in series with a MIM unit
+       to vss) was added, because the bare schematic stage gave K of 0.94 at
+       2 GHz with the aux off. The sp bench prints k_min and mu_min of the
+       extracted stage at tt, ss and ff and over 40 mismatch samples, and the
+       rows k, mu and k_mc are met in CI with mu least at about 1.055. The K
+       and mu module has its own tests and a bench test on a network of
+       closed-form figures. The search constraint with its 0.05 margin is not
+       built yet (use case 1), nor is the table on the RC extraction of the
+       finished layout (use case 4).
    * - R8
      - S21 misses 0 dB at ss 85 C with low R and C (-0.31 dB at 2.5 mA), and
        raising the current to mend it puts idd at 2.92 to 3.13 mA at ff
@@ -152,11 +160,12 @@ fix, covering test or run, and status.
        crossing), and the search sees that crossing and idd at ff -40 C with
        the top aux code together (sections 1.2 and 3.2).
      - Crossing run at ss 85 C with low R and C. Rows s21 and idd.
-     - In part. The op and sp benches of this issue print idd and s21 for the
-       extracted stage at tt, ss and ff. The sp bench is run once outside CI
-       at the ss 85 C crossing with low R and C, and that run is kept in the
-       run record. The search that weighs the crossing against idd is not
-       built yet (use case 1).
+     - In part. The main device has 35 fingers (350 um). The op and sp
+       benches print idd and s21 of the extracted stage at tt, ss and ff. The
+       sp bench was run once outside CI at the ss 85 C crossing with low R
+       and C, which gave S21 of 0.43 dB at 2.4 mA (run records, section 2).
+       The search that weighs the crossing against idd is not built yet (use
+       case 1).
    * - R9
      - The NF definition counted the noise of the bench load resistor, which
        reads 1.2 dB high, and the matched attenuator check would then read
@@ -210,5 +219,5 @@ The case is listed in the following table.
      - Sizing constraint on both pin voltages. The benches of the bias
        generator run with the compliant sinks, including the crossing at ss
        -40 C and 0.76 V.
-     - Not built yet, the bias generator comes with use case 3. The case is
-       carried on the pending list under the bias rows.
+     - Not built yet, the bias generator comes with use case 3. The rule is
+       written into the pending row of the replica comparison.
