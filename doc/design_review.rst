@@ -96,9 +96,10 @@ fix, covering test or run, and status.
        constraints of the search (section 1.4).
      - Rows dac_main_dnl_mc, dac_aux_dnl_mc and idd_mc over the 40 samples.
      - Not built yet. The DACs come with use case 3, the search constraint
-       with use case 1 and the 40-sample runs with use case 2. The op bench of
-       this issue exists, but without the bias generator it cannot show the
-       spread of the main current.
+       with use case 1 and the 40-sample runs of the DAC rows with use case
+       2. The op bench drives the main gate from a one-finger replica, so its
+       idd_mc spread (2.51 to 2.94 mA over the 40 samples in CI) comes from
+       that replica and the stage, not from a DAC.
    * - R5
      - CI time does not close. The trim search needs 17 transients per corner
        or sample, 782 in a whole run, at 17 s each for a bare stage and 45 s
