@@ -6,6 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 CONFIG := signoff/ds_preamp.toml
 REBUILT := build/rebuilt
+SIZING  := design/ds_preamp.sizing.toml
 
 export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
@@ -16,6 +17,7 @@ export OMP_NUM_THREADS := 1
 all: views
 
 views: $(VENV)/.installed
+	darsize size
 	darsize netlist
 	darsize layout
 	darsize benches
@@ -28,9 +30,10 @@ test: $(VENV)/.installed
 
 rebuild: $(VENV)/.installed
 	rm -rf $(REBUILT)
-	darsize netlist --out $(REBUILT)
-	darsize layout  --out $(REBUILT)
-	darsize benches --out $(REBUILT)
+	darsize size --out $(REBUILT)/$(SIZING)
+	darsize --sizing $(REBUILT)/$(SIZING) netlist --out $(REBUILT)
+	darsize --sizing $(REBUILT)/$(SIZING) layout  --out $(REBUILT)
+	darsize --sizing $(REBUILT)/$(SIZING) benches --out $(REBUILT)
 
 signoff: rebuild
 	signoff run $(CONFIG)

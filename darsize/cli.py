@@ -4,14 +4,12 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from darsize import design, spice, twotone
+from darsize import design, runs, sizing, spice, twotone
 
 BENCHES = ("op", "sp")
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -72,46 +70,67 @@ def build_gds(tcl, gds):
 # settled two-tone run outside sign-off
 # ------------------------------------------------------------------
 
-def corner_of(name, limits=design.LIMITS):
-    with Path(limits).open("rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
+def corner_of(name):
+    corners = {c["name"]: c for c in design.corners()}
     if name not in corners:
-        raise RuntimeError(f"no corner {name} in {limits}")
-    corner = corners[name]
-    if corner.get("res") or corner.get("cap"):
-        raise RuntimeError(f"corner {name} has its own R and C corner; run it through signoff sim")
-    return corner
+        raise RuntimeError(f"no corner {name}")
+    return corners[name]
 
 
-def run_twotone(data, source, corner_name, iaux_ua, netlist, folder):
-    """One settled two-tone run of a netlist on one core; figures and times."""
-    corner = corner_of(corner_name)
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise RuntimeError(f"{netlist}: no netlist (run signoff extract first)")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+# ------------------------------------------------------------------
+# sizing
+# ------------------------------------------------------------------
 
-    deck = spice.render("twotone.sp.j2", **_context(data, source))
-    deck = deck.replace("{vdd}", f"{corner['vdd']}").replace("{iaux_ua}", f"{iaux_ua:g}")
-    head = (f".lib {library} {corner['process']}\n"
-            f".include {netlist}\n"
-            f".temp {corner['temp']}\n")
-    deck = deck.replace("\nxdut", "\n" + head + "xdut", 1)
-    folder = Path(folder)
-    path = spice.write(folder / "twotone.sp", deck)
+# A corner subset stands in for the corners, crossings and samples by a
+# fixed spread of the null current of 20 % each way.
+SUBSET_SPREAD = 0.2
+
+
+def size(args):
+    data = design.load(args.design)
+    simulations = sizing.Runs(data, "build/size", args.jobs)
+    only = args.corners.split(",") if args.corners else None
 
     start = time.monotonic()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run_ngspice(path, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = {"wall_s": time.monotonic() - start,
-               "cpu_s":  (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)}
+    cand, found, tried = sizing.search(data, simulations, only, SUBSET_SPREAD if only else 0.0)
+    searched = time.monotonic() - start
+    print(f"darsize size: search picked main {cand['main']['fingers']}, aux {cand['aux']['fingers']} "
+          f"fingers, gate area {found['gate_area_um2']:.2f} um2, {simulations.count} runs, {searched:.0f} s")
 
-    tones = data["twotone"]
-    times, values = twotone.read_wave(folder / "twotone_load.txt")
-    samples = twotone.window(times, values, tones["start_s"], tones["stop_s"], tones["step_s"])
-    figures = twotone.im3(samples, tones["step_s"], tones["f1_hz"], tones["f2_hz"])
-    return figures, seconds
+    if args.grid:
+        if not only:
+            raise sizing.SizingError("the grid runs on a corner subset (--corners)")
+        start = time.monotonic()
+        best, count = sizing.grid(data, sizing.Runs(data, "build/size_grid", args.jobs),
+                                  only, SUBSET_SPREAD)
+        gridded = time.monotonic() - start
+        if best is None:
+            raise sizing.SizingError("no grid candidate passes")
+        print(f"darsize size: grid least gate area {best['gate_area_um2']:.2f} um2 at main "
+              f"{best['main_fingers']}, aux {best['aux_fingers']} fingers, {count} candidates, "
+              f"{gridded:.0f} s")
+        print(f"darsize size: search area over grid area {found['gate_area_um2'] / best['gate_area_um2']:.3f}, "
+              f"search time over grid time {searched / gridded:.3f}")
+        return 0
+    if only:
+        return 0
+
+    passed, final = sizing.confirm(data, simulations, cand, found)
+    if not passed:
+        raise sizing.SizingError(f"the pick fails with mismatch: {final['reason']}")
+
+    # the doubled aux width must fall below the im3 row by the margin somewhere
+    doubled = final["doubled_db"]
+    print("darsize size: predicted suppression with the stage's aux doubled: "
+          + ", ".join(f"{name} {value:.1f} dB" for name, value in doubled.items()))
+    limit = sizing.limits_of()["im3"][0]
+    if not sizing.fault_caught(doubled, limit, data["search"]["fault_margin_db"]):
+        raise sizing.SizingError(f"no corner falls below {limit:g} dB by "
+                                 f"{data['search']['fault_margin_db']:g} dB with the aux doubled")
+    text = sizing.record_text(data, cand, final, str(design.DESIGN))
+    spice.write(args.out, text)
+    print(f"darsize: wrote {args.out}")
+    return 0
 
 
 # ------------------------------------------------------------------
@@ -121,6 +140,7 @@ def run_twotone(data, source, corner_name, iaux_ua, netlist, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="darsize", description="DS linearizer sizing on SKY130")
     parser.add_argument("--design", default=str(design.DESIGN), help="design file")
+    parser.add_argument("--sizing", default=str(design.SIZING), help="sizing record")
     commands = parser.add_subparsers(dest="command", required=True)
 
     for name, text in (("netlist", "write cells/*.spice"),
@@ -132,6 +152,14 @@ def main(argv=None):
             command.add_argument("--gds", default=None, help="GDS path (default build/gds/CELL.gds)")
             command.add_argument("--no-build", action="store_true", help="write the Tcl only")
 
+    command = commands.add_parser("size", help="least-area sizing, written to the sizing record")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--out", default=str(design.SIZING), help="sizing record")
+    command.add_argument("--corners", default=None,
+                         help="comma-separated corners only, for the grid comparison")
+    command.add_argument("--grid", action="store_true",
+                         help="also run the brute-force grid and time both")
+
     command = commands.add_parser("twotone", help="one settled two-tone run, timed")
     command.add_argument("--corner", default="tt")
     command.add_argument("--iaux", type=float, required=True, help="aux current at 27 C, uA")
@@ -140,19 +168,25 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        data = design.load(args.design)
-        source = args.design
+        if args.command == "size":
+            return size(args)
+        data = design.load_sized(args.design, args.sizing)
+        source = f"{design.DESIGN} and {design.SIZING}"
         if args.command == "netlist":
             written = write_netlist(data, source, args.out)
         elif args.command == "benches":
             written = write_benches(data, source, args.out)
         elif args.command == "twotone":
             folder = args.out or f"build/runs/twotone_{args.corner}_{args.iaux:g}"
-            figures, seconds = run_twotone(data, source, args.corner, args.iaux,
-                                           args.netlist, folder)
+            netlist = Path(args.netlist)
+            if not netlist.is_file():
+                raise RuntimeError(f"{netlist}: no netlist (run signoff extract first)")
+            figures, times = runs.run_twotone(data, corner_of(args.corner), args.iaux,
+                                              netlist.read_text(), folder, source)
             for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            for name, value in seconds.items():
+                if name != "im3l_phasor":
+                    print(f"{name} = {value:.6g}")
+            for name, value in times.items():
                 print(f"{name} = {value:.1f}")
             return 0
         else:
@@ -160,7 +194,7 @@ def main(argv=None):
             written = write_layout(data, source, args.out, gds)
             if not args.no_build:
                 written.append(build_gds(written[0], gds))
-    except (design.DesignError, twotone.TwoToneError, RuntimeError, OSError,
+    except (design.DesignError, twotone.TwoToneError, sizing.SizingError, RuntimeError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"darsize: {error}", file=sys.stderr)
         return 1

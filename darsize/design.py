@@ -7,7 +7,9 @@ import tomllib
 from pathlib import Path
 
 DESIGN = Path("design/ds_preamp.toml")
-LIMITS = Path("signoff/ds_preamp.limits.toml")
+SIZING = Path("design/ds_preamp.sizing.toml")
+LIMITS    = Path("signoff/ds_preamp.limits.toml")
+CROSSINGS = Path("signoff/ds_preamp.crossings.toml")
 
 # required tables and keys
 DEVICE_KEYS   = ("model", "w_um", "l_um", "fingers", "rows")
@@ -100,3 +102,64 @@ def load(path=DESIGN):
         return check(data)
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
+
+
+# ------------------------------------------------------------------
+# corners
+# ------------------------------------------------------------------
+
+def _corner_list(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise DesignError(f"{path}: a corner has no {key}")
+    return corners
+
+
+def corners(limits=LIMITS, crossings=CROSSINGS):
+    """Sign-off corners, then the crossings, each marked with its kind."""
+    signoff = [dict(c, kind="signoff") for c in _corner_list(limits)]
+    extra   = [dict(c, kind="crossing") for c in _corner_list(crossings)]
+    names = [c["name"] for c in signoff + extra]
+    if len(set(names)) != len(names):
+        raise DesignError("a corner name appears twice")
+    if not signoff:
+        raise DesignError(f"{limits}: no corners")
+    return signoff + extra
+
+
+# ------------------------------------------------------------------
+# sizing record
+# ------------------------------------------------------------------
+
+def load_sized(path=DESIGN, sizing=SIZING):
+    """The design with the sizing record's devices and trim codes over it."""
+    data = load(path)
+    sizing = Path(sizing)
+    try:
+        with sizing.open("rb") as handle:
+            record = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{sizing}: no sizing record (run darsize size)") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{sizing}: {error}") from None
+    try:
+        for name in ("main", "aux"):
+            for key in ("fingers", "rows"):
+                data[name][key] = record[name][key]
+        data["drive"]["aux_ua"] = record["trim"]["aux_ua"]
+        data["aux_replica"] = record["aux_replica"]
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{sizing}: missing entry {error}") from None
+    try:
+        return check(data)
+    except DesignError as error:
+        raise DesignError(f"{sizing}: {error}") from None

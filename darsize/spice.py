@@ -9,6 +9,10 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
+COMBINED  = "sky130A/libs.tech/combined"
+FATAL     = ("Timestep too small", "simulation(s) aborted", "Error: ", "ERROR: ",
+             "doAnalyses:", "no such vector", "Fatal error")
+RESCAP    = {"typical": "typical", "nom": "typical", "low": "low", "high": "high"}
 
 
 def render(template, **context):
@@ -44,4 +48,51 @@ def run_ngspice(deck, folder, timeout_s=1800):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck_path} (exit {result.returncode}), "
                            f"see {folder / 'ngspice.log'}")
+
+    # ngspice can abort an analysis and still exit 0
+    for marker in FATAL:
+        if marker in log:
+            raise RuntimeError(f"ngspice failed on {deck_path} ({marker.strip()}), "
+                               f"see {folder / 'ngspice.log'}")
     return log
+
+
+# ------------------------------------------------------------------
+# model header
+# ------------------------------------------------------------------
+
+def model_header(corner, seed=None):
+    """The kit's model files of one corner, as the sign-off decks load them.
+
+    A seed switches the kit's mismatch on, one sample a seed.
+    """
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / COMBINED
+    if not root.is_dir():
+        raise RuntimeError(f"{root}: no combined sky130 models (is PDK_ROOT set?)")
+    process = corner["process"]
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise RuntimeError(f"corner {corner.get('name')}: unknown process {process}")
+    res = RESCAP.get(corner.get("res", "typical"))
+    cap = RESCAP.get(corner.get("cap", "typical"))
+    if res is None or cap is None or (res == "typical") != (cap == "typical"):
+        raise RuntimeError(f"corner {corner.get('name')}: R and C must both be low, high or typical")
+    parameters = {"typical": "nom", "low": "low", "high": "high"}
+
+    lines = [f".param MC_MM_SWITCH={1 if seed is not None else 0}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1",
+             f".include {root}/continuous/parameters_fet_{process}.spice",
+             f".include {root}/continuous/parameters_res_{parameters[res]}.spice",
+             f".include {root}/continuous/parameters_cap_{parameters[cap]}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {root}/continuous/models_{part}.spice")
+    lines += [f".include {root}/corners/{process}.spice",
+              f".include {root}/corners/{process}/specialized_cells.spice",
+              f".include {root}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {root}/rescap/res_{res}__cap_{cap}__lin.spice"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines.append(f".temp {corner['temp']}")
+    return "\n".join(lines) + "\n"

@@ -16,8 +16,8 @@ class TwoToneError(ValueError):
 # samples
 # ------------------------------------------------------------------
 
-def read_wave(path):
-    """Time and value columns of an ngspice wrdata file."""
+def read_wave(path, column=1):
+    """Time and one value column of an ngspice wrdata file."""
     path = Path(path)
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -27,11 +27,11 @@ def read_wave(path):
         raise TwoToneError(f"{path}: {error}") from None
     except ValueError as error:
         raise TwoToneError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise TwoToneError(f"{path}: fewer than two rows or two columns")
-    if not np.all(np.isfinite(data[:, :2])):
+    if data.shape[0] < 2 or data.shape[1] < column + 1 or column < 1:
+        raise TwoToneError(f"{path}: fewer than two rows or no column {column}")
+    if not np.all(np.isfinite(data[:, [0, column]])):
         raise TwoToneError(f"{path}: non-finite sample")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, column]
 
 
 def window(time, value, start, stop, step):

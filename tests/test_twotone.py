@@ -163,7 +163,7 @@ def test_wave_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("rows, message", [
     ([(0.0, 1.0), (STEP, "abc")],        "abc"),
-    ([(0.0,), (STEP,)],                  "two columns"),
+    ([(0.0,), (STEP,)],                  "no column 1"),
     ([(0.0, 1.0), (STEP, "nan")],        "non-finite"),
     ([(0.0, 1.0), (STEP, "inf")],        "non-finite"),
 ], ids=["non_number", "one_column", "nan", "inf"])

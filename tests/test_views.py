@@ -11,8 +11,8 @@ import pytest
 from darsize import cli, design
 
 ROOT   = Path(__file__).resolve().parents[1]
-SOURCE = str(design.DESIGN)
-DATA   = design.load(ROOT / design.DESIGN)
+SOURCE = f"{design.DESIGN} and {design.SIZING}"
+DATA   = design.load_sized(ROOT / design.DESIGN, ROOT / design.SIZING)
 RULE   = "* " + "-" * 66
 
 
