@@ -18,6 +18,7 @@ all: views
 
 views: $(VENV)/.installed
 	darsize size
+	darsize char
 	darsize netlist
 	darsize layout
 	darsize benches

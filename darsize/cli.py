@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from darsize import design, runs, sizing, spice, twotone
 
 BENCHES = ("op", "sp")
@@ -133,6 +135,24 @@ def size(args):
     return 0
 
 
+def characterise(args):
+    """Loaded coefficients of the sized stage, one .npz a corner."""
+    data = design.load_sized(args.design, args.sizing)
+    simulations = sizing.Runs(data, Path(args.out) / "runs", args.jobs)
+    every = design.corners()
+    found = simulations.many([(simulations.characterise, (data, c)) for c in every])
+    for corner, figures in zip(every, found):
+        path = Path(args.out) / f"{corner['name']}.npz"
+        np.savez(path, vba=figures["vba"], g3=figures["g3"], g3_off=figures["g3_off"],
+                 code_ua=figures["code_ua"], i0=figures["i0"],
+                 main_gain=figures["divider"]["main_gain"], aux_gain=figures["divider"]["aux_gain"])
+        null = ("no null" if figures["null_v"] is None else
+                f"null {figures['null_v']:.4f} V, {figures['null_ua']:.1f} uA at 27 C")
+        print(f"{corner['name']:<16} main a3 {figures['g3_off']:+.4f} A/V^3, aux g3 peak "
+              f"{figures['g3_ratio']:.2f} of the main's, {null}; wrote {path}")
+    return 0
+
+
 # ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
@@ -152,6 +172,10 @@ def main(argv=None):
             command.add_argument("--gds", default=None, help="GDS path (default build/gds/CELL.gds)")
             command.add_argument("--no-build", action="store_true", help="write the Tcl only")
 
+    command = commands.add_parser("char", help="characterise the sized stage at every corner")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--out", default="build/char", help="folder of the .npz files")
+
     command = commands.add_parser("size", help="least-area sizing, written to the sizing record")
     command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
     command.add_argument("--out", default=str(design.SIZING), help="sizing record")
@@ -170,6 +194,8 @@ def main(argv=None):
     try:
         if args.command == "size":
             return size(args)
+        if args.command == "char":
+            return characterise(args)
         data = design.load_sized(args.design, args.sizing)
         source = f"{design.DESIGN} and {design.SIZING}"
         if args.command == "netlist":

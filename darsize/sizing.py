@@ -493,7 +493,8 @@ def record_text(data, cand, found, source):
                                  ("high_null_ua", round(trim["high_null_ua"], 2))]))
 
     # predictions at each corner
-    parts.append("# predicted at each corner from the loaded coefficients")
+    parts.append("# predicted at each corner from the loaded coefficients; suppression at the\n"
+                 f"# best code, capped at {CEILING_DB:g} dB, and with the stage's aux device doubled")
     for corner in sets["char"]:
         name = corner["name"]
         rows = [("null_ua", round(found["nulls_ua"][name], 2))]

@@ -50,7 +50,13 @@ fix, covering test or run, and status.
      - Sizing acceptance test (predicted null within 30 mV of the transient
        IM3 minimum at tt, ss and ff). Comparison of the loaded DC a3 with a
        transient two-tone of the same stage, aux off.
-     - Not built yet, use case 1.
+     - Covered for the stage. darsize char characterises the whole stage
+       on the load line and takes g1, g2 and g3 by finite difference and by
+       polynomial fit, and stops where they disagree. The sizing acceptance
+       tests put the predicted null within 8.8, 9.5 and 12.3 mV of the
+       transient IM3L minimum and the aux-off IM3L within 0.65, 0.35 and
+       1.33 dB of 3/4 a3 A^3 at tt, ss and ff (run records, section 3). The
+       model fit comes with use case 5.
    * - R2
      - The doubled aux width fault is trimmed away. If the replica doubles
        with the device, the aux current per code is unchanged and suppression
@@ -66,8 +72,13 @@ fix, covering test or run, and status.
        (sections 1.1, 3.2 and 4.2).
      - Fault aux_width_doubled, which must fail spec:im3. Unit test of the
        prediction with a case just past the 3 dB margin.
-     - Not built yet. The prediction and its test come with use case 1, the
-       fault with use case 2 and the PTAT aux DAC with use case 3.
+     - In part. darsize size predicts the suppression with only the
+       stage's aux device doubled at each sign-off corner (7.3 dB at tt,
+       21.8 dB at ss and 1.2 dB at ff for the pick) and stops unless one
+       corner falls to 9 dB or less. The rule has a unit test just past its
+       3 dB margin. The sizing record keeps the aux replica as its own entry,
+       and the benches feed the replica a PTAT current. The fault comes with
+       use case 2 and the PTAT aux DAC with use case 3.
    * - R3
      - The main bias does not deliver its set current. DIBL lowers the mirror
        output current with Vsd even in weak inversion, so a plain diode
@@ -149,9 +160,12 @@ fix, covering test or run, and status.
        extracted stage at tt, ss and ff and over 40 mismatch samples, and the
        rows k, mu and k_mc are met in CI with mu least at about 1.055. The K
        and mu module has its own tests and a bench test on a network of
-       closed-form figures. The search constraint with its 0.05 margin is not
-       built yet (use case 1), nor is the table on the RC extraction of the
-       finished layout (use case 4).
+       closed-form figures. darsize size holds K and mu at 1.05 or more at
+       tt, ss, ff and the ss 85 C crossing with low R and C, at aux off and
+       the top code, with 20 fF from out to the main gate and 5 fF from out
+       to the aux gate added for wiring. The pick has K of 3.49 and mu of
+       1.056 at least. The table on the RC extraction of the finished layout
+       comes with use case 4.
    * - R8
      - S21 misses 0 dB at ss 85 C with low R and C (-0.31 dB at 2.5 mA), and
        raising the current to mend it puts idd at 2.92 to 3.13 mA at ff
@@ -165,8 +179,10 @@ fix, covering test or run, and status.
        benches print idd and s21 of the extracted stage at tt, ss and ff. The
        sp bench was run once outside CI at the ss 85 C crossing with low R
        and C, which gave S21 of 0.43 dB at 2.4 mA (run records, section 2).
-       The search that weighs the crossing against idd is not built yet (use
-       case 1).
+       darsize size takes the main width from S21 at that crossing with a
+       0.3 dB margin and checks idd at ff -40 C with the top code with a
+       0.1 mA margin. The pick has S21 of 0.44 dB at the crossing and 2.66 mA
+       at ff with the top code (sizing record).
    * - R9
      - The NF definition counted the noise of the bench load resistor, which
        reads 1.2 dB high, and the matched attenuator check would then read

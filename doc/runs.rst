@@ -164,3 +164,118 @@ the least of all corners, at aux off (R8). At 2.5 mA the same run gave
 at aux off at 10 MHz, where the nearly lossless drain sets it. The two-tone
 bench was not run at the crossings, and the sizing search that is to see them
 is not built yet, so the crossing study stays on the pending list.
+
+
+3 Sizing
+========
+
+3.1 Acceptance against settled transients
+-----------------------------------------
+
+The sizing acceptance tests were run with the command below on the tree of
+commit af00e92, with the sizing record of that commit (main 35 fingers, aux
+18 fingers). Each predicted null comes from the loaded coefficients of
+`darsize char`. The transient minimum comes from five settled two-tone runs
+of the schematic stage at the predicted null and at 15 and 30 mV on each
+side, with the in-phase and quadrature parts of IM3L fitted by quadratics.
+The aux-off IM3L is compared with 3/4 a3 A^3 into the 50 ohm load, where A is
+the simulated amplitude of one tone at the main gate.
+
+::
+
+   pytest -q -s tests/test_sizing_acceptance.py
+
+The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted null
+     - Transient minimum
+     - Error (limit 30 mV)
+     - a3
+     - Gate amplitude
+     - Aux-off IM3L error (limit 3 dB)
+   * - tt
+     - 0.5306 V
+     - 0.5395 V
+     - +8.8 mV
+     - -0.0773 A/V^3
+     - 9.23 mV
+     - +0.65 dB
+   * - ss
+     - 0.5596 V
+     - 0.5691 V
+     - +9.5 mV
+     - -0.0711 A/V^3
+     - 10.03 mV
+     - +0.35 dB
+   * - ff
+     - 0.5142 V
+     - 0.5265 V
+     - +12.3 mV
+     - -0.0838 A/V^3
+     - 8.31 mV
+     - +1.33 dB
+
+The transient null lies 9 to 12 mV above the predicted one at all three
+corners. The runs use the full 500 ns pre-roll, so no shortened pre-roll
+was tested.
+
+3.2 Search against a brute-force grid
+-------------------------------------
+
+The search and a brute-force grid over the same candidates (main 24 to 44
+fingers and aux 6 to 24 fingers, wherever the layout rows divide them) were
+run in one invocation at tt only, with the command below on the tree of
+commit af00e92, 8 simulations side by side. At one corner the trim range is
+the tt null widened by 20 % each way, which stands in for the corners,
+crossings and mismatch in both.
+
+::
+
+   darsize size --corners tt --grid --jobs 8
+
+The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Candidates checked
+     - Least gate area
+     - Pick
+     - Wall time
+   * - search
+     - 10 widths by bisection, then 1 full check
+     - 129.00 um2
+     - main 24, aux 12 fingers
+     - 17 s
+   * - grid
+     - 180
+     - 129.00 um2
+     - main 24, aux 12 fingers
+     - 682 s
+
+The search's area equals the grid's least area (ratio 1.000) in 0.025 of
+the grid's time. The grid checks one candidate at a time, so it used one
+core for most of its run, and the ratio of times is not a ratio of core
+time.
+
+3.3 Sizing at every corner
+--------------------------
+
+`darsize size` on the tree of commit af00e92 picked main 35 fingers and aux
+18 fingers (gate area 188.5 um2). The sizing record holds the nulls, the
+trim codes and the predictions. S21 at the ss 85 C crossing with low R and C
+sets the main width (0.44 dB with a 0.3 dB margin), and the aux g3 peak at
+ss sets the aux width (1.32 of the main's, against 1.3). The 40 mismatch
+samples at tt put the null between 34.3 and 78.2 uA, which is wider than
+the spread over the corners and crossings (34.1 to 74.5 uA). The run took
+78 s of wall time and 6.0 core-minutes on 8 cores.
+
+`darsize char` on the same tree gives the aux g3 peak at each corner. It is
+least at ff, 85 C and 0.76 V (1.23 of the main's), below the 1.3 that the
+sizing rule asks at ss 85 C (1.32), where the rule is checked. A null
+still exists there.
