@@ -114,6 +114,7 @@ def divider(data, corner, aux_ua, folder):
     netlist = spice.render(f"{data['cell']}.spice.j2", source="darsize char", **data)
     deck = spice.render("divider.sp.j2", header=spice.model_header(corner), netlist=netlist,
                         corner=corner, main=data["main"], aux=data["aux"],
+                        aux_replica=data["aux_replica"],
                         main_ua=f"{data['drive']['main_ma'] / data['main']['fingers'] * 1e3:.6f}",
                         aux_ua_per_finger=f"{aux_ua / data['aux']['fingers']:.6f}",
                         f0_hz=data["sp"]["f0_hz"])

@@ -99,9 +99,15 @@ def load(path=DESIGN):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
     try:
-        return check(data)
+        check(data)
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
+
+    # the bench replica of the aux bias is one finger of the aux device
+    aux = data["aux"]
+    data["aux_replica"] = {"model": aux["model"], "w_um": aux["w_um"], "l_um": aux["l_um"],
+                           "fingers": 1}
+    return data
 
 
 # ------------------------------------------------------------------
@@ -153,7 +159,7 @@ def load_sized(path=DESIGN, sizing=SIZING):
         raise DesignError(f"{sizing}: {error}") from None
     try:
         for name in ("main", "aux"):
-            for key in ("fingers", "rows"):
+            for key in ("model", "w_um", "l_um", "fingers", "rows"):
                 data[name][key] = record[name][key]
         data["drive"]["aux_ua"] = record["trim"]["aux_ua"]
         data["aux_replica"] = record["aux_replica"]

@@ -11,18 +11,35 @@ import numpy as np
 from darsize import spice, twotone
 
 
-def twotone_deck(data, corner, iaux_ua, netlist, source):
-    """The two-tone deck with one corner's models and a netlist in line."""
-    deck = spice.render("twotone.sp.j2", source=source, **data)
-    deck = deck.replace("{vdd}", f"{corner['vdd']}").replace("{iaux_ua}", f"{iaux_ua:.4f}")
-    head = spice.model_header(corner) + netlist + "\n"
-    return deck.replace("\nxdut", "\n" + head + "xdut", 1)
+def twotone_deck(data, levels_ua, accuracy, head, source):
+    """Two-tone runs at each aux level, with models and cells in line."""
+    deck = spice.render("twotone.sp.j2", source=source, levels=[f"{x:.4f}" for x in levels_ua],
+                        accuracy=accuracy, **data)
+    return deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
+
+
+def analyse(data, folder, index, accuracy):
+    """Tone and IM3 figures of one level's wave file."""
+    tones = data["twotone"]
+    wave = Path(folder) / f"twotone_{index}.txt"
+    window = (accuracy["start_s"], accuracy["stop_s"], accuracy["step_s"])
+    load = twotone.window(*twotone.read_wave(wave, 1), *window)
+    gate = twotone.window(*twotone.read_wave(wave, 2), *window)
+    figures = twotone.im3(load, accuracy["step_s"], tones["f1_hz"], tones["f2_hz"])
+    figures["gate_v"] = twotone.tone(gate, accuracy["step_s"], tones["f1_hz"])[0]
+
+    # IM3L as a phasor against the fundamentals, for the null search
+    amplitude = 10.0 ** ((figures["im3l_dbm"] - 10.0) / 20.0)
+    figures["im3l_phasor"] = amplitude * np.exp(1j * np.radians(figures["im3l_phase_deg"]))
+    return figures
 
 
 def run_twotone(data, corner, iaux_ua, netlist, folder, source="darsize"):
     """One settled run: tone and IM3 figures, gate amplitude and times."""
     folder = Path(folder)
-    path = spice.write(folder / "twotone.sp", twotone_deck(data, corner, iaux_ua, netlist, source))
+    head = spice.model_header(corner) + f".param vdd={corner['vdd']}\n" + netlist
+    deck = twotone_deck(data, [iaux_ua], data["twotone"], head, source)
+    path = spice.write(folder / "twotone.sp", deck)
 
     start = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -31,15 +48,4 @@ def run_twotone(data, corner, iaux_ua, netlist, folder, source="darsize"):
     times = {"wall_s": time.monotonic() - start,
              "cpu_s":  (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)}
 
-    tones = data["twotone"]
-    wave = folder / "twotone_load.txt"
-    window = (tones["start_s"], tones["stop_s"], tones["step_s"])
-    load = twotone.window(*twotone.read_wave(wave, 1), *window)
-    gate = twotone.window(*twotone.read_wave(wave, 2), *window)
-    figures = twotone.im3(load, tones["step_s"], tones["f1_hz"], tones["f2_hz"])
-    figures["gate_v"] = twotone.tone(gate, tones["step_s"], tones["f1_hz"])[0]
-
-    # IM3L as a phasor against the fundamentals, for the null search
-    amplitude = 10.0 ** ((figures["im3l_dbm"] - 10.0) / 20.0)
-    figures["im3l_phasor"] = amplitude * np.exp(1j * np.radians(figures["im3l_phase_deg"]))
-    return figures, times
+    return analyse(data, folder, 0, data["twotone"]), times

@@ -7,13 +7,13 @@
 # ------------------------------------------------------------------
 
 set main_model   sky130_fd_pr__nfet_01v8_lvt
-set main_w       10.0
+set main_w       10
 set main_l       0.5
 set main_nf      7
 set main_rows    5
 
 set aux_model    sky130_fd_pr__nfet_01v8_lvt
-set aux_w        5.0
+set aux_w        5
 set aux_l        0.15
 set aux_nf       9
 set aux_rows     2

@@ -63,7 +63,14 @@ def test_committed_design_loads():
 
 
 def test_unedited_variant_loads(tmp_path):
-    assert design.load(write_variant(tmp_path, committed())) == committed()
+    loaded  = design.load(write_variant(tmp_path, committed()))
+    replica = loaded.pop("aux_replica")
+    assert loaded == committed()
+
+    # the bench replica is one finger of the aux device
+    aux = committed()["aux"]
+    assert replica == {"model": aux["model"], "w_um": aux["w_um"], "l_um": aux["l_um"],
+                       "fingers": 1}
 
 
 # ------------------------------------------------------------------

@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------
+# test_twotone_accuracy.py  bench run settings against the settled run
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from darsize import design, runs, sizing, spice
+
+DATA    = design.load_sized()
+CORNER  = {c["name"]: c for c in design.corners()}["tt"]
+NETLIST = spice.render("ds_preamp.spice.j2", source="test", **DATA)
+LIMIT   = 1.0
+
+
+@pytest.fixture(scope="module")
+def null_code(tmp_path_factory):
+    simulations = sizing.Runs(DATA, tmp_path_factory.mktemp("char"))
+    figures = simulations.characterise(DATA, CORNER)
+    levels = np.array(DATA["drive"]["aux_ua"])
+    return float(levels[np.argmin(np.abs(levels - figures["null_ua"]))])
+
+
+def im3l_dbm(tmp_path, level, accuracy, name):
+    head = spice.model_header(CORNER) + f".param vdd={CORNER['vdd']}\n" + NETLIST
+    folder = tmp_path / name
+    deck = runs.twotone_deck(DATA, [level], accuracy, head, "test")
+    spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
+    return runs.analyse(DATA, folder, 0, accuracy)["im3l_dbm"]
+
+
+# The full runs of the twotone bench take a 20 ps step against the settled
+# run's 10 ps; both keep the 500 ns pre-roll.
+@pytest.mark.parametrize("where", ["aux_off", "null_code"])
+def test_full_step_matches_settled(tmp_path, null_code, where):
+    level = 0.0 if where == "aux_off" else null_code
+    settled = im3l_dbm(tmp_path, level, DATA["twotone"], "settled")
+    full = im3l_dbm(tmp_path, level, DATA["twotone"]["full"], "full")
+    print(f"\n{where} ({level:g} uA): settled {settled:.2f} dBm, full {full:.2f} dBm")
+    assert abs(full - settled) <= LIMIT
