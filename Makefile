@@ -27,17 +27,20 @@ views: $(VENV)/.installed
 check: test rebuild signoff
 
 test: $(VENV)/.installed
-	pytest -q
+	@start=$$(date +%s); pytest -q; status=$$?; \
+	echo "time: pytest $$(( $$(date +%s) - start )) s"; exit $$status
 
 rebuild: $(VENV)/.installed
 	rm -rf $(REBUILT)
-	darsize size --out $(REBUILT)/$(SIZING)
+	@start=$$(date +%s); darsize size --out $(REBUILT)/$(SIZING); status=$$?; \
+	echo "time: darsize size $$(( $$(date +%s) - start )) s"; exit $$status
 	darsize --sizing $(REBUILT)/$(SIZING) netlist --out $(REBUILT)
 	darsize --sizing $(REBUILT)/$(SIZING) layout  --out $(REBUILT)
 	darsize --sizing $(REBUILT)/$(SIZING) benches --out $(REBUILT)
 
 signoff: rebuild
-	signoff run $(CONFIG)
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	echo "time: signoff run $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from darsize import char, design, post, spice
+from darsize import runs as twotone_runs
 
 KELVIN     = 273.15
 PTAT_T0    = 300.15
@@ -123,10 +124,31 @@ def g3_at_codes(figures, levels_ua, aux_scale=1.0):
         if not code_ua[0] <= level <= code_ua[-1]:
             raise SizingError(f"{figures['corner']}: code of {level:g} uA lies outside the "
                               f"characterised aux bias ({code_ua[0]:.3g} to {code_ua[-1]:.3g} uA)")
-        vba = float(np.interp(level, code_ua, figures["vba"]))
+        vba = float(np.interp(level, code_ua, figures["vba"])) - figures.get("offset_v", 0.0)
         values.append(figures["g3_off"] + aux_scale * float(np.interp(vba, figures["vba"],
                                                                      figures["aux_g3"])))
     return np.array(values)
+
+
+# ------------------------------------------------------------------
+# two-tone offset of the null
+# ------------------------------------------------------------------
+
+# Corners without a two-tone run of their own take the offset of the
+# sign-off corner of the same devices.
+OFFSET_FROM = {"ss_cold": "ss", "ss_hot_lowrc": "ss", "ff_hot_low": "ff", "ff_hot": "ff",
+               "ff_cold_highrc": "ff", "sf": "tt", "fs": "tt"}
+
+
+def shifted(figures, offset_v):
+    """Figures whose g3 curve sits offset_v higher in aux bias, as the two-tone run finds."""
+    result = dict(figures, offset_v=offset_v)
+    if figures["null_v"] is not None:
+        null_v = figures["null_v"] + offset_v
+        result["null_v"] = null_v
+        result["null_ua"] = (char.interpolate(null_v, figures["vba"], figures["code_ua"])
+                             if figures["vba"][0] <= null_v <= figures["vba"][-1] else None)
+    return result
 
 
 def suppression_db(figures, levels_ua, aux_scale=1.0):
@@ -194,7 +216,7 @@ class Runs:
     def __init__(self, data, root, jobs=None):
         self.data = data
         self.root = Path(root)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
         self.count = 0
         self.cache = {}
 
@@ -249,6 +271,30 @@ class Runs:
             self.count += 1
         return self.cache[key]
 
+    def offset(self, cand, corner, figures):
+        """Aux bias of the two-tone IM3L minimum less the predicted null."""
+        key = ("offset", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"])
+        if key not in self.cache:
+            if figures["null_v"] is None:
+                raise SizingError(f"{corner['name']}: no null to check by two-tone runs")
+            search = self.data["search"]
+            netlist = spice.render(f"{cand['cell']}.spice.j2", source="darsize size", **cand)
+            allowance = (f"cwire1 out gm {search['wiring_gm_out_ff']}f\n"
+                         f"cwire2 out ga {search['wiring_ga_out_ff']}f\n")
+            netlist = netlist.replace(".ends", "* wiring allowance\n" + allowance + ".ends")
+            head = spice.model_header(corner) + f".param vdd={corner['vdd']}\n" + netlist
+            vba = [figures["null_v"] + step for step in search["offset_sweep_v"]]
+            levels = [float(np.interp(v, figures["vba"], figures["code_ua"])) for v in vba]
+            folder = self._folder("offset", f"m{key[1]}_a{key[2]}", corner["name"])
+            accuracy = cand["twotone"]["full"]
+            deck = twotone_runs.twotone_deck(cand, levels, accuracy, head, "darsize size")
+            spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
+            phasors = [twotone_runs.analyse(cand, folder, k, accuracy)["im3l_phasor"]
+                       for k in range(len(levels))]
+            self.cache[key] = transient_null(vba, phasors) - figures["null_v"]
+            self.count += 1
+        return self.cache[key]
+
     def many(self, calls):
         """Run (method, args) pairs side by side; results in order."""
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
@@ -285,7 +331,7 @@ def s21_ok(runs, cand, sets, limits, top_ua):
     return least >= limits["s21"][0] + margin, least
 
 
-def check(runs, cand, sets, limits, spread_ua=0.0, samples=()):
+def check(runs, cand, sets, limits, spread_ua=0.0, samples=(), two_tone=True):
     """Every sizing constraint of a candidate; (passed, findings)."""
     search = runs.data["search"]
     found = {"main_fingers": cand["main"]["fingers"], "aux_fingers": cand["aux"]["fingers"],
@@ -294,6 +340,22 @@ def check(runs, cand, sets, limits, spread_ua=0.0, samples=()):
     corners = sets["char"]
     figures = runs.many([(runs.characterise, (cand, c)) for c in corners])
     figures += runs.many([(runs.characterise, (cand, sets["mismatch"], seed)) for seed in samples])
+
+    # the two-tone null of each sign-off corner moves its own and its kin's curves
+    found["offset_v"] = {}
+    if two_tone:
+        signoff = [f for f in figures if f["seed"] is None and f["corner"] in
+                   {c["name"] for c in sets["signoff"]}]
+        if any(f["null_v"] is None for f in signoff):
+            return False, dict(found, nulls_ua={}, reason="no g3 null at a sign-off corner")
+        offsets = runs.many([(runs.offset, (cand, next(c for c in sets["signoff"]
+                                                       if c["name"] == f["corner"]), f))
+                             for f in signoff])
+        found["offset_v"] = {f["corner"]: o for f, o in zip(signoff, offsets)}
+        kin = lambda f: found["offset_v"][f["corner"] if f["seed"] is None and f["corner"] in
+                                          found["offset_v"] else
+                                          OFFSET_FROM.get(f["corner"], "tt")]
+        figures = [shifted(f, kin(f)) for f in figures]
     by_name = {f["corner"]: f for f in figures if f["seed"] is None}
     found["nulls_ua"] = {(f["corner"] if f["seed"] is None else f"{f['corner']} sample {f['seed']}"):
                          f["null_ua"] for f in figures}
@@ -403,7 +465,7 @@ def search(data, runs, only=None, spread_ua=0.0, log=print):
     tried = []
     for pair in order:
         cand = sized(data, *pair)
-        passed, found = check(runs, cand, sets, limits, spread_ua)
+        passed, found = check(runs, cand, sets, limits, spread_ua, two_tone=not only)
         tried.append(found)
         log(f"  main {pair[0]:3d}, aux {pair[1]:3d}: "
             f"{'passes' if passed else 'fails, ' + found['reason']}")
@@ -422,7 +484,7 @@ def grid(data, runs, only, spread_ua, log=print):
     for main in mains:
         for aux in auxes:
             cand = sized(data, main, aux)
-            passed, found = check(runs, cand, sets, limits, spread_ua)
+            passed, found = check(runs, cand, sets, limits, spread_ua, two_tone=False)
             count += 1
             if passed and (best is None or found["gate_area_um2"] < best["gate_area_um2"]):
                 best = found
@@ -493,11 +555,14 @@ def record_text(data, cand, found, source):
                                  ("high_null_ua", round(trim["high_null_ua"], 2))]))
 
     # predictions at each corner
-    parts.append("# predicted at each corner from the loaded coefficients; suppression at the\n"
-                 f"# best code, capped at {CEILING_DB:g} dB, and with the stage's aux device doubled")
+    parts.append("# predicted at each corner from the loaded coefficients, moved in aux bias by\n"
+                 "# the two-tone offset of the null (a crossing takes its kin's); suppression\n"
+                 f"# at the best code, capped at {CEILING_DB:g} dB, and with the stage's aux device doubled")
     for corner in sets["char"]:
         name = corner["name"]
         rows = [("null_ua", round(found["nulls_ua"][name], 2))]
+        if name in found["offset_v"]:
+            rows.append(("two_tone_offset_mv", round(found["offset_v"][name] * 1e3, 1)))
         if name in found["suppression_db"]:
             rows += [("suppression_db", round(found["suppression_db"][name], 1)),
                      ("doubled_aux_db", round(found["doubled_db"][name], 1))]
