@@ -115,7 +115,8 @@ def noise_bench(data):
 
     lines = [f"nf_db = {value:.4f}",
              f"* noise at code {best} ({levels[best]:g} uA at 27 C), share of output noise power:"]
-    for group, share in noise.breakdown(contributions, noise.DS_PREAMP_GROUPS):
+    groups = noise.netlist_groups(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    for group, share in noise.breakdown(contributions, groups):
         lines.append(f"*   {group} {share:.1f} %")
     return lines
 

@@ -165,3 +165,30 @@ def breakdown(contributions, groups=DS_PREAMP_GROUPS):
         raise NoiseError("no device noise to break down")
     shares = [(group, 100.0 * p / whole) for group, p in power.items()]
     return sorted(shares, key=lambda item: -item[1])
+
+
+# ------------------------------------------------------------------
+# groups of an extracted netlist
+# ------------------------------------------------------------------
+
+def netlist_groups(netlist_text, instance="xdut"):
+    """Stage groups by device kind, for a netlist whose devices carry no role in their names."""
+    groups = {"source": ["rsrc"], "main device": [], "aux device": [],
+              "termination and damping resistors": [], "gate bias resistors": [],
+              "bench bias replicas": ["xrep", "xarep"]}
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        name = f"{instance}.{fields[0].lower()}"
+        model = next((f for f in fields[1:] if f.startswith("sky130_fd_pr__")), "")
+        length = next((f[2:] for f in fields if f.startswith("l=")), "")
+        if model.startswith("sky130_fd_pr__nfet"):
+            groups["main device" if float(length) >= 0.3 else "aux device"].append(name)
+        elif model.startswith("sky130_fd_pr__res_high_po_5p73"):
+            groups["termination and damping resistors"].append(name)
+        elif model.startswith("sky130_fd_pr__res_high_po"):
+            groups["gate bias resistors"].append(name)
+    if not groups["main device"]:
+        raise NoiseError("no main device in the netlist")
+    return groups

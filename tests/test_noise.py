@@ -223,3 +223,30 @@ def test_stage_deck_keeps_bench_noise_out():
     assert "eba    vba   0     arepf 0" in deck
     assert f"noise v(load) vsrc lin 1 {data['sp']['f0_hz']} {data['sp']['f0_hz']} 1" in deck
     assert "\nxdut   in out vbm vba 0 ds_preamp" in deck
+
+
+# ------------------------------------------------------------------
+# groups of an extracted netlist
+# ------------------------------------------------------------------
+
+EXTRACTED = """.subckt ds_preamp in out vbm vba vss
+X0 vss gm out vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 w=10 l=0.5
+X7 out ga vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 w=5 l=0.15
+X2 vss in vss sky130_fd_pr__res_high_po_5p73 l=2.46
+X9 gm vbm vss sky130_fd_pr__res_high_po_0p35 l=4.06
+X10 gm in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+.ends
+"""
+
+
+def test_netlist_groups_by_device_kind():
+    groups = noise.netlist_groups(EXTRACTED)
+    assert groups["main device"] == ["xdut.x0"]
+    assert groups["aux device"] == ["xdut.x7"]
+    assert groups["termination and damping resistors"] == ["xdut.x2"]
+    assert groups["gate bias resistors"] == ["xdut.x9"]
+
+
+def test_netlist_groups_without_main_device_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.netlist_groups(EXTRACTED.replace("l=0.5", "l=0.15"))
