@@ -89,15 +89,20 @@ def check(data):
     return data
 
 
-def load(path=DESIGN):
+def read_toml(path, missing):
+    """A TOML file as a dict; DesignError naming the file when it can't be read."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
+        raise DesignError(f"{path}: {missing}") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
+
+
+def load(path=DESIGN):
+    data = read_toml(path, "no such design file")
     try:
         check(data)
     except DesignError as error:
@@ -115,14 +120,7 @@ def load(path=DESIGN):
 # ------------------------------------------------------------------
 
 def _corner_list(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    corners = read_toml(path, "no such file").get("corner", [])
     for corner in corners:
         for key in ("name", "process", "vdd", "temp"):
             if key not in corner:
@@ -149,14 +147,7 @@ def corners(limits=LIMITS, crossings=CROSSINGS):
 def load_sized(path=DESIGN, sizing=SIZING):
     """The design with the sizing record's devices and trim codes over it."""
     data = load(path)
-    sizing = Path(sizing)
-    try:
-        with sizing.open("rb") as handle:
-            record = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{sizing}: no sizing record (run darsize size)") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{sizing}: {error}") from None
+    record = read_toml(sizing, "no sizing record (run darsize size)")
     try:
         for name in ("main", "aux"):
             for key in ("model", "w_um", "l_um", "fingers", "rows"):

@@ -97,6 +97,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=None,
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--design", default=str(design.DESIGN))
+    parser.add_argument("--sizing", default=str(design.SIZING))
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -104,7 +105,7 @@ def main(argv=None):
         print("darsize post: no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        data = design.load(args.design)
+        data = design.load_sized(args.design, args.sizing)
         lines = post_sp(folder, data)
     except (PostError, design.DesignError, ValueError, OSError) as error:
         print(f"darsize post: {error}", file=sys.stderr)

@@ -72,13 +72,19 @@ fix, covering test or run, and status.
        (sections 1.1, 3.2 and 4.2).
      - Fault aux_width_doubled, which must fail spec:im3. Unit test of the
        prediction with a case just past the 3 dB margin.
-     - In part. darsize size predicts the suppression with only the
+     - Still open. darsize size predicts the suppression with only the
        stage's aux device doubled at each sign-off corner (7.3 dB at tt,
-       21.8 dB at ss and 1.2 dB at ff for the pick) and stops unless one
-       corner falls to 9 dB or less. The rule has a unit test just past its
-       3 dB margin. The sizing record keeps the aux replica as its own entry,
-       and the benches feed the replica a PTAT current. The fault comes with
-       use case 2 and the PTAT aux DAC with use case 3.
+       19.7 dB at ss and 3.7 dB at ff for the pick) and stops unless one
+       corner falls to 9 dB or less, and the rule has a unit test just past
+       its 3 dB margin. The patch aux_width_doubled doubles the aux width in
+       the sizing record and leaves the replica alone. On the extracted
+       block the doubled aux still reaches 13.9, 29.7 and 17.4 dB at tt, ss
+       and ff (run records, section 4), so spec:im3 does not fail, and the
+       prediction is 6.6 dB optimistic at tt. The trim range, which covers
+       a 2.3 to 1 spread of the null over the corners, the crossings and
+       mismatch, still re-cancels the doubled aux. The fault therefore runs
+       only at a release and stays on the pending list with these figures.
+       The PTAT aux DAC comes with use case 3.
    * - R3
      - The main bias does not deliver its set current. DIBL lowers the mirror
        output current with Vsd even in weak inversion, so a plain diode
@@ -125,11 +131,17 @@ fix, covering test or run, and status.
        extracted block (sections 3.3 and 5).
      - CI time printed by the CI job. Test that the short form gives the
        settled null within 1 dB.
-     - In part. One settled two-tone run of the extracted stage was timed
-       at about 20 s of one core (run records, section 1). The twotone bench,
-       the coarse ranking and the pre-roll test are not built yet (use case
-       2). The two-core budget stays on the pending list until it is
-       measured.
+     - Covered. The gate bias time constant is about 50 ns. The twotone
+       bench ranks all 16 codes with coarse runs (50 ps step, reltol 1e-4)
+       and repeats aux off and the best three with full runs (20 ps step,
+       reltol 1e-6), all with the 500 ns pre-roll. A test shows the full
+       runs within 0.05 dB of the settled 10 ps run at aux off and at the
+       null code, and a test shows that the coarse ranking never reports
+       more suppression than full runs of every code, on a case where the
+       two ranks differ. No shortened pre-roll is used. The noise bench
+       takes its code from the same ranking. CI prints the time of each
+       stage and each check, and the budget is in the run records
+       (section 5).
    * - R6
      - The half-width LSB mirror fault does not fail DNL. A pfet of half the
        width falls in another model bin and gives 0.60 to 0.77 of the unit
@@ -194,7 +206,12 @@ fix, covering test or run, and status.
        check is kept, and the stretch row is printed as unmet with its noise
        breakdown (section 2.3).
      - Attenuator test of the NF code. Stretch row nf_stretch printed.
-     - Not built yet, use case 2.
+     - Covered. The noise bench runs with a noiseless load and prints
+       nf_db, 8.59 to 8.72 dB at tt, ss and ff, so the stretch row is
+       printed as missed. CI prints its breakdown (main device 69 %, source
+       13.5 %, termination and damping resistors 13 %, aux 3 % at tt). The
+       noise code has a test on matched pi and tee attenuators, whose NF
+       equals their loss.
 
 
 2 Second review of the plan

@@ -266,16 +266,74 @@ time.
 3.3 Sizing at every corner
 --------------------------
 
-`darsize size` on the tree of commit af00e92 picked main 35 fingers and aux
-18 fingers (gate area 188.5 um2). The sizing record holds the nulls, the
-trim codes and the predictions. S21 at the ss 85 C crossing with low R and C
-sets the main width (0.44 dB with a 0.3 dB margin), and the aux g3 peak at
-ss sets the aux width (1.32 of the main's, against 1.3). The 40 mismatch
-samples at tt put the null between 34.3 and 78.2 uA, which is wider than
-the spread over the corners and crossings (34.1 to 74.5 uA). The run took
-78 s of wall time and 6.0 core-minutes on 8 cores.
+`darsize size` on the tree of commit ad0ad23 picked main 35 fingers and aux
+18 fingers (gate area 188.5 um2). S21 at the ss 85 C crossing with low R and
+C sets the main width (0.44 dB with a 0.3 dB margin), and the aux g3 peak at
+ss sets the aux width (1.32 of the main's, against 1.3). Six or seven
+settled two-tone runs of the schematic stage around each sign-off null put
+the two-tone null 10.7, 11.7 and 14.9 mV above the predicted one at tt, ss
+and ff. The sizing record moves every null by that offset before it plans
+the trim codes, because the first trim plan (commit af00e92), which did
+not, left the ss null above the top code on the extracted block in the
+sign-off run of commit 85fbae0. With the
+offset, the nulls of the corners, the crossings and the 40 mismatch samples
+lie between 44.3 and 100.2 uA, and the codes run from 39.8 to 105.8 uA in
+steps of 4.4 uA. The run took 2 minutes of wall time and 8.4 core-minutes
+on 8 cores.
 
 `darsize char` on the same tree gives the aux g3 peak at each corner. It is
 least at ff, 85 C and 0.76 V (1.23 of the main's), below the 1.3 that the
 sizing rule asks at ss 85 C (1.32), where the rule is checked. A null
 still exists there.
+
+
+4 Twotone and noise benches
+===========================
+
+The whole sign-off ran with `make check` on the tree of commit ad0ad23, and
+the aux width fault ran in a copy of it. The twotone and noise benches ran
+on the extracted block. The results at the sign-off corners are listed in
+the following table. Codes count from 0 at 39.8 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Suppression (limit 12 dB)
+     - Best code
+     - Suppression with the aux doubled
+     - Its best code
+     - NF
+   * - tt
+     - 34.2 dB
+     - 5
+     - 13.9 dB
+     - 0
+     - 8.70 dB
+   * - ss
+     - 41.0 dB
+     - 12
+     - 29.7 dB
+     - 1
+     - 8.59 dB
+   * - ff
+     - 26.0 dB
+     - 2
+     - 17.4 dB
+     - 2
+     - 8.72 dB
+
+Every one of the 40 mismatch samples at tt reaches 12 dB, so the stretch
+row im3_mc_stretch is met, and the stretch row im3_tt_stretch is met at
+34.2 dB. The noise figure misses the 8 dB stretch row at every corner. At
+tt the main device gives 69 % of the output noise power, the source 13.5 %,
+the termination and damping resistors 13 %, the aux device 3 % and the gate
+bias resistors 1 %.
+
+With the stage's aux device doubled, no sign-off corner falls below 12 dB,
+so the fault is not caught. At tt the doubled aux leaves its least IM3L at
+the lowest code, 13.9 dB below aux off, where darsize size predicted 7.3 dB.
+At ff the doubled aux gives nearly the same IM3L over codes 0 to 7 (a
+plateau about 17 dB down) with its best code where the nominal stage has
+its null, which the static model of the loaded coefficients does not
+explain. This was not studied further.
