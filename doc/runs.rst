@@ -337,3 +337,46 @@ At ff the doubled aux gives nearly the same IM3L over codes 0 to 7 (a
 plateau about 17 dB down) with its best code where the nominal stage has
 its null, which the static model of the loaded coefficients does not
 explain. This was not studied further.
+
+
+5 CI time
+=========
+
+.ci/run ran on a clean clone of commit ca7ab02 with an empty HOME, held to
+two cores of the 8-core machine by `taskset -c 0,1`. It passed with the
+verdict SIGNOFF OPEN in 2,328 s (38.8 minutes). The time of each stage is
+listed in the following table. The budget in core-minutes is the wall time
+times the two cores, which is an upper bound because a stage does not keep
+both cores busy all the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time on 2 cores
+     - Budget, core-minutes
+   * - set-up and view rebuild
+     - 18 s
+     - 0.6
+   * - pytest, with the sizing acceptance and step tests
+     - 224 s
+     - 7.5
+   * - darsize size
+     - 264 s
+     - 8.8
+   * - signoff spec (op, sp, twotone and noise at tt, ss and ff and 40 samples)
+     - 1,821 s
+     - 60.7
+   * - signoff drc, lvs, pex, lock and rebuilt
+     - 9 s
+     - 0.3
+   * - total
+     - 2,328 s
+     - 77.6
+
+The twotone bench is the lever. Each corner or sample ranks 16 codes with
+coarse runs and repeats aux off and three codes with full runs, about 76 s
+of one core on the extracted stage. The aux width fault was not in this run,
+because it runs only at a release, and its three twotone runs would add
+about 4 core-minutes. The bias generator is not built yet, and its benches
+and its share of the twotone runs will add to this budget.
