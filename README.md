@@ -21,12 +21,16 @@ the virtual environment .venv with the Python packages of pyproject.toml
 
 | Command | Does |
 | --- | --- |
-| `make` | main job: sizes the stage (`darsize size` writes design/ds_preamp.sizing.toml), writes cells/ds_preamp.spice, layout/ds_preamp.tcl and benches/*.sp from the design file and the sizing record, and builds build/gds/ds_preamp.gds in batch Magic |
+| `make` | main job: sizes the stage (`darsize size` writes design/ds_preamp.sizing.toml), characterises the pick (`darsize char` writes build/char/*.npz), writes cells/ds_preamp.spice, layout/ds_preamp.tcl and benches/*.sp from the design file and the sizing record, and builds build/gds/ds_preamp.gds in batch Magic |
 | `make check` | runs pytest, sizes the stage again and rebuilds every view into build/rebuilt, runs `signoff run signoff/ds_preamp.toml` whole and prints signoff/pending |
 
 `bash .ci/run` is the CI job. It checks that the tools are present, calls
-`make check` and prints signoff/pending and its own elapsed time. Every
-ngspice run is one thread (OMP_NUM_THREADS=1) in its own run folder.
+`make check`, and prints the time of each stage and each signoff check, the
+noise breakdown, signoff/pending and its own elapsed time. Every ngspice
+run is one thread in its own run folder. ngspice starts two threads unless
+its start-up lines say `set num_threads=1`, which the sign-off
+configuration and darsize's own runs give; OMP_NUM_THREADS=1 alone does not
+hold it to one.
 
 ## 2 Sign-off
 
