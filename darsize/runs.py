@@ -11,6 +11,11 @@ import numpy as np
 from darsize import spice, twotone
 
 
+def corner_head(corner, netlist):
+    """Models, temperature and supply of one corner, then the cells."""
+    return spice.model_header(corner) + f".param vdd={corner['vdd']}\n" + netlist
+
+
 def twotone_deck(data, levels_ua, accuracy, head, source):
     """Two-tone runs at each aux level, with models and cells in line."""
     deck = spice.render("twotone.sp.j2", source=source, levels=[f"{x:.4f}" for x in levels_ua],
@@ -37,8 +42,7 @@ def analyse(data, folder, index, accuracy):
 def run_twotone(data, corner, iaux_ua, netlist, folder, source="darsize"):
     """One settled run: tone and IM3 figures, gate amplitude and times."""
     folder = Path(folder)
-    head = spice.model_header(corner) + f".param vdd={corner['vdd']}\n" + netlist
-    deck = twotone_deck(data, [iaux_ua], data["twotone"], head, source)
+    deck = twotone_deck(data, [iaux_ua], data["twotone"], corner_head(corner, netlist), source)
     path = spice.write(folder / "twotone.sp", deck)
 
     start = time.monotonic()

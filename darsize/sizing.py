@@ -249,20 +249,23 @@ class Runs:
             self.count += 2
         return self.cache[key]
 
+    def wired_netlist(self, cand):
+        """The candidate's netlist with the wiring allowance from out to both gates."""
+        search = self.data["search"]
+        netlist = spice.render(f"{cand['cell']}.spice.j2", source="darsize size", **cand)
+        allowance = (f"cwire1 out gm {search['wiring_gm_out_ff']}f\n"
+                     f"cwire2 out ga {search['wiring_ga_out_ff']}f\n")
+        return netlist.replace(".ends", "* wiring allowance\n" + allowance + ".ends")
+
     def sp(self, cand, corner, top_ua):
         """Worst S21, S11, K and mu over aux off and the top code, with wiring allowance."""
         key = ("sp", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"], top_ua)
         if key not in self.cache:
             run = copy.deepcopy(cand)
             run["drive"]["aux_ua"] = [top_ua]
-            netlist = spice.render(f"{cand['cell']}.spice.j2", source="darsize size", **cand)
-            search = self.data["search"]
-            allowance = (f"cwire1 out gm {search['wiring_gm_out_ff']}f\n"
-                         f"cwire2 out ga {search['wiring_ga_out_ff']}f\n")
-            netlist = netlist.replace(".ends", "* wiring allowance\n" + allowance + ".ends")
+            head = twotone_runs.corner_head(corner, self.wired_netlist(cand))
             deck = spice.render("sp.sp.j2", source="darsize size", **run)
-            deck = deck.replace("{vdd}", f"{corner['vdd']}")
-            deck = deck.replace("\nxdut", "\n" + spice.model_header(corner) + netlist + "\nxdut", 1)
+            deck = deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
             folder = self._folder("sp", f"m{key[1]}_a{key[2]}", f"{corner['name']}_{top_ua:g}")
             spice.run_ngspice(spice.write(folder / "sp.sp", deck), folder)
             tables = post.level_tables(folder, 2)
@@ -277,13 +280,8 @@ class Runs:
         if key not in self.cache:
             if figures["null_v"] is None:
                 raise SizingError(f"{corner['name']}: no null to check by two-tone runs")
-            search = self.data["search"]
-            netlist = spice.render(f"{cand['cell']}.spice.j2", source="darsize size", **cand)
-            allowance = (f"cwire1 out gm {search['wiring_gm_out_ff']}f\n"
-                         f"cwire2 out ga {search['wiring_ga_out_ff']}f\n")
-            netlist = netlist.replace(".ends", "* wiring allowance\n" + allowance + ".ends")
-            head = spice.model_header(corner) + f".param vdd={corner['vdd']}\n" + netlist
-            vba = [figures["null_v"] + step for step in search["offset_sweep_v"]]
+            head = twotone_runs.corner_head(corner, self.wired_netlist(cand))
+            vba = [figures["null_v"] + step for step in self.data["search"]["offset_sweep_v"]]
             levels = [float(np.interp(v, figures["vba"], figures["code_ua"])) for v in vba]
             folder = self._folder("offset", f"m{key[1]}_a{key[2]}", corner["name"])
             accuracy = cand["twotone"]["full"]

@@ -22,7 +22,7 @@ def null_code(tmp_path_factory):
 
 
 def im3l_dbm(tmp_path, level, accuracy, name):
-    head = spice.model_header(CORNER) + f".param vdd={CORNER['vdd']}\n" + NETLIST
+    head = runs.corner_head(CORNER, NETLIST)
     folder = tmp_path / name
     deck = runs.twotone_deck(DATA, [level], accuracy, head, "test")
     spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
