@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from darsize import design, twoport
+from darsize import dac, design, twoport
 
 
 class PostError(ValueError):
@@ -88,12 +90,187 @@ def post_sp(folder, data):
 
 
 # ------------------------------------------------------------------
+# dac bench
+# ------------------------------------------------------------------
+
+DACS        = ("main", "aux")
+DAC_FIGURES = ("monotonic", "dnl_lsb", "lsb_weight")
+
+
+def post_dac(folder):
+    folder  = Path(folder)
+    results = {}
+    tables  = {}
+    for name in DACS:
+        path = folder / f"dac_{name}.txt"
+        tables[name] = dac.read_table(path)
+        try:
+            results[name] = dac.figures(tables[name])
+        except dac.DacError as error:
+            raise dac.DacError(f"{path}: {error}") from None
+
+    lines = []
+    for name in DACS:
+        for figure in DAC_FIGURES:
+            lines.append(f"{name}_{figure} = {results[name][figure]:.6g}")
+    for name in DACS:
+        step = results[name]["worst_step"]
+        lines.append(f"* {name} worst step at code {step} (code {step} to {step + 1})")
+        lines.append(f"* {name} currents uA by code: "
+                     + " ".join(f"{current * 1e6:.6g}" for current in tables[name]))
+    return lines
+
+
+# ------------------------------------------------------------------
+# startup bench
+# ------------------------------------------------------------------
+
+BIASES = ("vbm", "vba")
+
+# A deviation of exactly the band counts as inside, and the subtraction
+# from the final value can leave it a few ulp over, so the test allows
+# one part in 1e9 of the band, far below the 1 nV that wrdata resolves.
+BAND_EDGE = 1 + 1e-9
+
+
+class Settling(NamedTuple):
+    us:      float
+    settled: bool
+    last:    object
+    waves:   dict
+
+
+def _bias_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def _number_rows(path, names):
+    """Rows of floats under a header of the given names, by line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PostError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"{path}: unreadable: {error}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip()]
+    if not lines or [_bias_name(field) for field in lines[0][1]] != list(names):
+        raise PostError(f"{path}: header is not '{' '.join(names)}'")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise PostError(f"{path}: line {number}: {len(fields)} fields, not {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise PostError(f"{path}: line {number}: '{' '.join(fields)}' is not a number") from None
+    if not rows:
+        raise PostError(f"{path}: no data")
+    return np.array(rows)
+
+
+def read_startup(folder):
+    """DC bias values and the ramp transient of a startup run."""
+    folder = Path(folder)
+    dc = _number_rows(folder / "startup_dc.txt", BIASES)
+    if dc.shape[0] != 1:
+        raise PostError(f"{folder / 'startup_dc.txt'}: {dc.shape[0]} rows, not one")
+    finals = dict(zip(BIASES, (float(value) for value in dc[0])))
+
+    wave  = _number_rows(folder / "startup.txt", ("time",) + BIASES)
+    waves = {name: wave[:, i + 1] for i, name in enumerate(BIASES)}
+    return wave[:, 0], waves, finals
+
+
+def _outside(deviation, band_v):
+    return np.abs(deviation) > band_v * BAND_EDGE
+
+
+def _last_exit(time, deviation, band_v):
+    outside = np.flatnonzero(_outside(deviation, band_v))
+    if outside.size == 0:
+        return 0.0
+    k = int(outside[-1])
+
+    # cross the band edge on the side of the last excursion
+    edge = math.copysign(band_v, deviation[k])
+    part = min(1.0, (deviation[k] - edge) / (deviation[k] - deviation[k + 1]))
+    return float(time[k] + part * (time[k + 1] - time[k]))
+
+
+def settle_us(time, waves, finals, band_v=2e-3):
+    """Time in us after which every wave stays within band_v of its final value."""
+    if not isinstance(waves, dict):
+        waves = dict(enumerate(waves))
+    if not isinstance(finals, dict):
+        finals = dict(enumerate(finals))
+
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise PostError("fewer than two time samples")
+    if not waves or set(waves) != set(finals):
+        raise PostError(f"waves {list(waves)} and final values {list(finals)} do not match")
+    if not (math.isfinite(band_v) and band_v > 0):
+        raise PostError(f"band {band_v:g} V is not a positive number")
+    if not np.all(np.isfinite(time)):
+        raise PostError("non-finite time")
+    if not np.all(np.diff(time) > 0):
+        raise PostError("time does not rise strictly")
+
+    deviations = {}
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise PostError(f"wave {name}: {wave.size} samples against {time.size} times")
+        if not (np.all(np.isfinite(wave)) and math.isfinite(finals[name])):
+            raise PostError(f"wave {name}: non-finite value")
+        deviations[name] = wave - finals[name]
+
+    # A wave outside the band at the stop time has not settled. It takes the
+    # stop time with settled false, and the caller must report a failure, since
+    # the stop time alone could read as within the limit.
+    stop      = float(time[-1]) * 1e6
+    unsettled = [name for name, d in deviations.items() if _outside(d[-1], band_v)]
+    if unsettled:
+        times = {name: stop if name in unsettled else _last_exit(time, d, band_v) * 1e6
+                 for name, d in deviations.items()}
+        return Settling(stop, False, unsettled[0], times)
+
+    times = {name: _last_exit(time, d, band_v) * 1e6 for name, d in deviations.items()}
+    last  = max(times, key=lambda name: times[name])
+    return Settling(times[last], True, last, times)
+
+
+def post_startup(folder):
+    time, waves, finals = read_startup(folder)
+    settling = settle_us(time, waves, finals)
+    if not settling.settled:
+        name = settling.last
+        off  = waves[name][-1] - finals[name]
+        raise PostError(f"{Path(folder) / 'startup.txt'}: did not settle: {name} is "
+                        f"{off * 1e3:+.4g} mV from its DC value {finals[name]:.6g} V "
+                        f"at the stop time {settling.us:.6g} us")
+
+    others = ", ".join(f"{name} {settling.waves[name]:.6g} us" for name in BIASES
+                       if name != settling.last)
+    return [f"settle_us = {settling.us:.6g}",
+            f"* {settling.last} settled last, to its DC value {finals[settling.last]:.6g} V "
+            f"({others})"]
+
+
+# ------------------------------------------------------------------
 # command
 # ------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m darsize.post")
-    parser.add_argument("bench", choices=["sp"])
+    parser.add_argument("bench", choices=["sp", "dac", "startup"])
     parser.add_argument("folder", nargs="?", default=None,
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--design", default=str(design.DESIGN))
@@ -105,9 +282,14 @@ def main(argv=None):
         print("darsize post: no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        data = design.load_sized(args.design, args.sizing)
-        lines = post_sp(folder, data)
-    except (PostError, design.DesignError, ValueError, OSError) as error:
+        if args.bench == "sp":
+            data = design.load_sized(args.design, args.sizing)
+            lines = post_sp(folder, data)
+        elif args.bench == "dac":
+            lines = post_dac(folder)
+        else:
+            lines = post_startup(folder)
+    except (PostError, dac.DacError, design.DesignError, ValueError, OSError) as error:
         print(f"darsize post: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
