@@ -27,6 +27,7 @@ def render(sizes, corner, levels, ratio, main_ma, seed=None):
     return spice.render("char.sp.j2",
                         header=spice.model_header(corner, seed),
                         corner=corner, main=sizes["main"], aux=sizes["aux"],
+                        replica=sizes["aux_replica"],
                         main_ua=f"{main_ma / sizes['main']['fingers'] * 1e3:.6f}",
                         ratio=f"{ratio:.6f}", levels=[f"{v:.4f}" for v in levels],
                         load_ohm=LOAD_OHM, sweep_v=SWEEP_V, step_v=STEP_V)
@@ -116,7 +117,7 @@ def divider(data, corner, aux_ua, folder):
                         corner=corner, main=data["main"], aux=data["aux"],
                         aux_replica=data["aux_replica"],
                         main_ua=f"{data['drive']['main_ma'] / data['main']['fingers'] * 1e3:.6f}",
-                        aux_ua_per_finger=f"{aux_ua / data['aux']['fingers']:.6f}",
+                        aux_replica_ua=f"{aux_ua * data['aux_replica']['fingers'] / data['aux']['fingers']:.6f}",
                         f0_hz=data["sp"]["f0_hz"])
     folder = Path(folder)
     log = spice.run_ngspice(spice.write(folder / "divider.sp", deck), folder)

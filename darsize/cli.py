@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import argparse
-import os
 import subprocess
 import sys
 import time
@@ -11,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import design, runs, sizing, spice, twotone
+from darsize import bias, design, layout, replicas, runs, sizing, spice, twotone
 
-BENCHES = ("op", "sp")
-MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+BENCHES = ("op", "sp", "dac", "startup")
 
 
 def _context(data, source):
@@ -26,15 +24,11 @@ def _context(data, source):
 # ------------------------------------------------------------------
 
 def write_netlist(data, source, out):
-    cell = data["cell"]
-    text = spice.render(f"{cell}.spice.j2", **_context(data, source))
-    return [spice.write(Path(out) / "cells" / f"{cell}.spice", text)]
-
-
-def write_layout(data, source, out, gds):
-    cell = data["cell"]
-    text = spice.render(f"{cell}.tcl.j2", gds=str(gds), **_context(data, source))
-    return [spice.write(Path(out) / "layout" / f"{cell}.tcl", text)]
+    written = []
+    for cell in layout.CELLS:
+        text = spice.render(f"{cell}.spice.j2", **_context(data, source))
+        written.append(spice.write(Path(out) / "cells" / f"{cell}.spice", text))
+    return written
 
 
 def write_benches(data, source, out):
@@ -43,29 +37,6 @@ def write_benches(data, source, out):
         text = spice.render(f"{bench}.sp.j2", **_context(data, source))
         written.append(spice.write(Path(out) / "benches" / f"{bench}.sp", text))
     return written
-
-
-def build_gds(tcl, gds):
-    """Run the layout script in batch Magic; fail when no GDS comes out."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / MAGICRC
-    if not rcfile.is_file():
-        raise RuntimeError(f"{rcfile}: no Magic start-up file")
-
-    gds = Path(gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    if gds.exists():
-        gds.unlink()
-    log = gds.with_suffix(".magic.log")
-    with log.open("w") as handle:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl)],
-                                stdout=handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=900)
-    if result.returncode != 0 or not gds.is_file():
-        raise RuntimeError(f"Magic did not write {gds} (exit {result.returncode}), see {log}")
-    return gds
 
 
 # ------------------------------------------------------------------
@@ -135,6 +106,17 @@ def size(args):
     return 0
 
 
+def size_bias(args):
+    """Unit, pedestals and aux reference of the bias generator, into the sizing record."""
+    data = design.load_sized(args.design, args.sizing)
+    record = design.read_toml(args.sizing, "no sizing record (run darsize size)")
+    simulations = bias.Runs(args.folder, args.jobs)
+    found = bias.size(data, record, simulations, data["generator"]["search"]["samples"])
+    bias.write_record(args.sizing, bias.record_text(found))
+    print(f"darsize: wrote the generator's part of {args.sizing}")
+    return 0
+
+
 def characterise(args):
     """Loaded coefficients of the sized stage, one .npz a corner."""
     data = design.load_sized(args.design, args.sizing)
@@ -169,7 +151,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--out", default=".", help="root of the written views")
         if name == "layout":
-            command.add_argument("--gds", default=None, help="GDS path (default build/gds/CELL.gds)")
+            command.add_argument("--gds-dir", default="build/gds", help="folder of the built GDS")
             command.add_argument("--no-build", action="store_true", help="write the Tcl only")
 
     command = commands.add_parser("char", help="characterise the sized stage at every corner")
@@ -184,6 +166,15 @@ def main(argv=None):
     command.add_argument("--grid", action="store_true",
                          help="also run the brute-force grid and time both")
 
+    command = commands.add_parser("bias", help="size the bias generator into the sizing record")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--folder", default="build/bias", help="run folders")
+
+    command = commands.add_parser("replicas", help="compare the main replica closures at every corner")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--folder", default="build/replicas", help="run folders")
+    command.add_argument("--doc", default=None, help="RST file of the tables")
+
     command = commands.add_parser("twotone", help="one settled two-tone run, timed")
     command.add_argument("--corner", default="tt")
     command.add_argument("--iaux", type=float, required=True, help="aux current at 27 C, uA")
@@ -196,8 +187,14 @@ def main(argv=None):
             return size(args)
         if args.command == "char":
             return characterise(args)
-        data = design.load_sized(args.design, args.sizing)
+        if args.command == "bias":
+            return size_bias(args)
+        data = design.load_biased(args.design, args.sizing)
         source = f"{design.DESIGN} and {design.SIZING}"
+        if args.command == "replicas":
+            line = " ".join(["darsize"] + list(sys.argv[1:] if argv is None else argv))
+            return replicas.command(data, args.folder, args.jobs, args.doc, line,
+                                    args.design, args.sizing)
         if args.command == "netlist":
             written = write_netlist(data, source, args.out)
         elif args.command == "benches":
@@ -216,11 +213,13 @@ def main(argv=None):
                 print(f"{name} = {value:.1f}")
             return 0
         else:
-            gds = Path(args.gds or f"build/gds/{data['cell']}.gds")
-            written = write_layout(data, source, args.out, gds)
+            written = layout.write_layout(data, source, args.out)
             if not args.no_build:
-                written.append(build_gds(written[0], gds))
-    except (design.DesignError, twotone.TwoToneError, sizing.SizingError, RuntimeError, OSError,
+                for cell in layout.CELLS:
+                    tcl = Path(args.out) / "layout" / f"{cell}.tcl"
+                    written.append(layout.build_gds(tcl, Path(args.gds_dir) / f"{cell}.gds"))
+    except (design.DesignError, twotone.TwoToneError, sizing.SizingError, bias.BiasError,
+            RuntimeError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"darsize: {error}", file=sys.stderr)
         return 1

@@ -26,8 +26,28 @@ REQUIRED      = {
     "bias.aux":         PASSIVE_KEYS,
     "drive":            ("main_ma", "aux_ua"),
     "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
+    "generator":               ("iref_ua", "iptat_ua", "bits", "nominal_code"),
+    "generator.main":          ("reference", "replica", "pullup", "feed"),
+    "generator.main.input":    PASSIVE_KEYS,
+    "generator.aux":           ("replica",),
+    "generator.aux.input":     PASSIVE_KEYS,
+    "generator.loop.mirror":   PASSIVE_KEYS,
+    "generator.loop.pulldown": PASSIVE_KEYS,
+    "generator.loop.miller":   PASSIVE_KEYS,
+    "generator.hold.device":   PASSIVE_KEYS,
+    "generator.hold.resistor": PASSIVE_KEYS,
+    "generator.switch.nfet":   PASSIVE_KEYS,
+    "generator.switch.pfet":   PASSIVE_KEYS,
+    "generator.switch.pull":   PASSIVE_KEYS,
 }
-COUNTS = ("fingers", "rows", "units", "points")
+COUNTS = ("fingers", "rows", "units", "points", "reference", "replica", "pullup", "feed")
+
+# the generator's record of darsize bias, by table
+BIAS_RECORD = {
+    "generator.unit": ("model", "w_um", "l_um"),
+    "generator.main": ("pedestal",),
+    "generator.aux":  ("reference", "pedestal"),
+}
 
 
 class DesignError(ValueError):
@@ -39,7 +59,7 @@ def _number(value):
             and math.isfinite(value))
 
 
-def _table(data, dotted):
+def table_of(data, dotted):
     node = data
     for part in dotted.split("."):
         if not isinstance(node, dict) or part not in node:
@@ -56,7 +76,7 @@ def check(data):
         raise DesignError("missing key cell")
 
     for dotted, keys in REQUIRED.items():
-        table = _table(data, dotted)
+        table = table_of(data, dotted)
         for key in keys:
             if key not in table:
                 raise DesignError(f"[{dotted}] has no key {key}")
@@ -64,6 +84,13 @@ def check(data):
             if key == "model":
                 if not isinstance(value, str) or not value.startswith("sky130_fd_pr__"):
                     raise DesignError(f"[{dotted}] model {value!r} is not a kit device")
+            elif key == "bits":
+                if (not isinstance(value, list) or len(value) != 4
+                        or any(isinstance(v, bool) or not isinstance(v, int) for v in value)):
+                    raise DesignError(f"[{dotted}] bits must list four whole finger counts")
+            elif key == "nominal_code":
+                if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 15:
+                    raise DesignError(f"[{dotted}] nominal_code must be a code from 0 to 15")
             elif key in COUNTS:
                 if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                     raise DesignError(f"[{dotted}] {key} must be a whole number of at least 1")
@@ -84,6 +111,9 @@ def check(data):
         if device["fingers"] % device["rows"]:
             raise DesignError(f"[{name}] fingers {device['fingers']} do not split "
                               f"into {device['rows']} rows")
+    if data["generator"]["bits"] != [2, 4, 8, 16]:
+        raise DesignError("[generator] bits must be [2, 4, 8, 16]: two fingers in the LSB, "
+                          "then 4, 8 and 16")
     if data["sp"]["fstart_hz"] >= data["sp"]["fstop_hz"]:
         raise DesignError("[sp] fstart_hz must lie below fstop_hz")
     return data
@@ -108,10 +138,10 @@ def load(path=DESIGN):
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None
 
-    # the bench replica of the aux bias is one finger of the aux device
+    # the aux replica has the aux device's kind and the bias generator's count
     aux = data["aux"]
     data["aux_replica"] = {"model": aux["model"], "w_um": aux["w_um"], "l_um": aux["l_um"],
-                           "fingers": 1}
+                           "fingers": data["generator"]["aux"]["replica"]}
     return data
 
 
@@ -160,3 +190,42 @@ def load_sized(path=DESIGN, sizing=SIZING):
         return check(data)
     except DesignError as error:
         raise DesignError(f"{sizing}: {error}") from None
+
+
+def generator_rows(gen):
+    """Unit fingers of each DAC branch with their drain and gate nets, by DAC.
+
+    The netlist and the layout writers both take the branches from here.
+    """
+    main, aux = gen["main"], gen["aux"]
+    rows = {
+        "main": {"ref":  {"fingers": main["reference"], "drain": "iref", "gate": "mg"},
+                 "ped":  {"fingers": main["pedestal"],  "drain": "dm",   "gate": "mg"},
+                 "pull": {"fingers": main["pullup"],    "drain": "vbm",  "gate": "mg"},
+                 "feed": {"fingers": main["feed"],      "drain": "mva",  "gate": "mg"}},
+        "aux":  {"ref":  {"fingers": aux["reference"],  "drain": "iptat", "gate": "ag"},
+                 "ped":  {"fingers": aux["pedestal"],   "drain": "vba",   "gate": "apg"}},
+    }
+    for k, weight in enumerate(gen["bits"]):
+        rows["main"][f"b{k}"] = {"fingers": weight, "drain": "dm",  "gate": f"mb{k}g"}
+        rows["aux"][f"b{k}"]  = {"fingers": weight, "drain": "vba", "gate": f"ab{k}g"}
+    return rows
+
+
+def load_biased(path=DESIGN, sizing=SIZING):
+    """The sized design with the bias generator's record merged into [generator]."""
+    data = load_sized(path, sizing)
+    record = read_toml(sizing, "no sizing record (run darsize size)")
+    for dotted, keys in BIAS_RECORD.items():
+        try:
+            table = table_of(record, dotted)
+        except DesignError:
+            raise DesignError(f"{sizing}: no [{dotted}] (run darsize bias)") from None
+        target = (table_of(data, dotted) if dotted != "generator.unit"
+                  else data["generator"].setdefault("unit", {}))
+        for key in keys:
+            if key not in table:
+                raise DesignError(f"{sizing}: [{dotted}] has no key {key}")
+            target[key] = table[key]
+    data["generator"]["rows"] = generator_rows(data["generator"])
+    return data

@@ -86,7 +86,7 @@ def ptat_scale(temp):
     return (temp + KELVIN) / PTAT_T0
 
 
-def analyse(run, aux_fingers, temp):
+def analyse(run, aux_fingers, temp, replica_fingers):
     """Null, aux g3 peak against the main's, and the current map of the aux bias."""
     vba    = run["vba"][1:]
     g3     = run["g"][1:, 2]
@@ -94,7 +94,7 @@ def analyse(run, aux_fingers, temp):
     aux_g3 = g3 - g3_off
 
     # total aux current of the code that sets each aux bias, referred to 27 C
-    code_ua = run["irep"][1:] * aux_fingers / ptat_scale(temp) * 1e6
+    code_ua = run["irep"][1:] * aux_fingers / replica_fingers / ptat_scale(temp) * 1e6
     if np.any(np.diff(code_ua) <= 0):
         raise SizingError(f"{run['corner']}: replica current does not rise with the aux bias")
 
@@ -161,12 +161,13 @@ def suppression_db(figures, levels_ua, aux_scale=1.0):
 
 
 def idd_top_ma(figures, levels_ua, data):
-    """Supply current at the top code: stage at VDD plus both bench replicas."""
+    """Supply current at the top code: stage at VDD plus both replicas."""
     top = max(levels_ua)
     vba = float(np.interp(top, figures["code_ua"], figures["vba"]))
     stage = float(np.interp(vba, figures["vba"], figures["i0"])) * 1e3
     replicas = (data["drive"]["main_ma"] / data["main"]["fingers"]
-                + top * ptat_scale(figures["temp"]) / data["aux"]["fingers"] * 1e-3)
+                + top * ptat_scale(figures["temp"]) * data["aux_replica"]["fingers"]
+                / data["aux"]["fingers"] * 1e-3)
     return stage + replicas
 
 
@@ -244,7 +245,8 @@ class Runs:
             folder = self._folder("char", f"m{key[1]}_a{key[2]}", name)
             run = char.characterise(cand, corner, levels, ratio, cand["drive"]["main_ma"],
                                     folder, seed)
-            self.cache[key] = analyse(run, cand["aux"]["fingers"], corner["temp"])
+            self.cache[key] = analyse(run, cand["aux"]["fingers"], corner["temp"],
+                                      cand["aux_replica"]["fingers"])
             self.cache[key]["divider"] = gains
             self.count += 2
         return self.cache[key]
@@ -519,7 +521,7 @@ def _value(value):
     raise SizingError(f"cannot write {value!r}")
 
 
-def _table(name, pairs):
+def toml_table(name, pairs):
     width = max(len(key) for key, _ in pairs)
     lines = [f"[{name}]"]
     lines += [f"{key:<{width}} = {_value(value)}" for key, value in pairs]
@@ -537,17 +539,18 @@ def record_text(data, cand, found, source):
     # devices
     for name in ("main", "aux"):
         device = cand[name]
-        parts.append(_table(name, [("model", device["model"]), ("w_um", float(device["w_um"])),
+        parts.append(toml_table(name, [("model", device["model"]), ("w_um", float(device["w_um"])),
                                    ("l_um", float(device["l_um"])), ("fingers", device["fingers"]),
                                    ("rows", device["rows"])]))
-    replica = data["aux"]
-    parts.append("# bench replica of the aux bias, kept apart from the stage's aux device")
-    parts.append(_table("aux_replica", [("model", replica["model"]), ("w_um", float(replica["w_um"])),
-                                        ("l_um", float(replica["l_um"])), ("fingers", 1)]))
+    replica = data["aux_replica"]
+    parts.append("# aux replica of the bias generator, kept apart from the stage's aux device")
+    parts.append(toml_table("aux_replica", [("model", replica["model"]), ("w_um", float(replica["w_um"])),
+                                        ("l_um", float(replica["l_um"])),
+                                        ("fingers", replica["fingers"])]))
 
     # trim plan
     parts.append("# aux trim codes, total aux current at 27 C from the PTAT reference")
-    parts.append(_table("trim", [("pedestal_ua", trim["pedestal_ua"]), ("lsb_ua", trim["lsb_ua"]),
+    parts.append(toml_table("trim", [("pedestal_ua", trim["pedestal_ua"]), ("lsb_ua", trim["lsb_ua"]),
                                  ("aux_ua", trim["levels_ua"]),
                                  ("low_null_ua", round(trim["low_null_ua"], 2)),
                                  ("high_null_ua", round(trim["high_null_ua"], 2))]))
@@ -564,12 +567,12 @@ def record_text(data, cand, found, source):
         if name in found["suppression_db"]:
             rows += [("suppression_db", round(found["suppression_db"][name], 1)),
                      ("doubled_aux_db", round(found["doubled_db"][name], 1))]
-        parts.append(_table(f"corner.{name}", rows))
+        parts.append(toml_table(f"corner.{name}", rows))
 
     # search figures
     sp = found["sp"]
     parts.append("# least-area pick and its margins")
-    parts.append(_table("pick", [
+    parts.append(toml_table("pick", [
         ("gate_area_um2",   round(found["gate_area_um2"], 3)),
         ("g3_ratio_ss",     round(found["g3_ratio"], 3)),
         ("idd_top_ff_ma",   round(found["idd_top_ma"], 3)),

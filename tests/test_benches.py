@@ -88,7 +88,8 @@ def dc_ma(r1=100.0, r2=30.0, r3=80.0, gm=0.02, vdd=0.8):
 
 
 def replica_ma(level_ua):
-    return DATA["drive"]["main_ma"] / DATA["main"]["fingers"] + level_ua * 1e-3 / DATA["aux"]["fingers"]
+    aux_share = DATA["aux_replica"]["fingers"] / DATA["aux"]["fingers"]
+    return DATA["drive"]["main_ma"] / DATA["main"]["fingers"] + level_ua * 1e-3 * aux_share
 
 
 def test_op_bench_reads_resistor_current(tmp_path):

@@ -67,10 +67,10 @@ def test_unedited_variant_loads(tmp_path):
     replica = loaded.pop("aux_replica")
     assert loaded == committed()
 
-    # the bench replica is one finger of the aux device
+    # the aux replica is the generator's, of the aux device's kind
     aux = committed()["aux"]
     assert replica == {"model": aux["model"], "w_um": aux["w_um"], "l_um": aux["l_um"],
-                       "fingers": 1}
+                       "fingers": committed()["generator"]["aux"]["replica"]}
 
 
 # ------------------------------------------------------------------

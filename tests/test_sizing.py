@@ -155,9 +155,10 @@ def test_suppression_ceiling_at_exact_null():
 
 def test_idd_top():
     stage = figures(i0=np.linspace(8e-3, 11e-3, 7), temp=85.0)
-    data  = {"drive": {"main_ma": 6.0}, "main": {"fingers": 24}, "aux": {"fingers": 8}}
+    data  = {"drive": {"main_ma": 6.0}, "main": {"fingers": 24}, "aux": {"fingers": 8},
+             "aux_replica": {"fingers": 2}}
     top   = 57.0
-    want  = (8.0 + 3.0 * (top - 10.0) / 60.0) + 6.0 / 24 + top * ptat(85.0) / 8 * 1e-3
+    want  = (8.0 + 3.0 * (top - 10.0) / 60.0) + 6.0 / 24 + top * ptat(85.0) * 2 / 8 * 1e-3
     assert sizing.idd_top_ma(stage, [35.0, top, 20.0], data) == pytest.approx(want)
 
 
@@ -188,16 +189,16 @@ def run(aux_g3=PEAKED, irep=IREP):
 
 
 def test_analyse_null_and_ratio():
-    got = sizing.analyse(run(), aux_fingers=8, temp=85.0)
+    got = sizing.analyse(run(), aux_fingers=8, temp=85.0, replica_fingers=2)
 
     # g3 rises through zero from -0.02 at 0.40 V to 0.01 at 0.45 V
     part      = 0.02 / 0.03
     null_irep = 2.2e-6 + (3.0e-6 - 2.2e-6) * part
     assert got["null_v"] == pytest.approx(0.40 + 0.05 * part)
-    assert got["null_ua"] == pytest.approx(null_irep * 8 / ptat(85.0) * 1e6)
+    assert got["null_ua"] == pytest.approx(null_irep * 8 / 2 / ptat(85.0) * 1e6)
     assert got["g3_ratio"] == pytest.approx(0.11 / 0.08)
     assert got["g3_off"] == G3_OFF
-    assert got["code_ua"] == pytest.approx(IREP[1:] * 8 / ptat(85.0) * 1e6)
+    assert got["code_ua"] == pytest.approx(IREP[1:] * 8 / 2 / ptat(85.0) * 1e6)
     assert len(got["vba"]) == len(got["i0"]) == len(VBA)
 
 
@@ -205,11 +206,11 @@ def test_analyse_flat_replica_fails():
     irep = IREP.copy()
     irep[4] = irep[3]
     with pytest.raises(SizingError, match="does not rise"):
-        sizing.analyse(run(irep=irep), aux_fingers=8, temp=27.0)
+        sizing.analyse(run(irep=irep), aux_fingers=8, temp=27.0, replica_fingers=2)
 
 
 def test_analyse_without_null():
-    got = sizing.analyse(run(aux_g3=PEAKED / 2), aux_fingers=8, temp=27.0)
+    got = sizing.analyse(run(aux_g3=PEAKED / 2), aux_fingers=8, temp=27.0, replica_fingers=2)
     assert got["null_v"] is None and got["null_ua"] is None
 
 

@@ -1,0 +1,521 @@
+# ------------------------------------------------------------------
+# bias.py  bias generator sizing: unit, pedestals and mismatch
+# ------------------------------------------------------------------
+
+import concurrent.futures
+import copy
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from darsize import dac, design, spice
+from darsize.sizing import toml_table
+
+CODES        = 16
+BITS         = [2, 4, 8, 16]
+MIRROR_L_UM  = 0.35
+GLOBAL_FILE  = "sky130A/libs.tech/combined/continuous/models_global.spice"
+RECORD_TITLE = "# bias generator, written by darsize bias"
+
+# a predicted sigma this far over its bound skips the unit without samples
+PREDICTION_SLACK = 1.1
+
+# least drawn width and length of the kit devices the generator uses
+KIT_LEAST = {
+    "sky130_fd_pr__pfet_01v8_lvt": (0.42, 0.35),
+    "sky130_fd_pr__nfet_01v8_lvt": (0.42, 0.15),
+    "sky130_fd_pr__nfet_01v8":     (0.42, 0.15),
+    "sky130_fd_pr__nfet_03v3_nvt": (0.42, 0.5),
+}
+MIRRORS = ("generator.loop.mirror",)
+SEARCH_KEYS = ("unit_model", "unit_l_um", "unit_least_w_um", "unit_area_um2", "aux_reference",
+               "dnl_sigma_max",
+               "main_sigma_max", "dnl_margin", "lsb_margin", "least_pin_v", "samples")
+
+
+class BiasError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# checks of the design file
+# ------------------------------------------------------------------
+
+def _device(table, dotted, mirror=False):
+    model = table["model"]
+    if model in KIT_LEAST:
+        least_w, least_l = KIT_LEAST[model]
+        if table["w_um"] < least_w:
+            raise BiasError(f"[{dotted}] w_um {table['w_um']:g} is below the kit's least "
+                            f"{least_w:g} um for {model}")
+        if table["l_um"] < least_l:
+            raise BiasError(f"[{dotted}] l_um {table['l_um']:g} is below the kit's least "
+                            f"{least_l:g} um for {model}")
+    if mirror and table["l_um"] < MIRROR_L_UM:
+        raise BiasError(f"[{dotted}] l_um {table['l_um']:g} is under {MIRROR_L_UM} um, "
+                        "the least length of a mirror device")
+
+
+def check(data):
+    """Raise BiasError, naming the field, on a generator the sizing can't take."""
+    gen = data.get("generator")
+    if not isinstance(gen, dict):
+        raise BiasError("missing table [generator]")
+    bits = gen.get("bits")
+    if not isinstance(bits, list) or 2 ** len(bits) != CODES:
+        count = 2 ** len(bits) if isinstance(bits, list) else "no"
+        raise BiasError(f"[generator] bits give {count} codes, the DACs have {CODES}")
+    if bits != BITS:
+        raise BiasError(f"[generator] bits must be {BITS}: two fingers in the LSB")
+    for dotted in ("generator.main.input", "generator.aux.input", "generator.loop.mirror",
+                   "generator.hold.device", "generator.switch.nfet", "generator.switch.pfet",
+                   "generator.switch.pull"):
+        _device(design.table_of(data, dotted), dotted, dotted in MIRRORS)
+    if "unit" in gen:
+        _device(gen["unit"], "generator.unit", mirror=True)
+
+    search = gen.get("search")
+    if not isinstance(search, dict):
+        raise BiasError("missing table [generator.search]")
+    for key in SEARCH_KEYS:
+        if key not in search:
+            raise BiasError(f"[generator.search] has no key {key}")
+    if any(l < MIRROR_L_UM for l in search["unit_l_um"]):
+        raise BiasError(f"[generator.search] unit_l_um holds a length under {MIRROR_L_UM} um")
+    low, high = search["aux_reference"]
+    if not 1 <= low <= high:
+        raise BiasError("[generator.search] aux_reference must be a rising pair of counts")
+    return data
+
+
+# ------------------------------------------------------------------
+# mismatch
+# ------------------------------------------------------------------
+
+def coefficient(model, root=None):
+    """The kit's threshold mismatch coefficient of a model, V um."""
+    root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / GLOBAL_FILE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BiasError(f"{path}: {error}") from None
+    match = re.search(rf"sw_mm_vth0_{re.escape(model)}\s*=\s*(\S+)", text)
+    if not match:
+        raise BiasError(f"{path}: no mismatch coefficient for {model}")
+    return float(match.group(1))
+
+
+def candidates(search):
+    """Unit sizes of the search, least area first, then shortest."""
+    units = []
+    least_w = max(KIT_LEAST.get(search["unit_model"], (0.0, 0.0))[0], search["unit_least_w_um"])
+    for area in search["unit_area_um2"]:
+        for length in search["unit_l_um"]:
+            width = round(area / length, 3)
+            if width >= least_w:
+                units.append({"model": search["unit_model"], "w_um": width, "l_um": float(length)})
+    return sorted(units, key=lambda u: (u["w_um"] * u["l_um"], u["l_um"]))
+
+
+def predicted_sigma(unit_gm_id, unit_area, coeff, reference, nominal_fingers,
+                    replica_gm_id=0.0, replica_sigma_v=0.0):
+    """Sigma of the largest DNL in LSB and of the main current over its mean.
+
+    The largest DNL is the midscale step, 16 fingers against 14, whose
+    nominal size is the two-finger LSB.
+    """
+    unit = unit_gm_id * coeff / math.sqrt(unit_area)
+    dnl = math.sqrt(sum(BITS)) * unit / BITS[0]
+    main = math.sqrt(unit ** 2 * (1.0 / reference + 1.0 / nominal_fingers)
+                     + (replica_gm_id * replica_sigma_v) ** 2)
+    return dnl, main
+
+
+def code_fingers(code, bits=BITS):
+    return sum(weight for k, weight in enumerate(bits) if (code >> k) & 1)
+
+
+# ------------------------------------------------------------------
+# aux DAC from the trim plan
+# ------------------------------------------------------------------
+
+def plan_aux(trim, iptat_ua, aux_fingers, replica_fingers, reference_range, bits=BITS):
+    """Reference and pedestal fingers that realise the trim plan.
+
+    The codes must span the nulls of the plan with one realised LSB to
+    spare at each end. Whole fingers seldom give the plan's LSB exactly,
+    so the finest LSB that spans wins, then the fewest fingers.
+    """
+    low, high = trim["low_null_ua"], trim["high_null_ua"]
+    best = None
+    for reference in range(reference_range[0], reference_range[1] + 1):
+        finger_ua = iptat_ua / reference * aux_fingers / replica_fingers
+        lsb = bits[0] * finger_ua
+        pedestal = math.floor((low - lsb) / finger_ua + 1e-9)
+        if pedestal < 1:
+            continue
+        top = (pedestal + sum(bits)) * finger_ua
+        if top < high + lsb - 1e-9:
+            continue
+        total = reference + pedestal + sum(bits)
+        if best is None or (lsb, total) < (best["lsb_ua"], best["fingers"]):
+            best = {"reference": reference, "pedestal": pedestal, "finger_ua": finger_ua,
+                    "lsb_ua": lsb, "low_ua": pedestal * finger_ua, "top_ua": top,
+                    "fingers": total}
+    if best is None:
+        raise BiasError(f"no aux reference from {reference_range[0]} to {reference_range[1]} "
+                        f"fingers spans {low:g} to {high:g} uA with an LSB to spare at each end")
+    return best
+
+
+# ------------------------------------------------------------------
+# simulations
+# ------------------------------------------------------------------
+
+def cells(data):
+    return (spice.render("ds_preamp.spice.j2", source="darsize bias", **data)
+            + spice.render("ds_bias.spice.j2", source="darsize bias", **data))
+
+
+def dac_deck(data, corner, seed=None):
+    deck = spice.render("dac.sp.j2", source="darsize bias", **data)
+    head = spice.model_header(corner, seed) + f".param vdd={corner['vdd']}\n" + cells(data)
+    return deck.replace("\n* supply\n", "\n" + head + "\n* supply\n", 1)
+
+
+def run_dac(data, corner, folder, seed=None):
+    """Output currents of both DACs at every code, by code."""
+    folder = Path(folder)
+    spice.run_ngspice(spice.write(folder / "dac.sp", dac_deck(data, corner, seed)), folder)
+    try:
+        currents = {name: dac.read_table(folder / f"dac_{name}.txt") for name in ("main", "aux")}
+    except dac.DacError as error:
+        raise BiasError(str(error)) from None
+    currents["pins"] = read_pins(folder / "dac_pins.txt")
+    return currents
+
+
+def low_pins(pins, least_v):
+    """Corners where either reference pin lies below least_v."""
+    return [name for name, values in pins.items() if min(values.values()) < least_v]
+
+
+def read_pins(path):
+    """The iref and iptat pin voltages of a dac run."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BiasError(f"{path}: {error}") from None
+    if lines[0].split() != ["iref", "iptat"] or len(lines) < 2:
+        raise BiasError(f"{path}: no pin voltages")
+    try:
+        values = [float(v) for v in lines[1].split()]
+    except ValueError:
+        raise BiasError(f"{path}: pin voltages do not parse") from None
+    if len(values) != 2 or not all(math.isfinite(v) for v in values):
+        raise BiasError(f"{path}: pin voltages do not parse")
+    return dict(zip(("iref", "iptat"), values))
+
+
+GM_ID_DECK = """* gm over id of one device
+{header}
+vdd    vdd   0     {vdd}
+i1     {n1}  {n2}  {current}
+i2     {m1}  {m2}  {current_up}
+x1     a     a     {s}   {s}   {model} w={w} l={l}
+x2     b     b     {s}   {s}   {model} w={w} l={l}
+.control
+op
+let gmid = ln(1.01) / abs(v(a) - v(b))
+echo "gm_id $&gmid"
+.endc
+.end
+"""
+
+
+def gm_over_id(device, current_a, corner, folder, pfet):
+    """gm/Id of a diode-connected device at one current, from two nearby points."""
+    ends = ({"n1": "a", "n2": "0", "m1": "b", "m2": "0", "s": "vdd"} if pfet else
+            {"n1": "0", "n2": "a", "m1": "0", "m2": "b", "s": "0"})
+    deck = GM_ID_DECK.format(header=spice.model_header(corner), vdd=corner["vdd"],
+                             current=f"{current_a:.6e}", current_up=f"{current_a * 1.01:.6e}",
+                             model=device["model"], w=device["w_um"], l=device["l_um"], **ends)
+    folder = Path(folder)
+    log = spice.run_ngspice(spice.write(folder / "gm_id.sp", deck), folder)
+    match = re.search(r"^gm_id (\S+)", log, re.M)
+    if not match:
+        raise BiasError(f"{folder}: no gm/Id printed")
+    return float(match.group(1))
+
+
+class Runs:
+    """Generator simulations side by side, each in its own folder."""
+
+    def __init__(self, root, jobs=None):
+        self.root = Path(root)
+        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
+
+    def many(self, calls):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(method, *args) for method, args in calls]
+            return [future.result() for future in futures]
+
+
+# ------------------------------------------------------------------
+# one candidate
+# ------------------------------------------------------------------
+
+def with_unit(data, unit, aux_plan, main_pedestal):
+    result = copy.deepcopy(data)
+    gen = result["generator"]
+    gen["unit"] = dict(unit)
+    gen["main"]["pedestal"] = main_pedestal
+    gen["aux"]["reference"] = aux_plan["reference"]
+    gen["aux"]["pedestal"] = aux_plan["pedestal"]
+    gen["rows"] = design.generator_rows(gen)
+    return result
+
+
+def nominal(currents, data):
+    return float(currents["main"][data["generator"]["nominal_code"]])
+
+
+def fit_pedestal(data, unit, aux_plan, corner, runs, folder, log):
+    """Main pedestal whose nominal code sets the main current nearest its target."""
+    gen = data["generator"]
+    target = data["drive"]["main_ma"] * 1e-3
+    code_on = code_fingers(gen["nominal_code"])
+    unit_a = gen["iref_ua"] * 1e-6 / gen["main"]["reference"]
+    ratio = data["main"]["fingers"] / gen["main"]["replica"]
+    pedestal = max(1, round(target / (unit_a * ratio)) - code_on)
+    seen = {}
+    for step in range(4):
+        if pedestal in seen:
+            break
+        cand = with_unit(data, unit, aux_plan, pedestal)
+        seen[pedestal] = nominal(run_dac(cand, corner, Path(folder) / f"pedestal_{pedestal}"),
+                                 cand)
+        per_finger = seen[pedestal] / (pedestal + code_on)
+        pedestal = max(1, round(target / per_finger) - code_on)
+    best = min(seen, key=lambda p: (abs(seen[p] - target), p))
+    log(f"  main pedestal {best} fingers: {seen[best] * 1e3:.3f} mA at code "
+        f"{gen['nominal_code']}, target {target * 1e3:.3f} mA")
+    return best, seen[best]
+
+
+def step_dnl(currents):
+    """DNL of each of the 15 steps, LSB: step over the mean step, minus one."""
+    currents = np.asarray(currents, dtype=float)
+    steps = np.diff(currents)
+    mean = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if not mean > 0.0:
+        raise BiasError("the mean step of a code table is not positive")
+    return steps / mean - 1.0
+
+
+def sample_figures(tables, data):
+    """Figures of both DACs, their step DNLs and the main current of each sample."""
+    rows = []
+    for currents in tables:
+        row = {"main_ma": nominal(currents, data) * 1e3}
+        for name in ("main", "aux"):
+            try:
+                figures = dac.figures(currents[name])
+            except dac.DacError as error:
+                raise BiasError(f"{name} DAC: {error}") from None
+            for key in ("monotonic", "dnl_lsb", "lsb_weight"):
+                row[f"{name}_{key}"] = figures[key]
+            row[f"{name}_steps"] = step_dnl(currents[name])
+        rows.append(row)
+    return rows
+
+
+def judge_samples(rows, search):
+    """Sampled sigmas and worst figures, and the first broken constraint, or None.
+
+    The sigma of DNL is the largest over the steps of the DNL's spread
+    across the samples, for either DAC.
+    """
+    if len(rows) < 2:
+        raise BiasError("a sigma needs two samples or more")
+    main = np.array([r["main_ma"] for r in rows])
+    dnl_sigma = max(float(np.max(np.std(np.array([r[f"{name}_steps"] for r in rows]),
+                                        axis=0, ddof=1)))
+                    for name in ("main", "aux"))
+    worst = {
+        "dnl_sigma":   dnl_sigma,
+        "dnl_lsb":     max(max(r["main_dnl_lsb"], r["aux_dnl_lsb"]) for r in rows),
+        "lsb_least":   min(min(r["main_lsb_weight"], r["aux_lsb_weight"]) for r in rows),
+        "lsb_most":    max(max(r["main_lsb_weight"], r["aux_lsb_weight"]) for r in rows),
+        "monotonic":   min(min(r["main_monotonic"], r["aux_monotonic"]) for r in rows),
+        "main_sigma":  float(np.std(main, ddof=1) / np.mean(main)),
+        "main_ma":     (float(main.min()), float(main.max())),
+    }
+    if worst["monotonic"] < 1:
+        return worst, "a sample is not monotonic"
+    if worst["dnl_sigma"] > search["dnl_sigma_max"]:
+        return worst, f"sampled sigma of DNL {worst['dnl_sigma']:.3f} LSB"
+    if worst["main_sigma"] > search["main_sigma_max"]:
+        return worst, f"sampled main current sigma {worst['main_sigma'] * 100:.2f} %"
+    if worst["dnl_lsb"] > 0.5 - search["dnl_margin"]:
+        return worst, f"sampled DNL {worst['dnl_lsb']:.3f} LSB"
+    if (worst["lsb_least"] < 0.75 + search["lsb_margin"]
+            or worst["lsb_most"] > 1.25 - search["lsb_margin"]):
+        return worst, f"sampled LSB weight {worst['lsb_least']:.3f} to {worst['lsb_most']:.3f}"
+    return worst, None
+
+
+# ------------------------------------------------------------------
+# search
+# ------------------------------------------------------------------
+
+def size(data, record, runs, samples, log=print):
+    """Unit, pedestals and aux reference of the generator, confirmed by simulation."""
+    check(data)
+    gen = data["generator"]
+    search = gen["search"]
+    by_name = {c["name"]: c for c in design.corners()}
+    typical = by_name["tt"]
+    try:
+        trim = record["trim"]
+    except KeyError:
+        raise BiasError("the sizing record has no [trim] (run darsize size)") from None
+    aux_plan = plan_aux(trim, gen["iptat_ua"], data["aux"]["fingers"],
+                        gen["aux"]["replica"], search["aux_reference"])
+    log(f"  aux reference {aux_plan['reference']} and pedestal {aux_plan['pedestal']} fingers: "
+        f"LSB {aux_plan['lsb_ua']:.2f} uA (plan {trim['lsb_ua']:g}), codes "
+        f"{aux_plan['low_ua']:.1f} to {aux_plan['top_ua']:.1f} uA at 27 C")
+
+    # main replica against the stage's main device
+    main = data["main"]
+    replica_gm_id = gm_over_id(main, data["drive"]["main_ma"] * 1e-3 / main["fingers"],
+                               typical, runs.root / "gm_id" / "main", pfet=False)
+    replica_area = main["w_um"] * main["l_um"]
+    replica_sigma_v = coefficient(main["model"]) * math.sqrt(
+        1.0 / (replica_area * gen["main"]["replica"]) + 1.0 / (replica_area * main["fingers"]))
+    unit_coeff = coefficient(search["unit_model"])
+    code_on = code_fingers(gen["nominal_code"])
+
+    for unit in candidates(search):
+        _device(unit, "generator.unit", mirror=True)
+        name = f"u{unit['w_um']:g}x{unit['l_um']:g}"
+        area = unit["w_um"] * unit["l_um"]
+        unit_a = gen["iref_ua"] * 1e-6 / gen["main"]["reference"]
+        gm_id = max(gm_over_id(unit, unit_a, typical, runs.root / name / "gm_id_main", pfet=True),
+                    gm_over_id(unit, gen["iptat_ua"] * 1e-6 / aux_plan["reference"], typical,
+                               runs.root / name / "gm_id_aux", pfet=True))
+        nominal_fingers = round(data["drive"]["main_ma"] * 1e-3 / (unit_a * main["fingers"]
+                                                                 / gen["main"]["replica"]))
+        dnl_sigma, main_sigma = predicted_sigma(gm_id, area, unit_coeff,
+                                                gen["main"]["reference"], nominal_fingers,
+                                                replica_gm_id, replica_sigma_v)
+        # The prediction only skips hopeless units; the samples decide.
+        if (dnl_sigma > PREDICTION_SLACK * search["dnl_sigma_max"]
+                or main_sigma > PREDICTION_SLACK * search["main_sigma_max"]):
+            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: predicted sigma of DNL "
+                f"{dnl_sigma:.3f} LSB, of the main current {main_sigma * 100:.2f} %, too wide")
+            continue
+        log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: predicted sigma of DNL {dnl_sigma:.3f} LSB, "
+            f"of the main current {main_sigma * 100:.2f} %")
+
+        pedestal, typical_a = fit_pedestal(data, unit, aux_plan, typical, runs, runs.root / name, log)
+        cand = with_unit(data, unit, aux_plan, pedestal)
+
+        # code range at every corner and crossing
+        corners = design.corners()
+        tables = runs.many([(run_dac, (cand, c, runs.root / name / c["name"])) for c in corners])
+        target = data["drive"]["main_ma"] * 1e-3
+        ranges = {}
+        pins = {}
+        for corner, currents in zip(corners, tables):
+            ranges[corner["name"]] = [float(currents["main"][0]), nominal(currents, cand),
+                                      float(currents["main"][-1])]
+            pins[corner["name"]] = currents["pins"]
+        short = [n for n, (low, _, high) in ranges.items() if not low <= target <= high]
+        if short:
+            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: codes miss {target * 1e3:g} mA at "
+                + ", ".join(short))
+            continue
+        low = low_pins(pins, search["least_pin_v"])
+        if low:
+            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: a reference pin under "
+                f"{search['least_pin_v']:g} V at " + ", ".join(low))
+            continue
+
+        # mismatch samples at the typical corner
+        seeds = list(range(1, samples + 1))
+        sampled = runs.many([(run_dac, (cand, typical, runs.root / name / f"tt_s{seed}", seed))
+                             for seed in seeds])
+        worst, broken = judge_samples(sample_figures(sampled, cand), search)
+        if broken:
+            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: {broken} over {samples} samples")
+            continue
+        log(f"  unit {unit['w_um']:g}/{unit['l_um']:g} passes: sigma of DNL "
+            f"{worst['dnl_sigma']:.3f} LSB, worst DNL {worst['dnl_lsb']:.3f} LSB, LSB weight "
+            f"{worst['lsb_least']:.3f} to {worst['lsb_most']:.3f}, main current sigma "
+            f"{worst['main_sigma'] * 100:.2f} % over {samples} samples")
+        return {"unit": unit, "main_pedestal": pedestal, "aux": aux_plan,
+                "predicted": {"dnl_sigma_lsb": dnl_sigma, "main_sigma": main_sigma},
+                "sampled": worst, "samples": samples, "ranges": ranges, "pins": pins,
+                "typical_ma": typical_a * 1e3}
+    raise BiasError("no unit of the search meets the mismatch and code range constraints")
+
+
+# ------------------------------------------------------------------
+# sizing record
+# ------------------------------------------------------------------
+
+def record_text(found):
+    unit, aux = found["unit"], found["aux"]
+    sampled = found["sampled"]
+    parts = ["# " + "-" * 66, RECORD_TITLE, "# " + "-" * 66, ""]
+    parts.append("# pfet unit finger of every DAC branch")
+    parts.append(toml_table("generator.unit", [("model", unit["model"]), ("w_um", float(unit["w_um"])),
+                                           ("l_um", float(unit["l_um"]))]))
+    parts.append("# main DAC pedestal, fingers")
+    parts.append(toml_table("generator.main", [("pedestal", found["main_pedestal"])]))
+    parts.append("# aux DAC reference and pedestal, fingers, and the codes they give at 27 C")
+    parts.append(toml_table("generator.aux", [("reference", aux["reference"]),
+                                          ("pedestal", aux["pedestal"]),
+                                          ("lsb_ua", round(aux["lsb_ua"], 3)),
+                                          ("low_ua", round(aux["low_ua"], 2)),
+                                          ("top_ua", round(aux["top_ua"], 2))]))
+    parts.append("# predicted sigma and the worst of the mismatch samples at tt")
+    parts.append(toml_table("generator.mismatch", [
+        ("predicted_dnl_sigma_lsb", round(found["predicted"]["dnl_sigma_lsb"], 4)),
+        ("predicted_main_sigma",    round(found["predicted"]["main_sigma"], 4)),
+        ("samples",                 found["samples"]),
+        ("dnl_sigma_lsb",           round(sampled["dnl_sigma"], 4)),
+        ("worst_dnl_lsb",           round(sampled["dnl_lsb"], 4)),
+        ("lsb_weight",              [round(sampled["lsb_least"], 4), round(sampled["lsb_most"], 4)]),
+        ("main_sigma",              round(sampled["main_sigma"], 4)),
+        ("main_ma",                 [round(v, 4) for v in sampled["main_ma"]]),
+    ]))
+    parts.append("# main current at codes 0, nominal and 15, mA, and the reference pins, V,\n"
+                 "# at each corner")
+    for name, values in found["ranges"].items():
+        rows = [("main_ma", [round(v * 1e3, 4) for v in values])]
+        rows += [(f"{pin}_v", round(v, 4)) for pin, v in found["pins"][name].items()]
+        parts.append(toml_table(f"generator.range.{name}", rows))
+    return "\n".join(parts)
+
+
+def write_record(path, text):
+    """Replace the generator's part of the sizing record, or add it."""
+    path = Path(path)
+    try:
+        body = path.read_text()
+    except OSError as error:
+        raise BiasError(f"{path}: {error}") from None
+    lines = body.splitlines(keepends=True)
+    for k, line in enumerate(lines):
+        if line.rstrip("\n") == RECORD_TITLE:
+            cut = k - 1 if k > 0 and lines[k - 1].startswith("# ---") else k
+            body = "".join(lines[:cut])
+            break
+    spice.write(path, body.rstrip("\n") + "\n\n" + text)
+    return path
