@@ -19,9 +19,12 @@ The status column says what exists in the project now. It claims no result,
 and a bench that exists is not taken to have been run unless the run records
 say so. The project holds the DS stage cell (main and aux nfet_01v8_lvt,
 50 ohm termination, MIM coupling capacitors, poly bias resistors, a drain
-damping network and the guard ring), its layout, the op and sp benches and
-the K and mu module with its tests. The bias generator is not built, and the
-benches drive both gates from replicas.
+damping network and the guard ring), its layout, the op, sp, twotone and
+noise benches and the K and mu module with its tests. It also holds the bias
+generator cell ds_bias with its layout and its dac and startup benches
+(doc/bias_generator.rst). The stage and the generator are still separate
+cells, so the op, sp, twotone and noise benches drive both gates from
+replicas.
 
 Each finding is listed in the following table with its failing case, severity,
 fix, covering test or run, and status.
@@ -72,19 +75,20 @@ fix, covering test or run, and status.
        (sections 1.1, 3.2 and 4.2).
      - Fault aux_width_doubled, which must fail spec:im3. Unit test of the
        prediction with a case just past the 3 dB margin.
-     - Still open. darsize size predicts the suppression with only the
-       stage's aux device doubled at each sign-off corner (7.3 dB at tt,
-       19.7 dB at ss and 3.7 dB at ff for the pick) and stops unless one
-       corner falls to 9 dB or less, and the rule has a unit test just past
-       its 3 dB margin. The patch aux_width_doubled doubles the aux width in
-       the sizing record and leaves the replica alone. On the extracted
-       block the doubled aux still reaches 13.9, 29.7 and 17.4 dB at tt, ss
-       and ff (run records, section 4), so spec:im3 does not fail, and the
-       prediction is 6.6 dB optimistic at tt. The trim range, which covers
-       a 2.3 to 1 spread of the null over the corners, the crossings and
-       mismatch, still re-cancels the doubled aux. The fault therefore runs
-       only at a release and stays on the pending list with these figures.
-       The PTAT aux DAC comes with use case 3.
+     - Caught in CI, with little margin. darsize size predicts the
+       suppression with only the stage's aux device doubled at each sign-off
+       corner and stops unless one corner falls to 9 dB or less, and the
+       rule has a unit test just past its 3 dB margin. The aux replica is
+       now the generator's ten fingers, which narrows the spread of the
+       mismatch nulls, so the trim plan covers 47.8 to 97.8 uA at 27 C in
+       steps of 3.9 uA (before, 44.3 to 100.2 uA in 4.4 uA). The prediction
+       is 5.4, 14.5 and 2.4 dB at tt, ss and ff. The fault
+       aux_width_doubled runs in CI on every landing, and in the sign-off
+       run of commit 574e787 the doubled aux reaches 11.4, 31.3 and 17.5 dB
+       at tt, ss and ff, so spec:im3 fails at tt by 0.6 dB (run records,
+       section 6). The prediction is still 6.0 dB optimistic at tt. The
+       benches still drive the aux gate from a stand-in of the generator's
+       replica, not from the aux DAC.
    * - R3
      - The main bias does not deliver its set current. DIBL lowers the mirror
        output current with Vsd even in weak inversion, so a plain diode
@@ -101,7 +105,19 @@ fix, covering test or run, and status.
        replica are compared at every corner and crossing (section 1.3).
      - dac bench rows at tt, ss and ff. Crossing runs at ss -40 C, 0.76 V and
        at ff 85 C. The replica comparison report. The startup row.
-     - Not built yet, use case 3.
+     - Covered for the generator. ds_bias closes the main replica through a
+       common-gate nfet_03v3_nvt stage that holds the replica drain near
+       0.44 to 0.52 V (the one-stage amplifier of section 1.3), and holds
+       each reference pin with a two-stage loop, so the reference fingers
+       run near the Vsd of the outputs. The comparison of the plain diode,
+       the nfet_03v3_nvt follower and this closure at tt, ss, ff and the
+       seven crossings is in doc/replicas.rst: only this closure keeps every
+       main DAC branch at 0.25 V of Vsd or more, and its main current lies
+       3 to 13 % above the code's current, against -22 to -1 % for the plain
+       diode and -90 to -3 % for the follower. The aux DAC, whose replica is
+       a plain diode, has 0.13 V of Vsd at ss, -40 C, 0.76 V and 0.18 V at
+       fs, so that part stays listed. The dac and startup rows are run by
+       signoff on the extracted generator at tt, ss and ff.
    * - R4
      - There is no mismatch budget. With 8/0.5 DAC units, 7 of the 40
        samples exceed 0.5 LSB DNL (worst 0.87 LSB), and a main current sigma
@@ -112,11 +128,17 @@ fix, covering test or run, and status.
        larger, and the sigma of DNL and of the main current become
        constraints of the search (section 1.4).
      - Rows dac_main_dnl_mc, dac_aux_dnl_mc and idd_mc over the 40 samples.
-     - Not built yet. The DACs come with use case 3, the search constraint
-       with use case 1 and the 40-sample runs of the DAC rows with use case
-       2. The op bench drives the main gate from a one-finger replica, so its
-       idd_mc spread (2.51 to 2.94 mA over the 40 samples in CI) comes from
-       that replica and the stage, not from a DAC.
+     - Covered for the generator. darsize bias sizes the unit from the
+       kit's mismatch coefficients and takes it only when the sigma of DNL
+       and of the main current over 40 fixed-seed samples of the dac bench
+       meet their bounds. The unit is 16/1 um, with a sampled DNL sigma of
+       0.116 LSB, worst DNL 0.23 LSB and a main current sigma of 4.3 %
+       (doc/bias_generator.rst, section 3). The reference of the main DAC is
+       four units and the aux replica ten fingers, which darsize size now
+       uses in its trim plan. The dac_*_mc rows run over the 40 samples in
+       CI. The op bench still drives the main gate from a one-finger
+       replica, so its idd_mc spread comes from that replica and the stage;
+       the idd rows through the generator come with the whole block.
    * - R5
      - CI time does not close. The trim search needs 17 transients per corner
        or sample, 782 in a whole run, at 17 s each for a bare stage and 45 s
@@ -154,7 +176,12 @@ fix, covering test or run, and status.
        (sections 1.4, 2.2 and 4.2).
      - Fault lsb_half_width, which must fail spec:dac_aux_lsb. Rows
        dac_main_lsb_mc and dac_aux_lsb_mc.
-     - Not built yet, use case 3.
+     - Covered. Every DAC branch is built from identical 16/1 um unit
+       fingers, two in the LSB, from one branch table that both the netlist
+       and the layout writers read. The fault lsb_half_width removes one LSB
+       finger of the aux DAC in that table and runs in CI against
+       spec:dac_aux_lsb. The rows dac_main_lsb, dac_aux_lsb and their
+       40-sample rows are run by signoff.
    * - R7
      - K and mu have almost no margin. With a wide aux device and 5 to 10 fF
        of wiring from out to the main gate, K falls to 0.95 to 0.99 and mu to
@@ -253,5 +280,8 @@ The case is listed in the following table.
      - Sizing constraint on both pin voltages. The benches of the bias
        generator run with the compliant sinks, including the crossing at ss
        -40 C and 0.76 V.
-     - Not built yet, the bias generator comes with use case 3. The rule is
-       written into the pending row of the replica comparison.
+     - Covered. Each reference pin is held by a loop at the Vgs of an nfet,
+       so the pins lie at 0.41 to 0.62 V at tt, ss, ff and the seven
+       crossings, with bench sinks of nfet_01v8 mirrors that lose current
+       below about 0.2 V (doc/replicas.rst). The rule of 0.2 V is kept. The
+       dac and startup benches use the same sinks.

@@ -342,12 +342,13 @@ explain. This was not studied further.
 5 CI time
 =========
 
-.ci/run ran on a clean clone of commit ca7ab02 with an empty HOME, held to
+.ci/run ran on a clean clone of commit 574e787 with an empty HOME, held to
 two cores of the 8-core machine by `taskset -c 0,1`. It passed with the
-verdict SIGNOFF OPEN in 2,328 s (38.8 minutes). The time of each stage is
-listed in the following table. The budget in core-minutes is the wall time
-times the two cores, which is an upper bound because a stage does not keep
-both cores busy all the time.
+verdict SIGNOFF OPEN in 2,957 s (49.3 minutes), within the 60 minutes that
+CI may take. The run holds the bias generator, its dac and startup benches
+and both planted faults. The time of each stage is listed in the following
+table. The budget in core-minutes is the wall time times the two cores, which
+is an upper bound because a stage does not keep both cores busy all the time.
 
 .. list-table::
    :header-rows: 1
@@ -356,27 +357,90 @@ both cores busy all the time.
      - Wall time on 2 cores
      - Budget, core-minutes
    * - set-up and view rebuild
-     - 18 s
-     - 0.6
+     - 22 s
+     - 0.7
    * - pytest, with the sizing acceptance and step tests
-     - 224 s
-     - 7.5
-   * - darsize size
-     - 264 s
+     - 265 s
      - 8.8
-   * - signoff spec (op, sp, twotone and noise at tt, ss and ff and 40 samples)
-     - 1,821 s
-     - 60.7
+   * - darsize size
+     - 287 s
+     - 9.6
+   * - darsize bias
+     - 111 s
+     - 3.7
+   * - signoff spec (op, sp, twotone, noise, dac and startup at tt, ss and ff
+       and 40 samples)
+     - 2,026 s
+     - 67.5
+   * - signoff faults (aux_width_doubled and lsb_half_width)
+     - 245 s
+     - 8.2
    * - signoff drc, lvs, pex, lock and rebuilt
-     - 9 s
-     - 0.3
+     - 15 s
+     - 0.5
    * - total
-     - 2,328 s
-     - 77.6
+     - 2,957 s
+     - 98.6
 
-The twotone bench is the lever. Each corner or sample ranks 16 codes with
-coarse runs and repeats aux off and three codes with full runs, about 76 s
-of one core on the extracted stage. The aux width fault was not in this run,
-because it runs only at a release, and its three twotone runs would add
-about 4 core-minutes. The bias generator is not built yet, and its benches
-and its share of the twotone runs will add to this budget.
+The twotone bench is still the lever. The earlier two-core run, on commit
+ca7ab02 without the generator and without the fault runs, took 2,328 s, of
+which 1,821 s was the spec check. The generator's benches and the two
+faults add about 10 minutes of wall time on two cores. The stage benches do
+not yet run through the generator, and when they do every twotone run will
+carry it, so the margin of about 11 minutes will shrink.
+
+
+6 Bias generator in the sign-off
+================================
+
+The whole sign-off ran in .ci/run on a clean clone of commit 574e787 (the
+two-core run of section 5), which
+adds the bias generator ds_bias as a second cell, the dac and startup benches
+on its extraction, and the ten-finger aux replica in the trim plan and the
+stage benches. The stage's benches still drive both gates from stand-ins of
+the generator's replicas. The figures of the new rows at tt, ss and ff and
+over the 40 mismatch samples are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, ss and ff
+     - 40 samples at tt
+     - Limit
+   * - dac_main_monotonic, dac_aux_monotonic
+     - 1
+     - 1
+     - at least 1
+   * - dac_main_dnl
+     - 0.053 to 0.121 LSB
+     - 0.057 to 0.252 LSB
+     - at most 0.5 LSB
+   * - dac_aux_dnl
+     - 0.057 to 0.072 LSB
+     - 0.064 to 0.331 LSB
+     - at most 0.5 LSB
+   * - dac_main_lsb
+     - 1.053 to 1.104
+     - 0.996 to 1.122
+     - 0.75 to 1.25
+   * - dac_aux_lsb
+     - 1.057 to 1.072
+     - 1.007 to 1.112
+     - 0.75 to 1.25
+   * - startup
+     - 2.11 to 3.06 us
+     -
+     - at most 10 us
+
+The rows of the stage moved with the new trim plan. The suppression is 33.3,
+41.5 and 26.7 dB at tt, ss and ff. idd_mc reaches 2.959 mA at sample 15,
+41 uA under the 3.0 mA row, because the op bench's stand-in aux replica now
+has ten fingers and draws ten times the current of the one-finger stand-in
+at the top code. The layout area of ds_bias is 4,247 um2, beside the stage's
+9,743 um2.
+
+Both planted faults are caught. lsb_half_width gives an aux LSB weight of
+0.547 to 0.555 at tt, ss and ff against the row's 0.75. aux_width_doubled
+gives 11.4, 31.3 and 17.5 dB of suppression at tt, ss and ff, so spec:im3
+fails at tt, by 0.6 dB, where darsize size predicted 5.4 dB.

@@ -1,0 +1,280 @@
+==============
+Bias generator
+==============
+
+ds_bias biases the two gates of the DS stage. It holds two 4-bit current
+DACs of pfet_01v8_lvt unit fingers. The main DAC takes the constant
+reference ``iref`` and feeds a replica of the main device, whose gate voltage
+is ``vbm``. The aux DAC takes the PTAT reference ``iptat`` and feeds a plain
+diode replica of the aux device, whose gate voltage is ``vba``. The cell is
+written by ``darsize netlist`` from the design file and the sizing record
+(cells/ds_bias.spice), and drawn by ``darsize layout`` (layout/ds_bias.tcl).
+
+
+1 Ports
+=======
+
+The ports of the cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 0.8 V rail
+   * - vss
+     - supply
+     - ground
+   * - iref
+     - input
+     - constant reference current, 10 uA drawn out of the cell
+   * - iptat
+     - input
+     - PTAT reference current, 10 uA at 27 C, drawn out of the cell
+   * - bm0 to bm3
+     - input
+     - main DAC code, rail-to-rail levels, bm0 the LSB
+   * - ba0 to ba3
+     - input
+     - aux DAC trim code, rail-to-rail levels, ba0 the LSB
+   * - auxen
+     - input
+     - aux DAC enable, low for the aux-off baseline
+   * - vbm
+     - output
+     - main gate bias, to the stage's main bias resistor
+   * - vba
+     - output
+     - aux gate bias, to the stage's aux bias resistor
+
+
+2 Circuit
+=========
+
+2.1 Reference loops
+-------------------
+
+A pfet_01v8_lvt diode at the reference pin would put the pin one Vsg below
+the rail, and at ss, -40 C and 0.76 V the unit needs about 0.70 V of Vsg,
+which leaves a sink at the pin less than 0.1 V. The reference fingers are
+therefore not diode connected. Each reference pin is the drain of its
+reference fingers and the gate of an input nfet. The input nfet's current
+is mirrored by a pfet pair onto the DAC's mirror line, which an xhigh_po
+resistor pulls down, and a MIM capacitor from the line to the pin makes the
+two-stage loop stable. The loop holds the pin at the input nfet's Vgs, 0.41
+to 0.62 V over the sign-off corners and the crossings (doc/replicas.rst), and
+the reference fingers run at about the Vsd of the outputs. The main loop's input nfet has the main device's kind
+and length, and the aux loop's has the aux device's.
+
+2.2 Main DAC and replica
+------------------------
+
+The main DAC outputs feed node ``dm``, the drain of the main replica (one
+finger of the main device). A common-gate nfet_03v3_nvt stage holds ``dm``
+near the drop of a unit current in an xhigh_po resistor, 0.44 to 0.52 V, and
+drives the gate line ``vbm``, which carries no DC current. A second unit
+finger biases the common-gate stage's diode and a third pulls the gate line
+up. The plain diode and the nfet_03v3_nvt follower were compared with this
+closure at every corner and crossing (doc/replicas.rst), and only this one
+keeps every main DAC branch at 0.25 V of Vsd or more.
+
+2.3 Switching
+-------------
+
+Every branch is switched at its gates, to the mirror line through a
+transmission gate when on and to the rail through a long pull-up when off,
+so no switch sits in series with an output. The aux branches are switched by
+their bit and ``auxen`` together through a NAND gate, and the aux pedestal by
+``auxen`` alone, so that every aux branch takes its gate from the line the
+loop holds. A first version switched a shared aux line by ``auxen``, and the
+leakage of the off branches' switches moved that line with the code. It gave
+aux DNL of up to 1.3 LSB on mismatch samples, and was replaced.
+
+2.4 Branches
+------------
+
+Every branch is built from identical unit fingers. The LSB has two fingers
+and the next bits 4, 8 and 16. The counts are listed in the following table,
+from the sizing record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - Reference
+     - Pedestal
+     - Bits
+     - Other
+     - Replica
+   * - main
+     - 4
+     - 10
+     - 2, 4, 8, 16
+     - 1 gate-line pull-up, 1 hold bias
+     - 1 finger of 10/0.5 um
+   * - aux
+     - 9
+     - 21
+     - 2, 4, 8, 16
+     -
+     - 10 fingers of 5/0.15 um
+
+
+3 Sizing
+========
+
+``darsize bias`` takes the unit candidates of the design file in order of
+area, predicts the sigma of the midscale DNL and of the main current from the
+kit's mismatch coefficients (10.89 mV um for pfet_01v8_lvt, 5.456 mV um for
+nfet_01v8_lvt) and gm/Id at tt, skips a unit whose prediction is more than
+1.1 times a bound, fits the main pedestal at tt, checks the main code range at
+every corner and crossing, and then runs the dac bench on 40 fixed-seed
+mismatch samples at tt. The first unit whose sampled sigma of DNL, sampled
+main current sigma, worst DNL and LSB weights meet the design file's bounds
+is taken. The aux reference and pedestal realise the trim plan of ``darsize
+size`` in whole fingers with one LSB to spare at each end.
+
+The sizing figures are listed in the following table, from the sizing record
+that ``darsize bias`` wrote on the tree of commit 574e787.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bound
+   * - unit
+     - 16/1 um pfet_01v8_lvt
+     - least area that passes
+   * - sigma of DNL, predicted and over 40 samples
+     - 0.126 and 0.116 LSB
+     - 0.125 LSB
+   * - worst DNL over 40 samples
+     - 0.230 LSB
+     - 0.4 LSB (row 0.5 less a 0.1 margin)
+   * - LSB weight over 40 samples
+     - 0.960 to 1.100
+     - 0.80 to 1.20
+   * - main current sigma, predicted and over 40 samples
+     - 3.82 and 4.27 %
+     - 4.5 %
+   * - main current over 40 samples
+     - 2.226 to 2.638 mA
+     -
+   * - aux LSB and code range at 27 C
+     - 4.0 uA, 42.0 to 102.0 uA
+     - plan 3.9 uA, nulls 47.8 to 97.8 uA
+
+The smaller units were turned away. Units of L 2 um cannot reach the main
+current at ss, -40 C and 0.76 V, where the unit's Vsg nearly fills the rail,
+and the other smaller units are predicted more than 1.1 times over a bound,
+so they are not sampled. The main current sigma comes mostly from
+the one-finger main replica. A larger replica would lower it and draw more
+current from the rail, and the idd row is closer than the S21 row at the
+highest sample.
+
+The main current at the nominal code 8 is listed for each corner in the
+sizing record, from 2.347 mA at ss to 2.561 mA at ff. It lies 3 to 13 %
+above the current the code asks for (doc/replicas.rst). The main pedestal
+takes up the part of this that is the same at every corner. The likely cause
+is that the replica drain sits near 0.5 V and the stage's drain at the rail,
+which was not checked by a run of this project's commands.
+
+
+4 Bench figures
+===============
+
+The dac and startup benches were run on the schematic at the sign-off corners
+and every crossing with the commands below, on the tree of commit 574e787.
+The extracted figures at tt, ss and ff and over the mismatch samples, from
+the sign-off run, are in the run records (section 6).
+
+The first configuration serves tt, ss and ff and the second the crossings.
+
+::
+
+   signoff sim signoff/ds_preamp.toml BENCH --corner NAME --schematic --samples 0
+   signoff sim signoff/ds_preamp.crossings.toml BENCH --corner NAME --schematic --samples 0
+
+The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Main DNL (LSB)
+     - Main LSB weight
+     - Aux DNL (LSB)
+     - Aux LSB weight
+     - Settling (us)
+   * - tt
+     - 0.012
+     - 1.012
+     - 0.046
+     - 1.046
+     - 2.18
+   * - ss
+     - 0.041
+     - 1.027
+     - 0.050
+     - 1.050
+     - 2.93
+   * - ff
+     - 0.013
+     - 1.013
+     - 0.052
+     - 1.052
+     - 1.98
+   * - ss_cold
+     - 0.066
+     - 1.044
+     - 0.059
+     - 1.059
+     - 3.63
+   * - ff_hot_low
+     - 0.021
+     - 1.016
+     - 0.054
+     - 1.054
+     - 1.61
+   * - ff_hot
+     - 0.018
+     - 1.011
+     - 0.052
+     - 1.052
+     - 1.48
+   * - ss_hot_lowrc
+     - 0.039
+     - 1.027
+     - 0.050
+     - 1.050
+     - 2.88
+   * - ff_cold_highrc
+     - 0.011
+     - 1.011
+     - 0.052
+     - 1.052
+     - 2.06
+   * - sf
+     - 0.009
+     - 1.009
+     - 0.047
+     - 1.047
+     - 1.89
+   * - fs
+     - 0.020
+     - 1.020
+     - 0.053
+     - 1.053
+     - 2.21
+
+Both DACs are monotonic at every corner. The dac bench reads each DAC's
+output as the drain current of the stage cell, with the stage's drain held at
+the rail, and reads the aux DAC as the stage current over its aux-off value at
+the nominal main code. The startup bench ramps the supply from zero in 1 us,
+with the nominal main code and the aux code 8, and reads the time until both
+gate biases stay within 2 mV of their DC values.
