@@ -2,7 +2,6 @@
 # bias.py  bias generator sizing: unit, pedestals and mismatch
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import copy
 import math
 import os
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import dac, design, spice
+from darsize import dac, design, post, spice
 from darsize.sizing import toml_table
 
 CODES        = 16
@@ -31,6 +30,7 @@ KIT_LEAST = {
     "sky130_fd_pr__nfet_03v3_nvt": (0.42, 0.5),
 }
 MIRRORS = ("generator.loop.mirror",)
+PINS    = ("iref", "iptat")
 SEARCH_KEYS = ("unit_model", "unit_l_um", "unit_least_w_um", "unit_area_um2", "aux_reference",
                "dnl_sigma_max",
                "main_sigma_max", "dnl_margin", "lsb_margin", "least_pin_v", "samples")
@@ -207,18 +207,12 @@ def low_pins(pins, least_v):
 def read_pins(path):
     """The iref and iptat pin voltages of a dac run."""
     try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BiasError(f"{path}: {error}") from None
-    if lines[0].split() != ["iref", "iptat"] or len(lines) < 2:
-        raise BiasError(f"{path}: no pin voltages")
-    try:
-        values = [float(v) for v in lines[1].split()]
-    except ValueError:
-        raise BiasError(f"{path}: pin voltages do not parse") from None
-    if len(values) != 2 or not all(math.isfinite(v) for v in values):
-        raise BiasError(f"{path}: pin voltages do not parse")
-    return dict(zip(("iref", "iptat"), values))
+        rows = post.number_rows(path, PINS)
+    except post.PostError as error:
+        raise BiasError(str(error)) from None
+    if rows.shape[0] != 1 or not np.all(np.isfinite(rows)):
+        raise BiasError(f"{path}: not one finite row of pin voltages")
+    return dict(zip(PINS, (float(v) for v in rows[0])))
 
 
 GM_ID_DECK = """* gm over id of one device
@@ -257,12 +251,10 @@ class Runs:
 
     def __init__(self, root, jobs=None):
         self.root = Path(root)
-        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
+        self.jobs = jobs or spice.cores()
 
     def many(self, calls):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(method, *args) for method, args in calls]
-            return [future.result() for future in futures]
+        return spice.side_by_side(calls, self.jobs)
 
 
 # ------------------------------------------------------------------

@@ -23,18 +23,24 @@ class DacError(ValueError):
 # code table
 # ------------------------------------------------------------------
 
-def read_table(path):
-    """Output current of each code, indexed by code, from a dac bench table."""
+def table_lines(path, error=None):
+    """Fields of each non-blank line of a whitespace table, with its line number."""
+    error = error or DacError
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise DacError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DacError(f"{path}: unreadable: {error}") from None
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: unreadable: {reason}") from None
+    return [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+            if line.strip()]
 
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip()]
+
+def read_table(path):
+    """Output current of each code, indexed by code, from a dac bench table."""
+    path = Path(path)
+    lines = table_lines(path)
     if not lines:
         raise DacError(f"{path}: empty file")
     number, fields = lines[0]

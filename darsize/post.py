@@ -147,18 +147,10 @@ def _bias_name(name):
     return name
 
 
-def _number_rows(path, names):
+def number_rows(path, names):
     """Rows of floats under a header of the given names, by line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"{path}: unreadable: {error}") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip()]
+    lines = dac.table_lines(path, PostError)
     if not lines or [_bias_name(field) for field in lines[0][1]] != list(names):
         raise PostError(f"{path}: header is not '{' '.join(names)}'")
 
@@ -178,12 +170,12 @@ def _number_rows(path, names):
 def read_startup(folder):
     """DC bias values and the ramp transient of a startup run."""
     folder = Path(folder)
-    dc = _number_rows(folder / "startup_dc.txt", BIASES)
+    dc = number_rows(folder / "startup_dc.txt", BIASES)
     if dc.shape[0] != 1:
         raise PostError(f"{folder / 'startup_dc.txt'}: {dc.shape[0]} rows, not one")
     finals = dict(zip(BIASES, (float(value) for value in dc[0])))
 
-    wave  = _number_rows(folder / "startup.txt", ("time",) + BIASES)
+    wave  = number_rows(folder / "startup.txt", ("time",) + BIASES)
     waves = {name: wave[:, i + 1] for i, name in enumerate(BIASES)}
     return wave[:, 0], waves, finals
 

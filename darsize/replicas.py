@@ -4,7 +4,6 @@
 
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
 import sys
@@ -125,7 +124,7 @@ def run_one(data, variant, corner, folder, source):
 
 def run_all(data, root, source, jobs=None):
     """Rows of every closure at every corner; a failed run keeps its message."""
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    jobs = jobs or spice.cores()
     cases = [(variant, corner) for variant in VARIANTS for corner in design.corners()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_one, data, variant, corner,

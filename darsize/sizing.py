@@ -2,11 +2,8 @@
 # sizing.py  g3 null, aux trim plan and least-area search
 # ------------------------------------------------------------------
 
-import concurrent.futures
 import copy
 import math
-import os
-import time
 import tomllib
 from pathlib import Path
 
@@ -217,7 +214,7 @@ class Runs:
     def __init__(self, data, root, jobs=None):
         self.data = data
         self.root = Path(root)
-        self.jobs = jobs or len(os.sched_getaffinity(0)) or 1
+        self.jobs = jobs or spice.cores()
         self.count = 0
         self.cache = {}
 
@@ -296,10 +293,7 @@ class Runs:
         return self.cache[key]
 
     def many(self, calls):
-        """Run (method, args) pairs side by side; results in order."""
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(method, *args) for method, args in calls]
-            return [future.result() for future in futures]
+        return spice.side_by_side(calls, self.jobs)
 
 
 # ------------------------------------------------------------------

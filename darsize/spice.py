@@ -2,6 +2,7 @@
 # spice.py  template rendering and ngspice runs
 # ------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import subprocess
 from pathlib import Path
@@ -28,6 +29,17 @@ def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def cores():
+    return len(os.sched_getaffinity(0)) or 1
+
+
+def side_by_side(calls, jobs=None):
+    """Run (function, args) pairs on up to jobs threads; results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+        futures = [pool.submit(function, *args) for function, args in calls]
+        return [future.result() for future in futures]
 
 
 def run_ngspice(deck, folder, timeout_s=1800):
