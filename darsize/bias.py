@@ -177,7 +177,7 @@ def plan_aux(trim, iptat_ua, aux_fingers, replica_fingers, reference_range, bits
 # ------------------------------------------------------------------
 
 def cells(data):
-    return (spice.render("ds_preamp.spice.j2", source="darsize bias", **data)
+    return (spice.render("ds_stage.spice.j2", source="darsize bias", **data)
             + spice.render("ds_bias.spice.j2", source="darsize bias", **data))
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from darsize import design, spice
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
-CELLS   = ("ds_preamp", "ds_bias")
+CELLS   = ("ds_stage", "ds_bias", "ds_preamp")
 
 # unit fingers of a DAC row, by their instance names in the netlist
 BRANCHES = ("ref", "ped", "b0", "b1", "b2", "b3", "pull", "feed")

@@ -97,7 +97,7 @@ def pins_hold(iref_v, iptat_v, least_v):
 # ------------------------------------------------------------------
 
 def deck(data, variant, corner, source):
-    cells = (spice.render("ds_preamp.spice.j2", source=source, **data)
+    cells = (spice.render("ds_stage.spice.j2", source=source, **data)
              + spice.render("ds_bias.spice.j2", source=source, replica=variant, **data))
     return spice.render("replicas.sp.j2", source=source, replica=variant, corner=corner,
                         models=spice.model_header(corner), cells=cells, aux_code=AUX_CODE,

@@ -14,7 +14,7 @@ CORNERS = {c["name"]: c for c in design.corners()}
 OFFSETS = (-0.030, -0.015, 0.0, 0.015, 0.030)
 NULL_MV = 30.0
 IM3_DB  = 3.0
-NETLIST = spice.render("ds_preamp.spice.j2", source="test", **DATA)
+NETLIST = spice.render("ds_stage.spice.j2", source="test", **DATA)
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ from darsize import design, runs, sizing, spice
 
 DATA    = design.load_sized()
 CORNER  = {c["name"]: c for c in design.corners()}["tt"]
-NETLIST = spice.render("ds_preamp.spice.j2", source="test", **DATA)
+NETLIST = spice.render("ds_stage.spice.j2", source="test", **DATA)
 LIMIT   = 1.0
 
 
