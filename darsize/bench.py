@@ -56,19 +56,23 @@ def environment():
     return Path(folder), head
 
 
-def two_tone(data, folder, head, levels, accuracy, name):
-    """Settled runs at each level in one ngspice run; figures a level."""
+CODES = 16
+
+
+def two_tone(data, folder, head, cases, accuracy, name):
+    """Settled runs of the block, one a case (None: aux off, else a trim
+    code), in one ngspice run; figures a case."""
     folder = Path(folder) / name
-    deck = runs.twotone_deck(data, levels, accuracy, head, "darsize bench")
+    deck = runs.block_deck(data, cases, accuracy, head, "darsize bench")
     spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
-    return [runs.analyse(data, folder, index, accuracy) for index in range(len(levels))]
+    return [runs.analyse(data, folder, index, accuracy, gate=False)
+            for index in range(len(cases))]
 
 
 def ranked_codes(data, folder, head):
-    """Coarse IM3L of every code and the codes kept for full runs."""
+    """Coarse IM3L of every trim code and the codes kept for full runs."""
     coarse = data["twotone"]["coarse"]
-    levels = data["drive"]["aux_ua"]
-    figures = two_tone(data, folder, head, levels, coarse, "coarse")
+    figures = two_tone(data, folder, head, list(range(CODES)), coarse, "coarse")
     coarse_dbm = {code: f["im3l_dbm"] for code, f in enumerate(figures)}
     return coarse_dbm, rank(coarse_dbm, coarse["keep"])
 
@@ -79,11 +83,9 @@ def ranked_codes(data, folder, head):
 
 def twotone_bench(data):
     folder, head = environment()
-    levels = data["drive"]["aux_ua"]
     coarse_dbm, kept = ranked_codes(data, folder, head)
 
-    full = two_tone(data, folder, head, [0.0] + [levels[code] for code in kept],
-                    data["twotone"]["full"], "full")
+    full = two_tone(data, folder, head, [None] + kept, data["twotone"]["full"], "full")
     off_dbm = full[0]["im3l_dbm"]
     full_dbm = {code: f["im3l_dbm"] for code, f in zip(kept, full[1:])}
     value, best = suppression(off_dbm, full_dbm)
@@ -101,12 +103,10 @@ def twotone_bench(data):
 
 def noise_bench(data):
     folder, head = environment()
-    levels = data["drive"]["aux_ua"]
     coarse_dbm, kept = ranked_codes(data, folder, head)
     best = kept[0]
 
-    deck = spice.render("noise.sp.j2", source="darsize bench", **data)
-    deck = deck.replace("{iaux_ua}", f"{levels[best]:.4f}")
+    deck = spice.render("noise.sp.j2", source="darsize bench", code=best, **data)
     deck = deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
     run = folder / "noise"
     log = spice.run_ngspice(spice.write(run / "noise.sp", deck), run)
@@ -114,7 +114,7 @@ def noise_bench(data):
     value = noise.nf_db(contributions)
 
     lines = [f"nf_db = {value:.4f}",
-             f"* noise at code {best} ({levels[best]:g} uA at 27 C), share of output noise power:"]
+             f"* noise at trim code {best}, share of output noise power:"]
     groups = noise.netlist_groups(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     for group, share in noise.breakdown(contributions, groups):
         lines.append(f"*   {group} {share:.1f} %")

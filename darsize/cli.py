@@ -178,7 +178,7 @@ def main(argv=None):
     command = commands.add_parser("twotone", help="one settled two-tone run, timed")
     command.add_argument("--corner", default="tt")
     command.add_argument("--iaux", type=float, required=True, help="aux current at 27 C, uA")
-    command.add_argument("--netlist", default="build/extracted/ds_preamp.spice")
+    command.add_argument("--netlist", default="build/extracted/ds_stage.spice")
     command.add_argument("--out", default=None, help="run folder")
 
     args = parser.parse_args(argv)

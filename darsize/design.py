@@ -36,6 +36,7 @@ REQUIRED      = {
     "generator.loop.miller":   PASSIVE_KEYS,
     "generator.hold.device":   PASSIVE_KEYS,
     "generator.hold.resistor": PASSIVE_KEYS,
+    "generator.decap":         PASSIVE_KEYS + ("units",),
     "generator.switch.nfet":   PASSIVE_KEYS,
     "generator.switch.pfet":   PASSIVE_KEYS,
     "generator.switch.pull":   PASSIVE_KEYS,

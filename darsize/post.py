@@ -76,8 +76,12 @@ def sp_figures(tables, f0):
     }
 
 
+# the sp bench's two cases, by level
+SP_CASES = ("aux off", "top trim code 15")
+
+
 def post_sp(folder, data):
-    levels = [0] + list(data["drive"]["aux_ua"])
+    levels = SP_CASES
     tables = level_tables(folder, len(levels))
     figures = sp_figures(tables, data["sp"]["f0_hz"])
 
@@ -85,7 +89,7 @@ def post_sp(folder, data):
     for name, (value, label, freq) in figures.items():
         lines.append(f"{name} = {value:.6g}")
     for name, (value, label, freq) in figures.items():
-        lines.append(f"* {name} worst at level {label} (aux {levels[label]:g} uA at 27 C), {freq / 1e6:g} MHz")
+        lines.append(f"* {name} worst at level {label} ({levels[label]}), {freq / 1e6:g} MHz")
     return lines
 
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# runs.py  settled two-tone runs of the stage
+# runs.py  settled two-tone runs of the stage and of the whole block
 # ------------------------------------------------------------------
 
 import resource
@@ -23,15 +23,32 @@ def twotone_deck(data, levels_ua, accuracy, head, source):
     return deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
 
 
-def analyse(data, folder, index, accuracy):
-    """Tone and IM3 figures of one level's wave file."""
+def block_deck(data, cases, accuracy, head, source):
+    """Two-tone runs of the whole block, one a case: None for aux off
+    (auxen low), else a trim code with auxen high; models and cells in line."""
+    for code in cases:
+        if code is not None and (isinstance(code, bool) or not isinstance(code, int)
+                                 or not 0 <= code <= 15):
+            raise ValueError(f"trim code {code!r} is not a code from 0 to 15")
+    if not cases:
+        raise ValueError("no two-tone case to run")
+    text = ", ".join("aux off" if code is None else f"code {code}" for code in cases)
+    deck = spice.render("block_twotone.sp.j2", source=source, cases=list(cases),
+                        codes_text=text, accuracy=accuracy, **data)
+    return deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
+
+
+def analyse(data, folder, index, accuracy, gate=True):
+    """Tone and IM3 figures of one run's wave file; the stage runs also
+    give the main gate's tone amplitude."""
     tones = data["twotone"]
     wave = Path(folder) / f"twotone_{index}.txt"
     window = (accuracy["start_s"], accuracy["stop_s"], accuracy["step_s"])
     load = twotone.window(*twotone.read_wave(wave, 1), *window)
-    gate = twotone.window(*twotone.read_wave(wave, 2), *window)
     figures = twotone.im3(load, accuracy["step_s"], tones["f1_hz"], tones["f2_hz"])
-    figures["gate_v"] = twotone.tone(gate, accuracy["step_s"], tones["f1_hz"])[0]
+    if gate:
+        wave_gate = twotone.window(*twotone.read_wave(wave, 2), *window)
+        figures["gate_v"] = twotone.tone(wave_gate, accuracy["step_s"], tones["f1_hz"])[0]
 
     # IM3L as a phasor against the fundamentals, for the null search
     amplitude = 10.0 ** ((figures["im3l_dbm"] - 10.0) / 20.0)

@@ -263,7 +263,7 @@ class Runs:
             run = copy.deepcopy(cand)
             run["drive"]["aux_ua"] = [top_ua]
             head = twotone_runs.corner_head(corner, self.wired_netlist(cand))
-            deck = spice.render("sp.sp.j2", source="darsize size", **run)
+            deck = spice.render("stage_sp.sp.j2", source="darsize size", **run)
             deck = deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
             folder = self._folder("sp", f"m{key[1]}_a{key[2]}", f"{corner['name']}_{top_ua:g}")
             spice.run_ngspice(spice.write(folder / "sp.sp", deck), folder)

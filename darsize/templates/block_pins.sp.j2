@@ -1,4 +1,4 @@
-* supply
+* supply of the block: bias generator and, in benches that have it, the choke
 vdd    vdd   0     {{ supply }}
 
 * compliant reference sinks: an ideal current mirrored by nfet_01v8
@@ -15,4 +15,4 @@ xpio   iptat pi    0     0     {{ sink.model }} w={{ sink.w_um }} l={{ sink.l_um
 {{ "vs" ~ name }}{{ " " * (8 - name | length) }}{{ "s" ~ name }}{{ " " * (7 - name | length) }}0       0
 {{ "b" ~ name }}{{ " " * (9 - name | length) }}{{ name }}{{ " " * (8 - name | length) }}0       v = v(vdd) * v(s{{ name }})
 {% endfor %}
-xbias  vdd 0 iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen vbm vba ds_bias
+xdut   in out vdd 0 iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen ds_preamp
