@@ -18,7 +18,6 @@ all: views
 
 views: $(VENV)/.installed
 	darsize size
-	darsize bias
 	darsize char
 	darsize netlist
 	darsize layout
@@ -33,10 +32,8 @@ test: $(VENV)/.installed
 
 rebuild: $(VENV)/.installed
 	rm -rf $(REBUILT)
-	@start=$$(date +%s); darsize size --out $(REBUILT)/$(SIZING); status=$$?; \
-	echo "time: darsize size $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); darsize --sizing $(REBUILT)/$(SIZING) bias --folder build/rebuilt_bias; \
-	status=$$?; echo "time: darsize bias $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); darsize size --out $(REBUILT)/$(SIZING) --bias-folder build/rebuilt_bias; \
+	status=$$?; echo "time: darsize size $$(( $$(date +%s) - start )) s"; exit $$status
 	darsize --sizing $(REBUILT)/$(SIZING) netlist --out $(REBUILT)
 	darsize --sizing $(REBUILT)/$(SIZING) layout  --out $(REBUILT)
 	darsize --sizing $(REBUILT)/$(SIZING) benches --out $(REBUILT)

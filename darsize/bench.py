@@ -7,7 +7,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from darsize import design, noise, runs, sizing, spice, twotone
+
+CODES = 16
 
 
 class BenchError(RuntimeError):
@@ -18,13 +22,50 @@ class BenchError(RuntimeError):
 # ranking
 # ------------------------------------------------------------------
 
-def rank(coarse_dbm, keep):
-    """Codes of the least coarse IM3L, best first; ties go to the lower code."""
-    if not coarse_dbm:
-        raise BenchError("no coarse run to rank")
-    if keep < 1:
-        raise BenchError("keep at least one code")
-    return sorted(coarse_dbm, key=lambda code: (coarse_dbm[code], code))[:keep]
+def in_phase(phasors):
+    """In-phase part of each code's IM3L phasor, along the lowest code's."""
+    if len(phasors) < 3:
+        raise BenchError("the fit needs coarse runs at three codes or more")
+    codes = sorted(phasors)
+    values = np.array([phasors[code] for code in codes], dtype=complex)
+    if not np.all(np.isfinite(values)) or abs(values[0]) == 0.0:
+        raise BenchError("a coarse IM3L phasor is not a finite number, or the first is zero")
+    unit = values[0] / abs(values[0])
+    return {code: float((value * np.conj(unit)).real) for code, value in zip(codes, values)}
+
+
+def crossing(parts):
+    """Fractional code where the in-phase part first changes sign, from the
+    quadratic through the two coarse codes about the change and the next
+    one out; None when the part keeps its sign over every coarse code."""
+    codes = sorted(parts)
+    for k, (low, high) in enumerate(zip(codes, codes[1:])):
+        if (parts[low] > 0.0) != (parts[high] > 0.0):
+            third = codes[k + 2] if k + 2 < len(codes) else codes[k - 1]
+            xs = [low, high, third]
+            fit = np.polyfit(xs, [parts[x] for x in xs], 2)
+            roots = [float(r.real) for r in np.roots(fit)
+                     if abs(r.imag) < 1e-12 and low - 1e-9 <= r.real <= high + 1e-9]
+            # a straight line between the two when the quadratic gives no root there
+            straight = low + (high - low) * parts[low] / (parts[low] - parts[high])
+            return min(roots, key=lambda r: abs(r - straight)) if roots else straight
+    return None
+
+
+def bracket(phasors, codes=CODES):
+    """The two trim codes next to the in-phase crossing, the nearer first.
+    Without a crossing the null lies past an end: the end where the coarse
+    IM3L is least and its neighbour."""
+    parts = in_phase(phasors)
+    found = crossing(parts)
+    if found is None:
+        ends = sorted(phasors)
+        if abs(phasors[ends[-1]]) < abs(phasors[ends[0]]):
+            return [codes - 1, codes - 2], None
+        return [0, 1], None
+    low = min(max(int(np.floor(found)), 0), codes - 2)
+    pair = [low, low + 1]
+    return sorted(pair, key=lambda code: (abs(code - found), code)), found
 
 
 def suppression(off_dbm, full_dbm):
@@ -56,8 +97,6 @@ def environment():
     return Path(folder), head
 
 
-CODES = 16
-
 
 def two_tone(data, folder, head, cases, accuracy, name):
     """Settled runs of the block, one a case (None: aux off, else a trim
@@ -70,11 +109,14 @@ def two_tone(data, folder, head, cases, accuracy, name):
 
 
 def ranked_codes(data, folder, head):
-    """Coarse IM3L of every trim code and the codes kept for full runs."""
+    """Coarse IM3L at the fit's codes, the two codes kept for full runs,
+    the nearer first, and the fractional code of the crossing."""
     coarse = data["twotone"]["coarse"]
-    figures = two_tone(data, folder, head, list(range(CODES)), coarse, "coarse")
-    coarse_dbm = {code: f["im3l_dbm"] for code, f in enumerate(figures)}
-    return coarse_dbm, rank(coarse_dbm, coarse["keep"])
+    codes = list(coarse["codes"])
+    figures = two_tone(data, folder, head, codes, coarse, "coarse")
+    coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, figures)}
+    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, figures)})
+    return coarse_dbm, kept, found
 
 
 # ------------------------------------------------------------------
@@ -83,7 +125,7 @@ def ranked_codes(data, folder, head):
 
 def twotone_bench(data):
     folder, head = environment()
-    coarse_dbm, kept = ranked_codes(data, folder, head)
+    coarse_dbm, kept, found = ranked_codes(data, folder, head)
 
     full = two_tone(data, folder, head, [None] + kept, data["twotone"]["full"], "full")
     off_dbm = full[0]["im3l_dbm"]
@@ -96,6 +138,8 @@ def twotone_bench(data):
              f"best_code = {best}",
              f"* aux off IM3L {off_dbm:.2f} dBm, tone {full[0]['tone1_dbm']:.2f} dBm",
              "* coarse IM3L by code: " + ", ".join(f"{c} {v:.1f}" for c, v in coarse_dbm.items()),
+             "* in-phase part crosses zero at code "
+             + (f"{found:.2f}" if found is not None else "none: the null lies past an end"),
              "* full IM3L of the kept codes: " + ", ".join(f"{c} {v:.2f}"
                                                            for c, v in full_dbm.items())]
     return lines
@@ -103,7 +147,7 @@ def twotone_bench(data):
 
 def noise_bench(data):
     folder, head = environment()
-    coarse_dbm, kept = ranked_codes(data, folder, head)
+    coarse_dbm, kept, found = ranked_codes(data, folder, head)
     best = kept[0]
 
     deck = spice.render("noise.sp.j2", source="darsize bench", code=best, **data)

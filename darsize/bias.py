@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import dac, design, post, spice
+from darsize import dac, design, post, sizing, spice
 from darsize.sizing import toml_table
 
 CODES        = 16
@@ -21,6 +21,9 @@ RECORD_TITLE = "# bias generator, written by darsize bias"
 
 # a predicted sigma this far over its bound skips the unit without samples
 PREDICTION_SLACK = 1.1
+
+# plans of the aux reference and pedestal on the real DAC, at most
+TRIM_ATTEMPTS = 3
 
 # least drawn width and length of the kit devices the generator uses
 KIT_LEAST = {
@@ -172,19 +175,120 @@ def plan_aux(trim, iptat_ua, aux_fingers, replica_fingers, reference_range, bits
     return best
 
 
+def aux_plan_of(reference, pedestal, iptat_ua, aux_fingers, replica_fingers, bits=BITS):
+    """The codes of given aux reference and pedestal fingers, in the trim
+    plan's terms: total aux current at 27 C of an ideal mirror and replica."""
+    finger_ua = iptat_ua / reference * aux_fingers / replica_fingers
+    return {"reference": reference, "pedestal": pedestal, "finger_ua": finger_ua,
+            "lsb_ua": bits[0] * finger_ua, "low_ua": pedestal * finger_ua,
+            "top_ua": (pedestal + sum(bits)) * finger_ua,
+            "fingers": reference + pedestal + sum(bits)}
+
+
+# ------------------------------------------------------------------
+# aux trim on the real DAC
+# ------------------------------------------------------------------
+
+def null_code(vba, null_v):
+    """Fractional trim code whose aux gate bias is null_v, from the gate
+    bias of the real DAC at every code; a straight line past either end."""
+    vba = np.asarray(vba, dtype=float)
+    if vba.shape != (CODES,) or not np.all(np.isfinite(vba)):
+        raise BiasError(f"aux gate bias table of {vba.size} values, not {CODES} finite ones")
+    if np.any(np.diff(vba) <= 0.0):
+        raise BiasError("aux gate bias does not rise at every code")
+    if null_v is None or not math.isfinite(null_v):
+        raise BiasError("no null to place")
+    if null_v < vba[0]:
+        return float((null_v - vba[0]) / (vba[1] - vba[0]))
+    if null_v > vba[-1]:
+        return float(CODES - 1 + (null_v - vba[-1]) / (vba[-1] - vba[-2]))
+    return float(np.interp(null_v, vba, np.arange(CODES)))
+
+
+def shares(codes, reference, pedestal, bits=BITS):
+    """Each null as aux DAC output over reference current: its fingers,
+    pedestal plus the code's, over the reference fingers."""
+    return {name: (pedestal + bits[0] * code) / reference for name, code in codes.items()}
+
+
+def plan_reference(null_shares, reference_range, bits=BITS):
+    """Aux reference and pedestal fingers that hold every null at least one
+    LSB inside either end of the codes, with the finest LSB: the most
+    reference fingers of the range that still span them."""
+    if not null_shares:
+        raise BiasError("no null to plan the trim on")
+    values = list(null_shares.values())
+    if not all(isinstance(v, float) and math.isfinite(v) and v > 0.0 for v in values):
+        raise BiasError("a null share is not a positive number")
+    low, high = min(values), max(values)
+    best = None
+    for reference in range(reference_range[0], reference_range[1] + 1):
+        pedestal = math.floor(low * reference - bits[0] + 1e-9)
+        if pedestal < 1:
+            continue
+        if high * reference > pedestal + sum(bits) - bits[0] + 1e-9:
+            continue
+        best = (reference, pedestal)
+    if best is None:
+        raise BiasError(f"no aux reference from {reference_range[0]} to {reference_range[1]} "
+                        f"fingers holds the nulls, {low:.3f} to {high:.3f} of the reference "
+                        f"current, one LSB inside both ends")
+    return best
+
+
+def outside(codes, margin=1.0):
+    """Names whose null lies within margin codes of either end, or beyond."""
+    return sorted(name for name, code in codes.items()
+                  if not margin <= code <= CODES - 1 - margin)
+
+
+def stage_nulls(data, record, corners, seeds, runs, folder):
+    """Aux gate bias of the two-tone null at each corner and at each mismatch
+    sample at tt: the loaded characterisation's g3 null moved by the
+    two-tone offset of the sizing record (a crossing takes its kin's)."""
+    entries = record.get("corner", {})
+    offsets = {name: entry["two_tone_offset_mv"] * 1e-3 for name, entry in entries.items()
+               if "two_tone_offset_mv" in entry}
+    for name in ("tt", "ss", "ff"):
+        if name not in offsets:
+            raise BiasError(f"the sizing record has no two-tone offset at {name}")
+    typical = next(c for c in corners if c["name"] == "tt")
+    simulations = sizing.Runs(data, Path(folder), runs.jobs)
+    calls = ([(simulations.characterise, (data, corner)) for corner in corners]
+             + [(simulations.characterise, (data, typical, seed)) for seed in seeds])
+    figures = simulations.many(calls)
+    nulls = {}
+    for corner, found in zip(corners, figures[:len(corners)]):
+        name = corner["name"]
+        offset = offsets.get(name, offsets[sizing.OFFSET_FROM.get(name, "tt")])
+        nulls[name] = _null_v(found, name) + offset
+    for seed, found in zip(seeds, figures[len(corners):]):
+        nulls[f"tt_s{seed}"] = _null_v(found, f"tt sample {seed}") + offsets["tt"]
+    return nulls
+
+
+def _null_v(found, where):
+    if found["null_v"] is None:
+        raise BiasError(f"{where}: the loaded g3 has no null")
+    return float(found["null_v"])
+
+
 # ------------------------------------------------------------------
 # simulations
 # ------------------------------------------------------------------
 
 def cells(data):
-    return (spice.render("ds_stage.spice.j2", source="darsize bias", **data)
-            + spice.render("ds_bias.spice.j2", source="darsize bias", **data))
+    return "".join(spice.render(f"{cell}.spice.j2", source="darsize bias", **data)
+                   for cell in ("ds_stage", "ds_bias", "ds_preamp"))
 
 
 def dac_deck(data, corner, seed=None):
     deck = spice.render("dac.sp.j2", source="darsize bias", **data)
     head = spice.model_header(corner, seed) + f".param vdd={corner['vdd']}\n" + cells(data)
-    return deck.replace("\n* supply\n", "\n" + head + "\n* supply\n", 1)
+    if "\nxdut" not in deck:
+        raise BiasError("the dac bench has no block instance")
+    return deck.replace("\nxdut", "\n" + head + "\nxdut", 1)
 
 
 def run_dac(data, corner, folder, seed=None):
@@ -196,7 +300,21 @@ def run_dac(data, corner, folder, seed=None):
     except dac.DacError as error:
         raise BiasError(str(error)) from None
     currents["pins"] = read_pins(folder / "dac_pins.txt")
+    currents["vba"] = read_gate_table(folder / "dac_vba.txt")
     return currents
+
+
+def read_gate_table(path):
+    """Aux gate bias at every trim code of a dac run, by code."""
+    try:
+        rows = post.number_rows(path, ("code", "vba_v"))
+    except post.PostError as error:
+        raise BiasError(str(error)) from None
+    if rows.shape[0] != CODES or not np.array_equal(rows[:, 0], np.arange(CODES)):
+        raise BiasError(f"{path}: codes are not 0 to {CODES - 1} in order")
+    if not np.all(np.isfinite(rows[:, 1])):
+        raise BiasError(f"{path}: a gate bias is not a finite number")
+    return rows[:, 1]
 
 
 def low_pins(pins, least_v):
@@ -365,6 +483,41 @@ def judge_samples(rows, search):
 # search
 # ------------------------------------------------------------------
 
+def judge_unit(cand, typical, samples, runs, folder):
+    """Code range, reference pins and aux gate bias at every corner and
+    crossing, and the figures of the mismatch samples at tt, of one
+    candidate; "broken" names the first constraint it misses, or is None."""
+    search = cand["generator"]["search"]
+    corners = design.corners()
+    tables = runs.many([(run_dac, (cand, c, Path(folder) / c["name"])) for c in corners])
+    target = cand["drive"]["main_ma"] * 1e-3
+    seeds = list(range(1, samples + 1))
+    verdict = {"ranges": {}, "pins": {}, "vba": {}, "seeds": seeds, "worst": None,
+               "broken": None}
+    for corner, currents in zip(corners, tables):
+        verdict["ranges"][corner["name"]] = [float(currents["main"][0]), nominal(currents, cand),
+                                             float(currents["main"][-1])]
+        verdict["pins"][corner["name"]] = currents["pins"]
+        verdict["vba"][corner["name"]] = currents["vba"]
+    short = [n for n, (low, _, high) in verdict["ranges"].items() if not low <= target <= high]
+    if short:
+        verdict["broken"] = f"codes miss {target * 1e3:g} mA at " + ", ".join(short)
+        return verdict
+    low = low_pins(verdict["pins"], search["least_pin_v"])
+    if low:
+        verdict["broken"] = f"a reference pin under {search['least_pin_v']:g} V at " + ", ".join(low)
+        return verdict
+
+    sampled = runs.many([(run_dac, (cand, typical, Path(folder) / f"tt_s{seed}", seed))
+                         for seed in seeds])
+    for seed, currents in zip(seeds, sampled):
+        verdict["vba"][f"tt_s{seed}"] = currents["vba"]
+    verdict["worst"], broken = judge_samples(sample_figures(sampled, cand), search)
+    if broken:
+        verdict["broken"] = f"{broken} over {samples} samples"
+    return verdict
+
+
 def size(data, record, runs, samples, log=print):
     """Unit, pedestals and aux reference of the generator, confirmed by simulation."""
     check(data)
@@ -391,6 +544,7 @@ def size(data, record, runs, samples, log=print):
         1.0 / (replica_area * gen["main"]["replica"]) + 1.0 / (replica_area * main["fingers"]))
     unit_coeff = coefficient(search["unit_model"])
     code_on = code_fingers(gen["nominal_code"])
+    nulls = None
 
     for unit in candidates(search):
         _device(unit, "generator.unit", mirror=True)
@@ -415,45 +569,50 @@ def size(data, record, runs, samples, log=print):
             f"of the main current {main_sigma * 100:.2f} %")
 
         pedestal, typical_a = fit_pedestal(data, unit, aux_plan, typical, runs, runs.root / name, log)
-        cand = with_unit(data, unit, aux_plan, pedestal)
+        label = f"unit {unit['w_um']:g}/{unit['l_um']:g}"
 
-        # code range at every corner and crossing
-        corners = design.corners()
-        tables = runs.many([(run_dac, (cand, c, runs.root / name / c["name"])) for c in corners])
-        target = data["drive"]["main_ma"] * 1e-3
-        ranges = {}
-        pins = {}
-        for corner, currents in zip(corners, tables):
-            ranges[corner["name"]] = [float(currents["main"][0]), nominal(currents, cand),
-                                      float(currents["main"][-1])]
-            pins[corner["name"]] = currents["pins"]
-        short = [n for n, (low, _, high) in ranges.items() if not low <= target <= high]
-        if short:
-            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: codes miss {target * 1e3:g} mA at "
-                + ", ".join(short))
+        # The stand-in plan gives the first aux fingers; the nulls placed on
+        # the real DAC's codes then set them, until a plan gives itself again
+        # or the attempts run out with every null an LSB inside the ends.
+        plan, near = aux_plan, []
+        for attempt in range(1, TRIM_ATTEMPTS + 1):
+            cand = with_unit(data, unit, plan, pedestal)
+            folder = runs.root / name / f"aux_{plan['reference']}_{plan['pedestal']}"
+            verdict = judge_unit(cand, typical, samples, runs, folder)
+            if verdict["broken"]:
+                break
+            if nulls is None:
+                nulls = stage_nulls(data, record, design.corners(), verdict["seeds"], runs,
+                                    runs.root / "nulls")
+            codes = {key: null_code(verdict["vba"][key], value) for key, value in nulls.items()}
+            near = outside(codes)
+            log(f"  {label}, aux reference {plan['reference']} and pedestal {plan['pedestal']}: "
+                f"null codes {min(codes.values()):.2f} to {max(codes.values()):.2f}"
+                + (f", within an LSB of an end at {', '.join(near)}" if near else ""))
+            reference, ped = plan_reference(shares(codes, plan["reference"], plan["pedestal"]),
+                                            search["aux_reference"])
+            if (reference, ped) == (plan["reference"], plan["pedestal"]) or attempt == TRIM_ATTEMPTS:
+                break
+            plan = aux_plan_of(reference, ped, gen["iptat_ua"], data["aux"]["fingers"],
+                               gen["aux"]["replica"])
+        if verdict["broken"]:
+            log(f"  {label}, aux reference {plan['reference']} and pedestal "
+                f"{plan['pedestal']}: {verdict['broken']}")
             continue
-        low = low_pins(pins, search["least_pin_v"])
-        if low:
-            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: a reference pin under "
-                f"{search['least_pin_v']:g} V at " + ", ".join(low))
-            continue
+        if near:
+            raise BiasError(f"{label}: the nulls at {', '.join(near)} stay within an LSB of an "
+                            f"end of the trim after {attempt} plans")
 
-        # mismatch samples at the typical corner
-        seeds = list(range(1, samples + 1))
-        sampled = runs.many([(run_dac, (cand, typical, runs.root / name / f"tt_s{seed}", seed))
-                             for seed in seeds])
-        worst, broken = judge_samples(sample_figures(sampled, cand), search)
-        if broken:
-            log(f"  unit {unit['w_um']:g}/{unit['l_um']:g}: {broken} over {samples} samples")
-            continue
-        log(f"  unit {unit['w_um']:g}/{unit['l_um']:g} passes: sigma of DNL "
+        worst = verdict["worst"]
+        log(f"  {label} passes: sigma of DNL "
             f"{worst['dnl_sigma']:.3f} LSB, worst DNL {worst['dnl_lsb']:.3f} LSB, LSB weight "
             f"{worst['lsb_least']:.3f} to {worst['lsb_most']:.3f}, main current sigma "
             f"{worst['main_sigma'] * 100:.2f} % over {samples} samples")
-        return {"unit": unit, "main_pedestal": pedestal, "aux": aux_plan,
+        return {"unit": unit, "main_pedestal": pedestal, "aux": plan, "stand_in": aux_plan,
                 "predicted": {"dnl_sigma_lsb": dnl_sigma, "main_sigma": main_sigma},
-                "sampled": worst, "samples": samples, "ranges": ranges, "pins": pins,
-                "typical_ma": typical_a * 1e3}
+                "sampled": worst, "samples": samples, "ranges": verdict["ranges"],
+                "pins": verdict["pins"], "typical_ma": typical_a * 1e3, "null_codes": codes,
+                "attempts": attempt}
     raise BiasError("no unit of the search meets the mismatch and code range constraints")
 
 
@@ -470,12 +629,26 @@ def record_text(found):
                                            ("l_um", float(unit["l_um"]))]))
     parts.append("# main DAC pedestal, fingers")
     parts.append(toml_table("generator.main", [("pedestal", found["main_pedestal"])]))
-    parts.append("# aux DAC reference and pedestal, fingers, and the codes they give at 27 C")
+    parts.append("# aux DAC reference and pedestal, fingers, planned on the real DAC from the\n"
+                 "# nulls below, and the codes they give at 27 C with an ideal mirror and\n"
+                 "# replica; first plan from the stand-in trim, and the plans made")
+    stand_in = found["stand_in"]
     parts.append(toml_table("generator.aux", [("reference", aux["reference"]),
                                           ("pedestal", aux["pedestal"]),
                                           ("lsb_ua", round(aux["lsb_ua"], 3)),
                                           ("low_ua", round(aux["low_ua"], 2)),
-                                          ("top_ua", round(aux["top_ua"], 2))]))
+                                          ("top_ua", round(aux["top_ua"], 2)),
+                                          ("stand_in", [stand_in["reference"],
+                                                        stand_in["pedestal"]]),
+                                          ("plans", found["attempts"])]))
+    codes = found["null_codes"]
+    sample_codes = [value for key, value in codes.items() if re.fullmatch(r"tt_s\d+", key)]
+    parts.append("# fractional trim code of the two-tone null on the real DAC at each corner\n"
+                 "# and crossing, and the least and greatest over the mismatch samples at tt")
+    rows = [(key, round(value, 2)) for key, value in codes.items()
+            if not re.fullmatch(r"tt_s\d+", key)]
+    rows.append(("samples", [round(min(sample_codes), 2), round(max(sample_codes), 2)]))
+    parts.append(toml_table("generator.nulls", rows))
     parts.append("# predicted sigma and the worst of the mismatch samples at tt")
     parts.append(toml_table("generator.mismatch", [
         ("predicted_dnl_sigma_lsb", round(found["predicted"]["dnl_sigma_lsb"], 4)),

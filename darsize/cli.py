@@ -103,18 +103,28 @@ def size(args):
     text = sizing.record_text(data, cand, final, str(design.DESIGN))
     spice.write(args.out, text)
     print(f"darsize: wrote {args.out}")
+    if args.stage_only:
+        return 0
+
+    # the generator, and the aux trim planned on its real DAC
+    return generator(args.design, args.out, args.bias_folder, args.jobs)
+
+
+def generator(design_path, sizing_path, folder, jobs):
+    """Unit, pedestals and aux reference of the bias generator, into the sizing record."""
+    start = time.monotonic()
+    data = design.load_sized(design_path, sizing_path)
+    record = design.read_toml(sizing_path, "no sizing record (run darsize size)")
+    simulations = bias.Runs(folder, jobs)
+    found = bias.size(data, record, simulations, data["generator"]["search"]["samples"])
+    bias.write_record(sizing_path, bias.record_text(found))
+    print(f"darsize: wrote the generator's part of {sizing_path}, "
+          f"{time.monotonic() - start:.0f} s")
     return 0
 
 
 def size_bias(args):
-    """Unit, pedestals and aux reference of the bias generator, into the sizing record."""
-    data = design.load_sized(args.design, args.sizing)
-    record = design.read_toml(args.sizing, "no sizing record (run darsize size)")
-    simulations = bias.Runs(args.folder, args.jobs)
-    found = bias.size(data, record, simulations, data["generator"]["search"]["samples"])
-    bias.write_record(args.sizing, bias.record_text(found))
-    print(f"darsize: wrote the generator's part of {args.sizing}")
-    return 0
+    return generator(args.design, args.sizing, args.folder, args.jobs)
 
 
 def characterise(args):
@@ -165,8 +175,12 @@ def main(argv=None):
                          help="comma-separated corners only, for the grid comparison")
     command.add_argument("--grid", action="store_true",
                          help="also run the brute-force grid and time both")
+    command.add_argument("--stage-only", action="store_true",
+                         help="size the stage only, not the bias generator and its trim")
+    command.add_argument("--bias-folder", default="build/bias", help="run folders of the generator")
 
-    command = commands.add_parser("bias", help="size the bias generator into the sizing record")
+    command = commands.add_parser("bias", help="size the bias generator and plan the aux trim on "
+                                               "its DAC, into the sizing record")
     command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
     command.add_argument("--folder", default="build/bias", help="run folders")
 

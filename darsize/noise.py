@@ -171,24 +171,43 @@ def breakdown(contributions, groups=DS_PREAMP_GROUPS):
 # groups of an extracted netlist
 # ------------------------------------------------------------------
 
+def _net_is(net, name):
+    """True when a net of the flat netlist is the stage's net of that name,
+    at the top or under an instance path (xstage_gm, xstage.gm, xstage/gm)."""
+    net = net.lower()
+    return net == name or net.endswith(("_" + name, "." + name, "/" + name))
+
+
 def netlist_groups(netlist_text, instance="xdut"):
-    """Stage groups by device kind, for a netlist whose devices carry no role in their names."""
+    """Block groups by device kind and gate net, for a flat netlist whose
+    devices carry no role in their names: the main and aux devices by their
+    gate nets, the stage's resistors by model, the bias generator for every
+    other device of the block, and the bench's source and reference sinks."""
     groups = {"source": ["rsrc"], "main device": [], "aux device": [],
               "termination and damping resistors": [], "gate bias resistors": [],
-              "bench bias replicas": ["xrep", "xarep"]}
+              "bias generator": [], "bench reference sinks": ["xrid", "xrio", "xpid", "xpio"]}
     for line in netlist_text.splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
         name = f"{instance}.{fields[0].lower()}"
         model = next((f for f in fields[1:] if f.startswith("sky130_fd_pr__")), "")
-        length = next((f[2:] for f in fields if f.startswith("l=")), "")
-        if model.startswith("sky130_fd_pr__nfet"):
-            groups["main device" if float(length) >= 0.3 else "aux device"].append(name)
+        if not model:
+            continue
+        if model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")) and len(fields) > 2:
+            gate = fields[2]
+            if model.startswith("sky130_fd_pr__nfet") and _net_is(gate, "gm"):
+                groups["main device"].append(name)
+            elif model.startswith("sky130_fd_pr__nfet") and _net_is(gate, "ga"):
+                groups["aux device"].append(name)
+            else:
+                groups["bias generator"].append(name)
         elif model.startswith("sky130_fd_pr__res_high_po_5p73"):
             groups["termination and damping resistors"].append(name)
-        elif model.startswith("sky130_fd_pr__res_high_po"):
+        elif model.startswith("sky130_fd_pr__res_high_po_0p35"):
             groups["gate bias resistors"].append(name)
+        elif not model.startswith("sky130_fd_pr__cap_mim"):
+            groups["bias generator"].append(name)
     if not groups["main device"]:
         raise NoiseError("no main device in the netlist")
     return groups

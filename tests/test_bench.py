@@ -2,6 +2,8 @@
 # test_bench.py  code ranking and suppression of the twotone bench
 # ------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,23 +11,73 @@ from darsize import bench
 from darsize.bench import BenchError
 
 
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def phasor(dbm, degrees):
+    return 10.0 ** (dbm / 20.0) * np.exp(1j * np.radians(degrees))
+
+
 # ------------------------------------------------------------------
 # ranking
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("coarse, kept", [
-    ({0: -90.0, 1: -95.0, 2: -99.0, 3: -97.0}, [2, 3, 1]),
-    ({0: -99.0, 1: -97.0, 2: -95.0, 3: -90.0}, [0, 1, 2]),
-    ({0: -90.0, 1: -95.0, 2: -95.0, 3: -80.0}, [1, 2, 0]),
-], ids=["best_inside", "best_first", "tie_to_lower_code"])
-def test_rank_keeps_least_coarse(coarse, kept):
-    assert bench.rank(coarse, 3) == kept
+def test_in_phase_by_hand():
+    # parts along the first phasor; a common rotation leaves them alone
+    turn = np.exp(1j * np.radians(60.0))
+    phasors = {0: 2.0 * turn, 5: (-1.0 + 0.5j) * turn, 10: -3.0j * turn}
+    parts = bench.in_phase(phasors)
+    assert parts == {0: pytest.approx(2.0), 5: pytest.approx(-1.0), 10: pytest.approx(0.0, abs=1e-12)}
 
 
-@pytest.mark.parametrize("coarse, keep", [({}, 3), ({0: -90.0}, 0)], ids=["empty", "keep_none"])
-def test_rank_rejects(coarse, keep):
+def test_bracket_by_hand():
+    # parts 1, -1, -3 lie on a line through zero at code 2.5; the tie goes
+    # to the lower code
+    kept, found = bench.bracket({0: 1.0 + 0j, 5: -1.0 + 0j, 10: -3.0 + 0j})
+    assert found == pytest.approx(2.5)
+    assert kept == [2, 3]
+
+
+@pytest.mark.parametrize("zero, kept", [(3.4, [3, 4]), (3.6, [4, 3])])
+def test_bracket_takes_the_nearer_code_first(zero, kept):
+    # parts on a line of slope -1 through zero at the given code
+    found_kept, found = bench.bracket({code: (zero - code) + 0j for code in (0, 5, 10)})
+    assert found == pytest.approx(zero)
+    assert found_kept == kept
+
+
+@pytest.mark.parametrize("order", ["falling", "rising"])
+def test_bracket_without_crossing_takes_the_least_end(order):
+    # every part keeps its sign: the null lies past the end of least IM3L
+    values = [5.0, 4.0, 3.0, 2.0] if order == "falling" else [2.0, 3.0, 4.0, 5.0]
+    kept, found = bench.bracket({code: v + 0j for code, v in zip((0, 5, 10, 15), values)})
+    assert found is None
+    assert kept == ([15, 14] if order == "falling" else [0, 1])
+
+
+def test_bracket_at_the_top_end_keeps_two_codes():
+    kept, found = bench.bracket({0: 3.0 + 0j, 5: 2.0 + 0j, 10: 1.0 + 0j, 15: -1e-3 + 0j})
+    assert 14.9 < found <= 15.0
+    assert kept == [15, 14]
+
+
+@pytest.mark.parametrize("phasors", [{0: 1.0, 5: -1.0}, {0: 0j, 5: 1.0, 10: -1.0},
+                                     {0: 1.0, 5: complex("nan"), 10: -1.0}],
+                         ids=["two_codes", "first_zero", "nan"])
+def test_bracket_rejects(phasors):
     with pytest.raises(BenchError):
-        bench.rank(coarse, keep)
+        bench.bracket(phasors)
+
+
+def test_bracket_of_four_coarse_codes_holds_the_least_of_every_code():
+    # coarse runs of every code at tt: the four codes of the fit bracket the
+    # code of least IM3L
+    rows = np.loadtxt(CASES / "coarse_tt.txt", skiprows=4)
+    every = {int(code): phasor(dbm, deg) for code, dbm, deg in rows}
+    least = min(every, key=lambda code: abs(every[code]))
+    kept, found = bench.bracket({code: every[code] for code in (0, 5, 10, 15)})
+    assert least in kept
+    assert kept[0] == least
 
 
 @pytest.mark.parametrize("full, best", [
@@ -48,29 +100,16 @@ def test_suppression_without_full_runs_fails():
 # the coarse ranking only narrows the search
 # ------------------------------------------------------------------
 
-def reported(coarse, full, keep=3):
-    kept = bench.rank(coarse, keep)
-    return bench.suppression(-100.0, {code: full[code] for code in kept})
-
-
-def test_differing_ranks_never_report_better():
-    # the coarse run puts code 7 last of the kept, the full runs find code 2
-    # best, which the coarse run did not keep
-    full   = {0: -108.0, 1: -114.0, 2: -131.0, 3: -117.0, 4: -112.0, 5: -119.0, 6: -121.0, 7: -125.0}
-    coarse = {0: -105.0, 1: -110.0, 2: -111.0, 3: -118.0, 4: -108.0, 5: -117.0, 6: -119.0, 7: -116.0}
-    assert bench.rank(coarse, 3) == [6, 3, 5]
-    value, code = reported(coarse, full)
-    every, best = bench.suppression(-100.0, full)
-    assert (code, best) == (6, 2)
-    assert value < every
-
-
 def test_reported_never_exceeds_full_search():
+    # the figure comes from full runs of the kept codes only, so it never
+    # passes the one a full run of every code would give
     rng = np.random.default_rng(7)
     for _ in range(200):
         full = {code: float(v) for code, v in enumerate(rng.uniform(-140.0, -100.0, 16))}
-        coarse = {code: v + float(rng.normal(0.0, 6.0)) for code, v in full.items()}
-        value, _ = reported(coarse, full)
+        coarse = {code: phasor(full[code] + float(rng.normal(0.0, 6.0)),
+                               float(rng.uniform(-180.0, 180.0))) for code in (0, 5, 10, 15)}
+        kept, _ = bench.bracket(coarse)
+        value, _ = bench.suppression(-100.0, {code: full[code] for code in kept})
         every, _ = bench.suppression(-100.0, full)
         assert value <= every
 

@@ -16,24 +16,29 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 Z0      = 50.0
 
 # stand-in for the block: shunt, series and shunt resistors, and a
-# transconductance from in to out that makes S21 differ from S12
+# transconductance from in to out that makes S21 differ from S12; a supply
+# current from vdd set by the top trim bit (gaux) or by auxen low (goff);
+# 40 kohm from vdd to each reference pin feeds its bench sink
 STAND_IN = """
-.subckt ds_preamp in out vbm vba vss
+.subckt ds_preamp in out vdd vss iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen
 r1   in   vss  {r1}
 r2   in   out  {r2}
 r3   out  vss  {r3}
 g1   out  vss  in  vss  {gm}
-g2   out  vss  vba vss  {gaux}
+g2   vdd  vss  ba3 vss  {gaux}
+g3   vdd  vss  vdd auxen {goff}
+r4   vdd  iref  40k
+r5   vdd  iptat 40k
 .ends ds_preamp
 """
 
 
-def run_bench(tmp_path, bench, r1=100.0, r2=30.0, r3=80.0, gm=0.02, gaux=0.0):
+def run_bench(tmp_path, bench, r1=100.0, r2=30.0, r3=80.0, gm=0.02, gaux=0.0, goff=0.0):
     deck = spice.render(f"{bench}.sp.j2", source="design/ds_preamp.toml", **DATA)
     deck = deck.replace("{vdd}", "0.8")
     head = f".lib {LIBRARY} tt\n.temp 27\n"
     deck = deck.replace("\nxdut", "\n" + head + "xdut", 1)
-    deck = deck.replace("\n.end\n", STAND_IN.format(r1=r1, r2=r2, r3=r3, gm=gm, gaux=gaux)
+    deck = deck.replace("\n.end\n", STAND_IN.format(r1=r1, r2=r2, r3=r3, gm=gm, gaux=gaux, goff=goff)
                         + "\n.end\n")
     path = tmp_path / f"{bench}.sp"
     path.write_text(deck)
@@ -87,32 +92,21 @@ def dc_ma(r1=100.0, r2=30.0, r3=80.0, gm=0.02, vdd=0.8):
     return (vdd / (r1 + r2) + vdd / r3 + gm * vdd * r1 / (r1 + r2)) * 1e3
 
 
-def replica_ma(level_ua):
-    aux_share = DATA["aux_replica"]["fingers"] / DATA["aux"]["fingers"]
-    return DATA["drive"]["main_ma"] / DATA["main"]["fingers"] + level_ua * 1e-3 * aux_share
+# the two bench sinks draw their reference currents out of the pins, from vdd
+SINKS_MA = (DATA["generator"]["iref_ua"] + DATA["generator"]["iptat_ua"]) * 1e-3
 
 
 def test_op_bench_reads_resistor_current(tmp_path):
     idd = idd_of(run_bench(tmp_path, "op", r3=80.0))
-    top = max(DATA["drive"]["aux_ua"])
-
-    # the stand-in's DC current plus the bench replicas at the top aux level
-    assert idd == pytest.approx(dc_ma() + replica_ma(top), abs=0.005)
+    assert idd == pytest.approx(dc_ma() + SINKS_MA, abs=0.002)
 
 
-@pytest.mark.parametrize("gaux, worst", [(2e-3, "top"), (-2e-3, "off")],
+@pytest.mark.parametrize("gaux, goff, worst", [(2e-3, 0.0, "top"), (0.0, 2e-3, "off")],
                          ids=["worst_last", "worst_first"])
-def test_op_bench_takes_greatest_current(tmp_path, gaux, worst):
-    log = run_bench(tmp_path, "op", r3=80.0, gaux=gaux)
-    idd = idd_of(log)
-    base = dc_ma()
-
-    # aux off leaves the replica gate near 0 V; the top level lifts it
-    if worst == "top":
-        assert idd > base + replica_ma(max(DATA["drive"]["aux_ua"])) + 0.5
-    else:
-        assert idd == pytest.approx(base + DATA["drive"]["main_ma"] / DATA["main"]["fingers"],
-                                    abs=0.01)
+def test_op_bench_takes_greatest_current(tmp_path, gaux, goff, worst):
+    # 2 mS times the 0.8 V rail: 1.6 mA more at codes 8 to 15, or with auxen low
+    idd = idd_of(run_bench(tmp_path, "op", r3=80.0, gaux=gaux, goff=goff))
+    assert idd == pytest.approx(dc_ma() + SINKS_MA + 1.6, abs=0.003)
 
 
 def test_missing_model_library_fails(tmp_path):

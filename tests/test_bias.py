@@ -317,7 +317,9 @@ FOUND = {"unit": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w_um": 16.0, "l_um": 
          "sampled": {"dnl_sigma": 0.11, "dnl_lsb": 0.2, "lsb_least": 0.95, "lsb_most": 1.1,
                      "main_sigma": 0.04, "main_ma": (2.2, 2.6)},
          "samples": 40, "ranges": {"tt": [1e-3, 2.4e-3, 3.6e-3]},
-         "pins": {"tt": {"iref": 0.47, "iptat": 0.55}}}
+         "pins": {"tt": {"iref": 0.47, "iptat": 0.55}},
+         "stand_in": {"reference": 9, "pedestal": 21}, "attempts": 2,
+         "null_codes": {"tt": 4.31, "ss": 11.2, "tt_s1": 3.9, "tt_s2": 5.02}}
 
 
 def test_record_is_replaced_not_repeated(tmp_path):
@@ -332,9 +334,96 @@ def test_record_is_replaced_not_repeated(tmp_path):
     assert record["generator"]["range"]["tt"] == {"main_ma": [1.0, 2.4, 3.6], "iref_v": 0.47,
                                                   "iptat_v": 0.55}
     assert record["trim"]["lsb_ua"] == 3.9
+    assert record["generator"]["nulls"] == {"tt": 4.31, "ss": 11.2, "samples": [3.9, 5.02]}
     assert path.read_text().count(bias.RECORD_TITLE) == 1
 
 
 def test_record_of_a_missing_file_fails(tmp_path):
     with pytest.raises(BiasError):
         bias.write_record(tmp_path / "none.toml", bias.record_text(FOUND))
+
+
+# ------------------------------------------------------------------
+# aux trim on the real DAC
+# ------------------------------------------------------------------
+
+STRAIGHT = 0.3 + 0.01 * np.arange(16)
+
+
+@pytest.mark.parametrize("null_v, code", [(0.355, 5.5), (0.3, 0.0), (0.45, 15.0),
+                                          (0.29, -1.0), (0.46, 16.0)])
+def test_null_code_by_hand(null_v, code):
+    # a straight table of 10 mV a code from 0.3 V, and straight on past its ends
+    assert bias.null_code(STRAIGHT, null_v) == pytest.approx(code)
+
+
+@pytest.mark.parametrize("table", [STRAIGHT[:15], STRAIGHT[::-1],
+                                   np.where(np.arange(16) == 7, np.nan, STRAIGHT),
+                                   np.where(np.arange(16) == 8, STRAIGHT[7], STRAIGHT)],
+                         ids=["short", "falling", "nan", "flat_step"])
+def test_garbled_gate_table_fails(table):
+    with pytest.raises(BiasError):
+        bias.null_code(table, 0.35)
+
+
+def test_missing_null_fails():
+    with pytest.raises(BiasError, match="no null"):
+        bias.null_code(STRAIGHT, None)
+
+
+def test_shares_by_hand():
+    # pedestal 21 and code 5 are 21 + 10 fingers, over 9 reference fingers
+    assert bias.shares({"tt": 5.0}, 9, 21) == {"tt": pytest.approx(31 / 9)}
+
+
+@pytest.mark.parametrize("order", ["low_first", "high_first"])
+def test_plan_reference_finest_lsb_in_either_order(order):
+    # shares 2.5 and 5.0: 10 reference fingers give pedestal 23 and hold
+    # 50 fingers under code 14 (51); 11 would need 55 under 53
+    shares = {"a": 2.5, "b": 5.0} if order == "low_first" else {"b": 5.0, "a": 2.5}
+    assert bias.plan_reference(shares, (4, 16)) == (10, 23)
+
+
+def test_plan_reference_just_past_the_top_takes_a_coarser_lsb():
+    assert bias.plan_reference({"a": 2.5, "b": 5.1}, (4, 16)) == (10, 23)
+    assert bias.plan_reference({"a": 2.5, "b": 5.11}, (4, 16)) == (9, 20)
+
+
+@pytest.mark.parametrize("shares", [{}, {"a": 0.0}, {"a": float("nan")}, {"a": 2}],
+                         ids=["empty", "zero", "nan", "not_float"])
+def test_plan_reference_garbled_fails(shares):
+    with pytest.raises(BiasError):
+        bias.plan_reference(shares, (4, 16))
+
+
+def test_plan_reference_out_of_reach_fails():
+    with pytest.raises(BiasError, match="no aux reference"):
+        bias.plan_reference({"a": 0.1, "b": 10.0}, (4, 16))
+
+
+def test_outside_names_nulls_within_an_lsb_of_either_end():
+    codes = {"a": 0.99, "b": 1.0, "c": 14.0, "d": 14.01, "e": -2.0}
+    assert bias.outside(codes) == ["a", "d", "e"]
+
+
+def test_gate_table_is_read(tmp_path):
+    path = tmp_path / "dac_vba.txt"
+    path.write_text("code vba_v\n" + "".join(f"{k} {v}\n" for k, v in enumerate(STRAIGHT)))
+    assert bias.read_gate_table(path) == pytest.approx(STRAIGHT)
+
+
+@pytest.mark.parametrize("text", ["code vba_v\n0 0.3\n",
+                                  "code vba\n" + "".join(f"{k} 0.3\n" for k in range(16)),
+                                  "code vba_v\n" + "".join(f"{k} x\n" for k in range(16)),
+                                  "code vba_v\n" + "".join(f"{15 - k} 0.3\n" for k in range(16))],
+                         ids=["one_row", "header", "not_number", "codes_reversed"])
+def test_garbled_gate_table_file_fails(tmp_path, text):
+    path = tmp_path / "dac_vba.txt"
+    path.write_text(text)
+    with pytest.raises(BiasError):
+        bias.read_gate_table(path)
+
+
+def test_missing_gate_table_fails(tmp_path):
+    with pytest.raises(BiasError, match="no such file"):
+        bias.read_gate_table(tmp_path / "dac_vba.txt")

@@ -211,30 +211,37 @@ def test_breakdown_rejects_partial_table():
 
 
 # ------------------------------------------------------------------
-# stage deck
+# block deck
 # ------------------------------------------------------------------
 
-def test_stage_deck_keeps_bench_noise_out():
+def test_block_deck_keeps_the_load_noiseless_and_sets_the_code():
     data = design.load_sized()
-    deck = spice.render("noise.sp.j2", source="test", **data)
+    deck = spice.render("noise.sp.j2", source="test", code=5, **data)
 
     assert "noisy=0" in deck.split("rload", 1)[1].splitlines()[0]
-    assert "ebm    vbm   0     repf  0" in deck
-    assert "eba    vba   0     arepf 0" in deck
     assert f"noise v(load) vsrc lin 1 {data['sp']['f0_hz']} {data['sp']['f0_hz']} 1" in deck
-    assert "\nxdut   in out vbm vba 0 ds_preamp" in deck
+    assert ("\nxdut   in out vdd 0 iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen ds_preamp"
+            in deck)
+    # code 5 with auxen high: bits 0 and 2
+    control = deck.split(".control", 1)[1]
+    assert "alter vsauxen dc = 1" in control
+    assert [line for line in control.splitlines() if line.startswith("alter vsba")] == [
+        "alter vsba0 dc = 1", "alter vsba1 dc = 0", "alter vsba2 dc = 1", "alter vsba3 dc = 0"]
 
 
 # ------------------------------------------------------------------
 # groups of an extracted netlist
 # ------------------------------------------------------------------
 
-EXTRACTED = """.subckt ds_preamp in out vbm vba vss
-X0 vss gm out vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 w=10 l=0.5
-X7 out ga vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 w=5 l=0.15
+EXTRACTED = """.subckt ds_preamp in out vdd vss iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen
+X0 vss xstage_gm out vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 w=10 l=0.5
+X7 out xstage_ga vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 w=5 l=0.15
 X2 vss in vss sky130_fd_pr__res_high_po_5p73 l=2.46
-X9 gm vbm vss sky130_fd_pr__res_high_po_0p35 l=4.06
-X10 gm in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X9 xstage_gm vbm vss sky130_fd_pr__res_high_po_0p35 l=4.06
+X10 xstage_gm in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X11 xbias_dm vbm vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X12 vdd xbias_mg iref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
+X13 xbias_mhs vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30
 .ends
 """
 
@@ -245,8 +252,10 @@ def test_netlist_groups_by_device_kind():
     assert groups["aux device"] == ["xdut.x7"]
     assert groups["termination and damping resistors"] == ["xdut.x2"]
     assert groups["gate bias resistors"] == ["xdut.x9"]
+    # the main replica has the main device's size but not its gate net
+    assert groups["bias generator"] == ["xdut.x11", "xdut.x12", "xdut.x13"]
 
 
 def test_netlist_groups_without_main_device_fails():
     with pytest.raises(noise.NoiseError):
-        noise.netlist_groups(EXTRACTED.replace("l=0.5", "l=0.15"))
+        noise.netlist_groups(EXTRACTED.replace("xstage_gm out", "xstage_gx out"))

@@ -16,7 +16,7 @@ from darsize.twoport import SP_COLUMNS, SpTable, s_from_abcd
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / design.DESIGN
 DATA   = design.load(DESIGN)
-LEVELS = 1 + len(DATA["drive"]["aux_ua"])
+LEVELS = len(post.SP_CASES)
 F0     = DATA["sp"]["f0_hz"]
 FREQS  = (F0 / 2, F0, 2 * F0)
 Z0     = 50.0
@@ -142,7 +142,7 @@ def test_worst_level_is_picked(name, where):
 # ------------------------------------------------------------------
 
 def drop_level(folder):
-    (folder / "sp_level_5.txt").unlink()
+    (folder / "sp_level_1.txt").unlink()
 
 
 def extra_level(folder):
@@ -150,12 +150,12 @@ def extra_level(folder):
 
 
 def no_f0(folder):
-    write_table(folder / "sp_level_3.txt", [pad(1.0)] * 2, freqs=(FREQS[0], FREQS[2]))
+    write_table(folder / "sp_level_1.txt", [pad(1.0)] * 2, freqs=(FREQS[0], FREQS[2]))
 
 
 def edit_line(number, change):
     def edit(folder):
-        path  = folder / "sp_level_2.txt"
+        path  = folder / "sp_level_1.txt"
         lines = path.read_text().splitlines()
         lines[number] = change(lines[number])
         path.write_text("\n".join(lines) + "\n")
@@ -175,7 +175,7 @@ def missing_column(line):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (drop_level,                     "missing table of level 5"),
+    (drop_level,                     "missing table of level 1"),
     (extra_level,                    f"sp_level_{LEVELS}.txt"),
     (no_f0,                          "no single sweep point"),
     (edit_line(2, non_number),       "is not a number"),

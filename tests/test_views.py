@@ -16,7 +16,7 @@ DATA   = design.load_biased(ROOT / design.DESIGN, ROOT / design.SIZING)
 RULE   = "* " + "-" * 66
 
 
-def netlist(tmp_path, data=DATA, cell="ds_preamp"):
+def netlist(tmp_path, data=DATA, cell="ds_stage"):
     paths = {path.stem: path for path in cli.write_netlist(data, SOURCE, tmp_path)}
     return paths[cell].read_text()
 
@@ -37,7 +37,7 @@ def test_netlist_is_deterministic(tmp_path):
     assert netlist(tmp_path / "first") == netlist(tmp_path / "second")
 
 
-@pytest.mark.parametrize("cell", ["ds_preamp", "ds_bias"])
+@pytest.mark.parametrize("cell", ["ds_preamp", "ds_stage", "ds_bias"])
 def test_netlist_title_and_banner(tmp_path, cell):
     lines = netlist(tmp_path, cell=cell).splitlines()
     assert lines[0].startswith(f"* {cell} ")
@@ -46,7 +46,7 @@ def test_netlist_title_and_banner(tmp_path, cell):
     assert lines[2].endswith(SOURCE)
 
 
-@pytest.mark.parametrize("cell", ["ds_preamp", "ds_bias"])
+@pytest.mark.parametrize("cell", ["ds_preamp", "ds_stage", "ds_bias"])
 def test_netlist_has_no_multiplier(tmp_path, cell):
     text = netlist(tmp_path, cell=cell)
     assert not re.search(r"\bm\s*=", text, flags=re.IGNORECASE)
@@ -59,6 +59,16 @@ def test_generator_fingers_follow_the_branch_table(tmp_path):
             found = [line.split() for line in lines if line.startswith(f"{prefix}{name}_")]
             assert len(found) == branch["fingers"], (dac, name)
             assert all(f[1] == branch["drain"] and f[2] == branch["gate"] for f in found)
+
+
+def test_top_cell_holds_the_stage_and_the_generator(tmp_path):
+    # the port table of the specification, and the two gate bias lines inside
+    lines = netlist(tmp_path, cell="ds_preamp").splitlines()
+    assert (".subckt ds_preamp in out vdd vss iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen"
+            in lines)
+    assert "xstage in out vbm vba vss ds_stage" in lines
+    assert ("xbias  vdd vss iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen vbm vba ds_bias"
+            in lines)
 
 
 def test_generator_instance_names_are_unique(tmp_path):
@@ -97,7 +107,7 @@ def test_benches_name_cell_and_supply(tmp_path):
 # committed views
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["ds_preamp", "ds_bias"])
+@pytest.mark.parametrize("cell", ["ds_preamp", "ds_stage", "ds_bias"])
 def test_committed_netlist_is_current(tmp_path, cell):
     assert netlist(tmp_path, cell=cell) == (ROOT / "cells" / f"{cell}.spice").read_text()
 
