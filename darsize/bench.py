@@ -109,14 +109,24 @@ def two_tone(data, folder, head, cases, accuracy, name):
 
 
 def ranked_codes(data, folder, head):
-    """Coarse IM3L at the fit's codes, the two codes kept for full runs,
-    the nearer first, and the fractional code of the crossing."""
+    """Coarse runs of aux off and of the fit's codes: the aux-off figures,
+    the coarse IM3L by code, the two codes next to the crossing, the nearer
+    first, and the fractional code of the crossing."""
     coarse = data["twotone"]["coarse"]
     codes = list(coarse["codes"])
-    figures = two_tone(data, folder, head, codes, coarse, "coarse")
-    coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, figures)}
-    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, figures)})
-    return coarse_dbm, kept, found
+    figures = two_tone(data, folder, head, [None] + codes, coarse, "coarse")
+    coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, figures[1:])}
+    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, figures[1:])})
+    return figures[0], coarse_dbm, kept, found
+
+
+def kept_count(full, seed):
+    """Full runs a case: the sign-off corners take both codes next to the
+    crossing, a mismatch sample (SIGNOFF_SEED set) the nearer one."""
+    count = full["sample_keep"] if seed else full["keep"]
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 2:
+        raise BenchError(f"full runs kept {count!r}: one or two codes next to the crossing")
+    return count
 
 
 # ------------------------------------------------------------------
@@ -125,18 +135,19 @@ def ranked_codes(data, folder, head):
 
 def twotone_bench(data):
     folder, head = environment()
-    coarse_dbm, kept, found = ranked_codes(data, folder, head)
+    off, coarse_dbm, kept, found = ranked_codes(data, folder, head)
+    kept = kept[:kept_count(data["twotone"]["full"], os.environ.get("SIGNOFF_SEED"))]
 
-    full = two_tone(data, folder, head, [None] + kept, data["twotone"]["full"], "full")
-    off_dbm = full[0]["im3l_dbm"]
-    full_dbm = {code: f["im3l_dbm"] for code, f in zip(kept, full[1:])}
+    full = two_tone(data, folder, head, kept, data["twotone"]["full"], "full")
+    off_dbm = off["im3l_dbm"]
+    full_dbm = {code: f["im3l_dbm"] for code, f in zip(kept, full)}
     value, best = suppression(off_dbm, full_dbm)
     limit = sizing.limits_of()["im3"][0]
 
     lines = [f"im3_supp_db = {value:.4f}",
              f"im3_ok = {1 if value >= limit else 0}",
              f"best_code = {best}",
-             f"* aux off IM3L {off_dbm:.2f} dBm, tone {full[0]['tone1_dbm']:.2f} dBm",
+             f"* aux off IM3L {off_dbm:.2f} dBm (coarse run), tone {off['tone1_dbm']:.2f} dBm",
              "* coarse IM3L by code: " + ", ".join(f"{c} {v:.1f}" for c, v in coarse_dbm.items()),
              "* in-phase part crosses zero at code "
              + (f"{found:.2f}" if found is not None else "none: the null lies past an end"),
@@ -147,7 +158,7 @@ def twotone_bench(data):
 
 def noise_bench(data):
     folder, head = environment()
-    coarse_dbm, kept, found = ranked_codes(data, folder, head)
+    _, coarse_dbm, kept, found = ranked_codes(data, folder, head)
     best = kept[0]
 
     deck = spice.render("noise.sp.j2", source="darsize bench", code=best, **data)

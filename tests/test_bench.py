@@ -133,3 +133,22 @@ def test_bench_with_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert bench.main(["twotone"]) == 1
     assert "cells.spice: missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# full runs kept
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("seed, count", [("", 2), (None, 2), ("10001", 1)])
+def test_kept_count_by_case(seed, count):
+    assert bench.kept_count({"keep": 2, "sample_keep": 1}, seed) == count
+
+
+@pytest.mark.parametrize("full, seed", [({"keep": 3, "sample_keep": 1}, ""),
+                                        ({"keep": 2, "sample_keep": 0}, "7"),
+                                        ({"keep": True, "sample_keep": 1}, ""),
+                                        ({"keep": 2}, "7")],
+                         ids=["three", "none", "bool", "missing"])
+def test_kept_count_rejects(full, seed):
+    with pytest.raises((BenchError, KeyError)):
+        bench.kept_count(full, seed)

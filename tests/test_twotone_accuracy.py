@@ -38,3 +38,23 @@ def test_full_step_matches_settled(tmp_path, null_code, where):
     full = im3l_dbm(tmp_path, level, DATA["twotone"]["full"], "full")
     print(f"\n{where} ({level:g} uA): settled {settled:.2f} dBm, full {full:.2f} dBm")
     assert abs(full - settled) <= LIMIT
+
+
+# The twotone bench reads the aux-off IM3L of the whole block from its coarse
+# run; that reading stands only while it matches the full run closely.
+OFF_LIMIT = 0.25
+BLOCK = "".join(spice.render(f"{cell}.spice.j2", source="test", **design.load_biased())
+                for cell in ("ds_stage", "ds_bias", "ds_preamp"))
+
+
+def test_coarse_aux_off_matches_full_on_the_block(tmp_path):
+    head = runs.corner_head(CORNER, BLOCK)
+    found = {}
+    for name in ("coarse", "full"):
+        accuracy = DATA["twotone"][name]
+        folder = tmp_path / name
+        deck = runs.block_deck(DATA, [None], accuracy, head, "test")
+        spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
+        found[name] = runs.analyse(DATA, folder, 0, accuracy, gate=False)["im3l_dbm"]
+    print(f"\naux off: coarse {found['coarse']:.2f} dBm, full {found['full']:.2f} dBm")
+    assert abs(found["coarse"] - found["full"]) <= OFF_LIMIT
