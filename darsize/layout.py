@@ -69,7 +69,56 @@ def finger_order(counts):
 def dac_orders(data):
     """Finger orders of the main and aux DAC rows, from the branches that
     the netlist takes too."""
-    return {dac: finger_order({name: branch["fingers"] for name, branch in branches.items()})
+    return {dac: finger_order(branch_counts(branches))
+            for dac, branches in data["generator"]["rows"].items()}
+
+
+def branch_counts(branches):
+    return {name: branch["fingers"] for name, branch in branches.items()}
+
+
+# ------------------------------------------------------------------
+# DAC row pairs
+# ------------------------------------------------------------------
+
+def row_pair(counts):
+    """Upper and lower rows of one DAC, with a dummy at every row end.
+
+    The pairs of every branch take the one-row order of finger_order: its
+    first half is the upper row and its second half, the first reversed,
+    the lower row, so every even branch is centred on the array in x and
+    y. An odd branch keeps one finger more in one row, which no order can
+    centre in y; that finger goes to the centre column, the two smallest
+    branches first, and any further ones flank it in crossed pairs, a
+    pitch off centre each. Dummies fill whatever would leave the rows
+    unequal or the centre column off centre.
+    """
+    finger_order(counts)
+    halves = {name: count // 2 for name, count in counts.items() if count >= 2}
+    order  = finger_order({name: 2 * h for name, h in halves.items()})[1:-1] if halves else []
+    pairs  = len(order) // 2
+    upper, lower = order[:pairs], order[pairs:]
+
+    # odd fingers, the smallest branches nearest the centre
+    odd = sorted((name for name, count in counts.items() if count % 2), key=lambda name: counts[name])
+    if odd:
+        if pairs % 2:
+            upper.append(DUMMY)
+            lower.insert(0, DUMMY)
+        top, bottom = [odd[0]], [odd[1] if len(odd) > 1 else DUMMY]
+        rest = odd[2:] + [DUMMY] * (-len(odd[2:]) % 4)
+        for a, b, c, d in zip(rest[0::4], rest[1::4], rest[2::4], rest[3::4]):
+            top    = [a] + top + [c]
+            bottom = [d] + bottom + [b]
+        half  = len(upper) // 2
+        upper = upper[:half] + top + upper[half:]
+        lower = lower[:half] + bottom + lower[half:]
+    return [DUMMY] + upper + [DUMMY], [DUMMY] + lower + [DUMMY]
+
+
+def dac_row_pairs(data):
+    """Upper and lower rows of the main and aux DACs."""
+    return {dac: row_pair(branch_counts(branches))
             for dac, branches in data["generator"]["rows"].items()}
 
 
