@@ -130,7 +130,7 @@ def write_layout(data, source, out):
     """Render layout/procs.tcl and one drawing script per cell under out."""
     folder = Path(out) / "layout"
     written = [spice.write(folder / "procs.tcl", spice.render("procs.tcl.j2", source=source))]
-    orders = dac_orders(data)
+    orders = dac_row_pairs(data)
     for cell in CELLS:
         text = spice.render(f"{cell}.tcl.j2", source=source, orders=orders, **data)
         written.append(spice.write(folder / f"{cell}.tcl", text))

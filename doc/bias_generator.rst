@@ -123,6 +123,57 @@ from the sizing record.
      -
      - 10 fingers of 5/0.15 um
 
+2.5 Layout
+----------
+
+Each DAC is drawn as a pair of mirrored rows of its units, each unit two
+8 um fingers. ``darsize layout`` takes the one-row common-centroid order of
+every branch's finger pairs and puts its first half in the upper row and its
+second half, the first reversed, in the lower row, so that every even branch
+has its centroid at the centre of the array in both axes. The odd finger of
+an odd branch takes the centre column, with a dummy below it when it is
+alone, so its centroid is centred in x and lies half a row over its count off
+the centre in y. Every row ends in a dummy. The two rows of a pair turn their
+gates outward on either side of an n-well tap strip, and the pair is as tall
+as the 20 by 20 um Miller capacitor that stands over it.
+
+The gate switches, the reference loops, the replicas, the hold pair and the
+xhigh_po resistors lie in one strip over the upper rows. Each net's met2
+lines over the two rows are joined by a met3 riser, which goes on up to the
+net's met4 line over the strip. ds_bias lies 1.0 um below ds_stage in the top
+cell ds_preamp, with its left edge on the stage's. The floorplan is listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Size
+     - Note
+   * - main pair
+     - 25 units a row, 64.8 um
+     - pull-up and hold bias fingers on the centre column
+   * - aux pair
+     - 33 units a row, 85.4 um
+     - a dummy pair makes the centre column for the odd reference and pedestal
+   * - ds_stage
+     - 157.15 by 62.0 um
+     - unchanged
+   * - ds_bias
+     - 152.8 by 27.9 um
+     - 4,264 um2
+   * - ds_preamp
+     - 157.15 by 90.9 um
+     - 14,286 um2 against the 15,000 um2 row
+
+The generator's ``vbm`` line leaves at its upper left corner on met2 and runs
+up the stage's left edge to the stage's ``vbm`` pin. ``vba`` rises on met4 from
+its line over the strip to a via stack under the aux bias resistor. Both stay
+clear of ``in`` and of the coupling capacitors' plates. A met2 strap joins the
+generator's substrate tap to the corner of the stage's guard ring. With the aux
+reference and pedestal 30% larger (12 and 27 fingers) the aux pair grows to 37
+units a row, ds_bias to 163 um in width and ds_preamp to 14,828 um2.
+
 
 3 Sizing
 ========

@@ -11,8 +11,10 @@ source [file join [file dirname [info script]] procs.tcl]
 set unit_model    sky130_fd_pr__pfet_01v8_lvt
 set unit_w        16
 set unit_l        1
-set main_order    {dummy b3 ped b2 b3 b1 ref ped b3 b2 b3 b0 ped b3 b2 b3 ped b1 ref b3 b2 ped b3 pull feed b3 ped b2 b3 ref b1 ped b3 b2 b3 ped b0 b3 b2 b3 ped ref b1 b3 b2 ped b3 dummy}
-set aux_order     {dummy ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped b0 ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped ped ref ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped b0 ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped dummy}
+set main_upper    {dummy b3 ped b2 b3 b1 ref ped b3 b2 b3 b0 pull ped b3 b2 b3 ped b1 ref b3 b2 ped b3 dummy}
+set main_lower    {dummy b3 ped b2 b3 ref b1 ped b3 b2 b3 ped feed b0 b3 b2 b3 ped ref b1 b3 b2 ped b3 dummy}
+set aux_upper     {dummy ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped b0 ref ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped dummy dummy}
+set aux_lower     {dummy dummy ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped ped b0 ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped dummy}
 set main_gates    {ref mg ped mg pull mg feed mg b0 mb0g b1 mb1g b2 mb2g b3 mb3g}
 set main_drains   {ref iref ped dm pull vbm feed mva b0 dm b1 dm b2 dm b3 dm}
 set aux_gates     {ref ag ped apg b0 ab0g b1 ab1g b2 ab2g b3 ab3g}
@@ -70,8 +72,7 @@ if {![info exists gds_path]} {
 
 # Each unit is an even number of fingers no wider than unit_finger and
 # on the 5 nm grid, so both its outer columns are sources that
-# neighbouring units share. Two rows of 10 um fingers stand as tall as
-# the Miller capacitors.
+# neighbouring units share.
 set unit_finger   12.0
 set unit_nf       2
 while {$unit_w / $unit_nf > $unit_finger
@@ -81,29 +82,43 @@ while {$unit_w / $unit_nf > $unit_finger
 set finger_w      [expr {double($unit_w) / $unit_nf}]
 set edge          [expr {$finger_w / 2.0}]
 
-# met2 lines along the rows, met3 and met4 past their ends
+# met2 lines along the rows, met4 lines over the switch strips, met3
+# risers between them
 set line_pitch    0.64
 set line_half     0.2
 set far_half      0.15
+set riser_pitch   0.8
 
-# aux row on y = 0, main row above it, a well tap strip between them
-set tap_gap       0.8
-set y_aux         0.0
-set y_main        [expr {$finger_w + 2 * $tap_gap}]
+# Each DAC is a pair of rows, gates outward and a well tap strip between
+# them, as tall as the Miller capacitor that stands over it; the main
+# pair is on the left, the aux pair beside it.
+set cc            [mim_geometry $cc_w $cc_l]
+set tap_gap       [expr {max(0.8, [dict get $cc plate_h] - $finger_w - 0.5)}]
+set y_low         0.0
+set y_up          [expr {$finger_w + 2 * $tap_gap}]
+set tap_y         [expr {($y_low + $y_up) / 2.0}]
+set band_bot      [expr {$y_low - $edge - 0.5}]
+set band_top      [expr {$y_up + $edge + 0.5}]
+set pair_left     1.2
+set pair_gap      1.2
 
-# switch strips: pfet row in line with the row's edge, nfet row and the
-# substrate tap further in
+# switch strips over the upper rows: pfet row next to them, then the
+# nfet row and the substrate tap
 set switch_drop   2.25
 set switch_tap    1.9
+set strip_gap     0.4
 
 # short nfet fingers of the loop inputs and replicas
 set short_finger  1.25
 
-# line order from the row's edge inward: gate lines, then drain lines
+# line order from the row's edge inward: gate lines, then drain lines;
+# over the strips the drains that leave the block come last
 set main_lines    {mg mb0g mb1g mb2g mb3g}
 set main_far      {dm vbm mva iref}
+set main_strip    {iref mva dm vbm}
 set aux_lines     {ag apg ab0g ab1g ab2g ab3g}
 set aux_far       {vba iptat}
+set aux_strip     {iptat vba}
 foreach dac {main aux} {
     foreach {branch net} [concat [set ${dac}_gates] [set ${dac}_drains]] {
         if {$net ni [concat [set ${dac}_lines] [set ${dac}_far]]} {
@@ -126,20 +141,20 @@ erase *
 # line plan
 # ------------------------------------------------------------------
 
-# Offsets of a row's met2 lines from its centre toward the switch side:
-# vdd next to the edge in line with the switch rail, then the gate
-# lines, then the drain lines spread over the rest of the fingers. The
-# gate line that the switches take as their input keeps clear of the
-# switch met2 that crosses its wire, at blocked heights from the pfet
-# row's centre.
-proc plan_lines {drains gates input blocked} {
+# Offsets of a row's met2 lines from its centre toward its gates: vdd
+# next to the edge, then the gate lines, then the drain lines, spread
+# over the rest of the fingers or packed under the gate lines. The gate
+# line that the switches take as their input keeps clear of the switch
+# met2 that crosses its wire, at blocked heights from the pfet row's
+# centre.
+proc plan_lines {drains gates input blocked packed} {
     global edge line_pitch
     set plan  [dict create vdd [expr {$edge - 0.25}]]
     set inner [expr {0.3 - $edge}]
     set top   [expr {$edge - 0.25 - $line_pitch * ([llength $gates] + 1)}]
     set count [llength $drains]
-    set step  [expr {($top - $inner) / ($count - 1)}]
-    if {$step < $line_pitch} {
+    set step  [expr {$packed ? -$line_pitch : ($top - $inner) / ($count - 1)}]
+    if {!$packed && $step < $line_pitch} {
         error "ds_bias: [llength $gates] gate and $count drain lines do not fit on $::finger_w um fingers"
     }
 
@@ -166,34 +181,41 @@ proc plan_lines {drains gates input blocked} {
     }
 
     for {set i 0} {$i < $count} {incr i} {
-        dict set plan [lindex $drains $i] [expr {$inner + $i * $step}]
+        set base [expr {$packed ? $top : $inner}]
+        dict set plan [lindex $drains $i] [expr {$base + $i * $step}]
     }
     return $plan
 }
 
-set main_plan [plan_lines $main_far $main_lines mg {-0.3 -2.0}]
-set aux_plan  [plan_lines $aux_far $aux_lines ag {-0.3 -2.0 -0.82}]
+set main_row_plan   [plan_lines $main_far $main_lines mg {} 0]
+set aux_row_plan    [plan_lines $aux_far $aux_lines ag {} 0]
+set main_strip_plan [plan_lines $main_strip $main_lines mg {-0.3 -2.0} 1]
+set aux_strip_plan  [plan_lines $aux_strip $aux_lines ag {-0.3 -2.0 -0.82} 1]
 
 proc line_y {row_y dir plan net} {
     return [expr {$row_y + $dir * [dict get $plan $net]}]
 }
 
+# The strips are drawn as rows whose edge faces down onto the upper DAC
+# rows: the pfet row's gate pads keep strip_gap from the DAC rows' pads.
+set strip_pad [expr {$swp_w / 2.0 + 0.205 + 0.23 + 0.12}]
+set strip_yp  [expr {$y_up + $edge + 0.435 + $strip_gap + $strip_pad}]
+set strip_y   [expr {$strip_yp + $edge - 0.5}]
+
 # ------------------------------------------------------------------
 # DAC rows
 # ------------------------------------------------------------------
 
-# One DAC row centred on row_y, its switch side toward dir: the device,
-# gate bars with a stub from each unit's first finger to its line,
-# columns onto their lines. Returns the device and the x of every
-# connection by net.
-proc dac_row {order row_y dir gates drains plan} {
+# One DAC row from x left, centred on row_y, its gates toward dir: the
+# device, gate bars with a stub from each unit's first finger to its
+# line, columns onto their lines. Returns the device.
+proc dac_row {order left row_y dir gates drains plan} {
     global unit_model finger_w unit_l unit_nf edge
     set units   [llength $order]
     set nf      [expr {$units * $unit_nf}]
     set width   [dict get [fet_geometry $finger_w $unit_l $nf] width]
-    set fet     [mos $unit_model $finger_w $unit_l $nf [expr {$width / 2.0}] $row_y]
+    set fet     [mos $unit_model $finger_w $unit_l $nf [expr {$left + $width / 2.0}] $row_y]
     set columns [dict get $fet columns]
-    set reach   [dict create]
 
     for {set i 0} {$i < $units} {incr i} {
         set branch [lindex $order $i]
@@ -206,12 +228,10 @@ proc dac_row {order row_y dir gates drains plan} {
                     [expr {$middle + 0.115}] [expr {max($inside, $y1)}]
             continue
         }
-        set net [dict get $gates $branch]
-        set ty  [line_y $row_y $dir $plan $net]
-        set fx  [lindex [dict get $fet fingers] $first]
+        set ty [line_y $row_y $dir $plan [dict get $gates $branch]]
+        set fx [lindex [dict get $fet fingers] $first]
         rect m1 [expr {$fx - 0.115}] [expr {min($y0, $ty)}] [expr {$fx + 0.115}] [expr {max($y1, $ty)}]
         via1_cross $fx $ty
-        dict lappend reach $net $fx
     }
 
     for {set k 0} {$k <= $nf} {incr k} {
@@ -223,32 +243,105 @@ proc dac_row {order row_y dir gates drains plan} {
         }
         set x [lindex $columns $k]
         via1_cross $x [line_y $row_y $dir $plan $net]
-        dict lappend reach $net $x
     }
-    return [list $fet $reach]
+    return $fet
 }
 
-lassign [dac_row $main_order $y_main 1 $main_gates $main_drains $main_plan] main_fet main_reach
-lassign [dac_row $aux_order $y_aux -1 $aux_gates $aux_drains $aux_plan] aux_fet aux_reach
+# Both rows of each DAC with a well tap column before them and their
+# met2 lines; the vdd lines run on to the next pair's tap column. Pairs
+# by DAC: left and right outline, first and last column.
+set pairs [dict create]
+set left  $pair_left
+foreach dac {main aux} {
+    set plan  [set ${dac}_row_plan]
+    set upper [dac_row [set ${dac}_upper] $left $y_up 1 [set ${dac}_gates] [set ${dac}_drains] $plan]
+    dac_row [set ${dac}_lower] $left $y_low -1 [set ${dac}_gates] [set ${dac}_drains] $plan
+    set columns [dict get $upper columns]
+    set right   [expr {[lindex $columns end] + 0.145}]
+    dict set pairs $dac [list $left $right [lindex $columns 0] [lindex $columns end]]
 
-set main_right [lindex [dict get $main_fet columns] end]
-set aux_right  [lindex [dict get $aux_fet columns] end]
+    set tap_cx [expr {$left - 0.595}]
+    tap n [expr {$left - 0.8}] [expr {$y_low - $edge}] [expr {$left - 0.39}] [expr {$y_up + $edge}]
+    foreach {row_y dir} [list $y_up 1 $y_low -1] {
+        dict for {net offset} $plan {
+            set y  [line_y $row_y $dir $plan $net]
+            set x0 [expr {[lindex $columns 0] - 0.2}]
+            set x1 [expr {[lindex $columns end] + 0.2}]
+            if {$net eq "vdd"} {
+                via1 $tap_cx $y
+                set x0 [expr {$tap_cx - 0.2}]
+                if {$dac eq "main"} {set x1 [expr {$right + $pair_gap - 0.595 + 0.2}]}
+            }
+            rect m2 $x0 [expr {$y - $line_half}] $x1 [expr {$y + $line_half}]
+        }
+    }
+    set left [expr {$right + $pair_gap}]
+}
+lassign [dict get $pairs main] main_left main_right
+lassign [dict get $pairs aux] aux_left aux_right - aux_last
 
-# a far line stretched to x
+# well over both pairs; Magic's latch-up rule wants a well tap within
+# 15 um of every p diffusion, so a tap strip runs between the rows
+rect nwell [expr {$pair_left - 0.98}] $band_bot [expr {$aux_last + 0.325}] $band_top
+tap n [expr {$pair_left - 0.8}] [expr {$tap_y - 0.205}] $aux_last [expr {$tap_y + 0.205}]
+
+# ------------------------------------------------------------------
+# Miller capacitors over the rows
+# ------------------------------------------------------------------
+
+# Each capacitor's top plate comes down on met4 beside its left edge, to
+# an island that keeps 1.2 um from the bottom plate, onto its gate line;
+# the bottom plate drops a via2 onto its reference line inside the
+# plate's right margin.
+set cc_pw  [dict get $cc plate_w]
+set cc_pe  [dict get $cc plate_e]
+set cc_tw  [dict get $cc top_w]
+set cc_y   $tap_y
+
+proc miller {island_x top_y bottom_y} {
+    global cc cc_model cc_w cc_l cc_pw cc_pe cc_tw cc_y
+    set cx [expr {$island_x + 0.31 + 1.25 + $cc_pw}]
+    device $cc_model [dict create w $cc_w l $cc_l] [expr {$cx + [dict get $cc shift]}] $cc_y
+    set island_x [snapped $island_x]
+    via2 $island_x $top_y
+    stack $island_x $top_y 3 4
+    rect m4 [expr {$island_x - 0.31}] [expr {$cc_y - 0.5}] [expr {$cx - $cc_tw + 1.0}] [expr {$cc_y + 0.5}]
+    rect m4 [expr {$island_x - 0.31}] [expr {min($cc_y, $top_y) - 0.31}] \
+            [expr {$island_x + 0.31}] [expr {max($cc_y, $top_y) + 0.31}]
+    set bx [expr {$cx + $cc_w / 2.0 + 0.6}]
+    via2 $bx $bottom_y
+    return [expr {$cx + $cc_pe}]
+}
+
+# ------------------------------------------------------------------
+# lines over the switch strips
+# ------------------------------------------------------------------
+
+# Every net that the strips take runs on met4 at its strip line's
+# height; each line grows to the places that reach it. Far lines by
+# net: x0 x1 y.
+set far_lines [dict create]
+foreach plan [list $main_strip_plan $aux_strip_plan] {
+    dict for {net offset} $plan {
+        if {$net ne "vdd"} {
+            dict set far_lines $net [list 1e9 -1e9 [line_y $strip_y -1 $plan $net]]
+        }
+    }
+}
+
+# a far line stretched over x
 proc far_reach {net x} {
     global far_lines
-    lassign [dict get $far_lines $net] layer x0 x1 y
-    dict set far_lines $net [list $layer $x0 [expr {max($x1, $x)}] $y]
+    lassign [dict get $far_lines $net] x0 x1 y
+    dict set far_lines $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}] $y]
 }
 
 # a via stack from met2 at x y up to the net's far line there
 proc far_via {net x y} {
-    global far_lines
     via2 $x $y
-    if {[lindex [dict get $far_lines $net] 0] == 4} {
-        via3 $x $y
-        rect m3 [expr {$x - 0.38}] [expr {$y - 0.165}] [expr {$x + 0.38}] [expr {$y + 0.165}]
-    }
+    via3 $x $y
+    rect m3 [expr {$x - 0.38}] [expr {$y - 0.165}] [expr {$x + 0.38}] [expr {$y + 0.165}]
+    far_reach $net [expr {$x - 0.21}]
     far_reach $net [expr {$x + 0.21}]
 }
 
@@ -264,102 +357,19 @@ proc riser {net x y0 y1} {
     far_via $net $x $y1
 }
 
-# Past the row ends the gate lines, and the aux reference line that
-# crosses the aux switches, run on met4 over the switch rows; the other
-# lines on met3. Far lines by net: layer x0 x1 y.
-set far_lines  [dict create]
-set line_start [dict create]
-foreach {row row_y dir plan right high} [list main $y_main 1 $main_plan $main_right $main_lines \
-                                              aux $y_aux -1 $aux_plan $aux_right [concat $aux_lines iptat]] {
-    dict for {net xs} [set ${row}_reach] {
-        if {$net eq "vdd"} {continue}
-        set y  [line_y $row_y $dir $plan $net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        dict set line_start $net $x0
-        rect m2 $x0 [expr {$y - $line_half}] $right [expr {$y + $line_half}]
-        set xc [expr {$right - 0.3}]
-        dict set far_lines $net [list [expr {$net in $high ? 4 : 3}] [expr {$xc - 0.21}] $xc $y]
-        far_via $net $xc $y
-    }
-}
-
-# ------------------------------------------------------------------
-# well and taps
-# ------------------------------------------------------------------
-
-set well_bot [expr {$y_aux - $edge - 0.5}]
-set well_top [expr {$y_main + $edge + 0.5}]
-set tap_x0   -0.8
-set tap_x1   -0.39
-set tap_cx   [expr {($tap_x0 + $tap_x1) / 2.0}]
-set tap_y    [expr {$y_aux + $edge + $tap_gap}]
-rect nwell [expr {$tap_x0 - 0.18}] $well_bot [expr {$aux_right + 0.325}] [expr {$tap_y + 0.385}]
-rect nwell [expr {$tap_x0 - 0.18}] [expr {$tap_y - 0.385}] [expr {$main_right + 0.325}] $well_top
-tap n $tap_x0 [expr {$y_aux - $edge}] $tap_x1 [expr {$y_main + $edge}]
-
-# Magic's latch-up rule wants a well tap within 15 um of every p
-# diffusion, so a tap strip runs the length of the rows between them.
-tap n $tap_x0 [expr {$tap_y - 0.205}] [expr {max($aux_right, $main_right)}] [expr {$tap_y + 0.205}]
-
-# vdd lines from the tap column to the row ends
-foreach {row_y dir plan right} [list $y_main 1 $main_plan $main_right $y_aux -1 $aux_plan $aux_right] {
-    set y [line_y $row_y $dir $plan vdd]
-    via1 $tap_cx $y
-    rect m2 [expr {$tap_cx - 0.2}] [expr {$y - $line_half}] $right [expr {$y + $line_half}]
-}
-
-# ------------------------------------------------------------------
-# Miller capacitors over the rows
-# ------------------------------------------------------------------
-
-# Each capacitor's top plate comes down on met4 beside its left edge, to
-# an island that keeps 1.2 um from the bottom plate, onto its gate line;
-# the bottom plate drops a via2 onto its reference line inside the
-# plate's right margin.
-set cc     [mim_geometry $cc_w $cc_l]
-set cc_pw  [dict get $cc plate_w]
-set cc_pe  [dict get $cc plate_e]
-set cc_tw  [dict get $cc top_w]
-set cc_y   [expr {($y_main + $y_aux) / 2.0}]
-
-proc miller {island_x top_y bottom_y} {
-    global cc cc_model cc_w cc_l cc_pw cc_tw cc_y
-    set cx [expr {$island_x + 0.31 + 1.25 + $cc_pw}]
-    device $cc_model [dict create w $cc_w l $cc_l] [expr {$cx + [dict get $cc shift]}] $cc_y
-    set island_x [snapped $island_x]
-    via2 $island_x $top_y
-    stack $island_x $top_y 3 4
-    rect m4 [expr {$island_x - 0.31}] [expr {$cc_y - 0.5}] [expr {$cx - $cc_tw + 1.0}] [expr {$cc_y + 0.5}]
-    rect m4 [expr {$island_x - 0.31}] [expr {min($cc_y, $top_y) - 0.31}] \
-            [expr {$island_x + 0.31}] [expr {max($cc_y, $top_y) + 0.31}]
-    set bx [expr {$cx + $cc_w / 2.0 + 0.6}]
-    via2 $bx $bottom_y
-    return [list $cx $bx]
-}
-
-set mcc_island 0.6
-lassign [miller $mcc_island [line_y $y_main 1 $main_plan mg] \
-                            [line_y $y_main 1 $main_plan iref]] mcc_x mcc_bx
-set acc_island [expr {$mcc_x + $cc_pe + 1.25 + 0.31}]
-lassign [miller $acc_island [line_y $y_aux -1 $aux_plan ag] \
-                            [line_y $y_aux -1 $aux_plan iptat]] acc_x acc_bx
-
-# gate and reference lines stretched to the islands and bottom plates
-foreach {row_y dir plan net x} [list $y_main 1 $main_plan mg $mcc_island $y_main 1 $main_plan iref $mcc_bx \
-                                     $y_aux -1 $aux_plan ag $acc_island $y_aux -1 $aux_plan iptat $acc_bx] {
-    set y [line_y $row_y $dir $plan $net]
-    set start [dict get $line_start $net]
-    if {$x - 0.3 < $start} {
-        rect m2 [expr {$x - 0.3}] [expr {$y - $line_half}] [expr {$start + 0.1}] [expr {$y + $line_half}]
-    }
+# height of a net's far line
+proc line_y_of {net} {
+    global far_lines
+    return [lindex [dict get $far_lines $net] 2]
 }
 
 # ------------------------------------------------------------------
 # gate switches
 # ------------------------------------------------------------------
 
-# Switch strips stand beside each row's end: a pfet row in line with the
-# row's edge, an nfet row further in and the substrate tap beyond it.
+# A switch strip is laid out as a row of its own: a pfet row in line
+# with the row's edge, an nfet row further in and the substrate tap
+# beyond it.
 # Within a strip, v is the height from the pfet row's centre toward the
 # row's edge (side dir), and devices of one row keep 0.56 um between
 # their columns or share them through a met1 bridge.
@@ -626,22 +636,18 @@ proc vss_drop {x vn} {
     via1 $x [vy $vt]
 }
 
-# height of a net's far line
-proc line_y_of {net} {
-    global far_lines
-    return [lindex [dict get $far_lines $net] 3]
-}
-
 # Switches side by side from x left, each entry a type, port, gate line
 # and switched gate; a well tap stands before the first switch and after
 # every third and the last, for latch-up. Returns the next free x and
 # the en rises of the strips.
 set port_boxes [dict create]
+set well_taps {}
 proc well_tap {x yp dir} {
-    global frame
+    global frame well_taps
     set frame [list $yp $dir]
     tap n $x [vy -0.5] [expr {$x + 0.41}] [vy 0.5]
     via1 [expr {$x + 0.205}] [vy 0.25]
+    lappend well_taps [expr {$x + 0.205}]
     return [expr {$x + 0.9}]
 }
 
@@ -847,33 +853,115 @@ proc hold_pair {left row_y dir plan} {
 }
 
 # ------------------------------------------------------------------
-# row ends
+# main strip and resistors
 # ------------------------------------------------------------------
 
-set main_left [expr {$main_right + 0.145 + 0.5}]
-lassign [switch_group $main_left $y_main 1 \
+# main switches, reference loop, replica and hold pair over the main pair
+set strip_left [expr {$pair_left - 1.0}]
+lassign [switch_group $strip_left $strip_y -1 \
              {a bm0 mg mb0g a bm1 mg mb1g a bm2 mg mb2g a bm3 mg mb3g}] x -
-lassign [reference_loop $x $y_main 1 $main_plan mg iref $min_model $min_w $min_l] main_loop -
-set x [replica $main_loop $y_main 1 $main_plan $mrep_model [expr {$mrep_w * $mrep_count}] $mrep_l dm vbm]
-lassign [hold_pair $x $y_main 1 $main_plan] main_end mhs_x mhs_y
+lassign [reference_loop $x $strip_y -1 $main_strip_plan mg iref $min_model $min_w $min_l] main_loop -
+set x [replica $main_loop $strip_y -1 $main_strip_plan $mrep_model [expr {$mrep_w * $mrep_count}] $mrep_l dm vbm]
+lassign [hold_pair $x $strip_y -1 $main_strip_plan] main_end mhs_x mhs_y
 
-set aux_left [expr {$aux_right + 0.325 + 0.4}]
-lassign [switch_group $aux_left $y_aux -1 \
-             {a auxen ag apg b ba0 ag ab0g b ba1 ag ab1g b ba2 ag ab2g b ba3 ag ab3g}] x rises
-lassign [reference_loop $x $y_aux -1 $aux_plan ag iptat $ain_model $ain_w $ain_l] aux_loop aux_ag_x
+# Loop pull-downs and the hold resistor lie in three lanes past the hold
+# pair, clear of the wells, their ends offset so that no riser meets
+# another resistor's contact.
+set rg_end    [xres_end $rg_l]
+set hold_end  [xres_end $hold_r_l]
+set lane      [expr {$band_top + 0.3 + 0.635}]
+set res_left  [expr {$main_end + 1.3}]
+set lanes     [list $lane [expr {$lane + 1.67}] [expr {$lane + 2 * 1.67}]]
+lassign $lanes hold_lane mg_lane ag_lane
 
-# well of the switch and mirror pfets, one with the row's, and the
-# rails that the vdd lines become there
-foreach {row_y dir plan right left loop} [list $y_main 1 $main_plan $main_right $main_left $main_loop \
-                                               $y_aux -1 $aux_plan $aux_right $aux_left $aux_loop] {
-    set yp [lindex [switch_rows $row_y $dir] 0]
-    rect nwell [expr {$right + 0.3}] [expr {$yp - 1.0}] [expr {$loop - 0.4}] [expr {$yp + 1.0}]
-    set y [line_y $row_y $dir $plan vdd]
-    rect m2 $right [expr {$y - $line_half}] [expr {$loop - 0.6}] [expr {$y + $line_half}]
+set hold_vss [expr {$res_left + 2 * $hold_end}]
+device $hold_r_model [dict create l $hold_r_l guard 0] [expr {$res_left + $hold_end}] $hold_lane 90
+set mg_x     [expr {$res_left + 0.3}]
+set mg_vss   [expr {$mg_x + 2 * $rg_end}]
+device $rg_model [dict create l $rg_l guard 0] [expr {$mg_x + $rg_end}] $mg_lane 90
+set ag_x     [expr {$hold_vss - 2.3}]
+set ag_vss   [expr {$ag_x - 2 * $rg_end}]
+device $rg_model [dict create l $rg_l guard 0] [expr {$ag_x - $rg_end}] $ag_lane 90
+set res_right [expr {$hold_vss + 1.28}]
+
+# mhs from the hold pair down to the hold resistor's left end
+via1 $res_left $hold_lane
+via1 $mhs_x $hold_lane
+rect m2 [expr {$mhs_x - 0.13}] [expr {$hold_lane - 0.13}] [expr {$res_left + 0.13}] [expr {$hold_lane + 0.13}]
+rect m2 [expr {$mhs_x - 0.13}] $hold_lane [expr {$mhs_x + 0.13}] $mhs_y
+
+# signal ends onto their lines
+foreach {net x y} [list mg $mg_x $mg_lane ag $ag_x $ag_lane] {
+    via1 $x $y
+    riser $net $x $y [line_y_of $net]
 }
 
-# auxen: from the inverter and nand gates down to a met3 bus past the tap
-set frame [list [lindex [switch_rows $y_aux -1] 0] -1]
+# ------------------------------------------------------------------
+# risers from the pairs to the strips
+# ------------------------------------------------------------------
+
+# met3 from a net's line over the lower row, through its line over the
+# upper row, up to its line over the strip
+proc pair_riser {dac net x} {
+    global y_low y_up ${dac}_row_plan
+    set plan [set ${dac}_row_plan]
+    set y0 [line_y $y_low -1 $plan $net]
+    set y1 [line_y $y_up 1 $plan $net]
+    set y2 [line_y_of $net]
+    via2 $x $y0
+    via2 $x $y1
+    rect m3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    via3 $x $y2
+    far_reach $net [expr {$x - 0.21}]
+    far_reach $net [expr {$x + 0.21}]
+}
+
+# The main risers stand over the resistors past the mg end. Main nets
+# whose lines lie at or above vba's rise first, so that vba can run left
+# past the rest of them and leave upward to the stage.
+set vba_y  [line_y_of vba]
+set shared {}
+set others {}
+foreach net [concat $main_lines $main_strip] {
+    if {[line_y_of $net] > $vba_y - 0.5} {lappend shared $net} else {lappend others $net}
+}
+set x [expr {$mg_x + 1.2}]
+set vba_left $x
+foreach net [concat $shared $others] {
+    pair_riser main $net $x
+    if {$net in $shared} {set vba_left [expr {$x + $riser_pitch}]}
+    set main_risers $x
+    set x [expr {$x + $riser_pitch}]
+}
+if {$main_risers > $main_right - 0.5} {
+    error "ds_bias: the main risers reach $main_risers um, past their pair at $main_right um"
+}
+
+# aux risers inside the aux pair, stepping over the aux pull-down's
+# ag end; the aux strip starts past them
+set x [expr {max($aux_left + 0.6, $main_risers + 2.0)}]
+foreach net [concat $aux_lines $aux_strip] {
+    if {abs($x - $ag_x) < 0.9} {set x [expr {$ag_x + 0.9}]}
+    pair_riser aux $net $x
+    set aux_risers $x
+    set x [expr {$x + $riser_pitch}]
+}
+
+# ------------------------------------------------------------------
+# aux strip
+# ------------------------------------------------------------------
+
+# aux switches, reference loop and replica; the replica may stand past
+# the aux pair when the pair is short
+set aux_start [expr {max($res_right, $aux_risers + 0.4) + 0.6}]
+lassign [switch_group $aux_start $strip_y -1 \
+             {a auxen ag apg b ba0 ag ab0g b ba1 ag ab1g b ba2 ag ab2g b ba3 ag ab3g}] x rises
+lassign [reference_loop $x $strip_y -1 $aux_strip_plan ag iptat $ain_model $ain_w $ain_l] aux_loop -
+set aux_end [replica $aux_loop $strip_y -1 $aux_strip_plan $arep_model [expr {$arep_w * $arep_count}] $arep_l vba vba]
+
+# auxen: from the inverter and nand gates up to a met3 bus past the tap
+lassign [switch_rows $strip_y -1] strip_yp strip_yn strip_yt
+set frame [list $strip_yp -1]
 set bus_v [expr {-$switch_drop - $switch_tap - 0.6}]
 set bus_x {}
 foreach {type x} $rises {
@@ -886,107 +974,84 @@ set bus_x0 [expr {[tcl::mathfunc::min {*}$bus_x] - 0.15}]
 set bus_x1 [expr {[tcl::mathfunc::max {*}$bus_x] + 0.15}]
 vrect m3 $bus_x0 [expr {$bus_v - 0.15}] $bus_x1 [expr {$bus_v + 0.15}]
 
-# ------------------------------------------------------------------
-# aux replica and loop pull-downs
-# ------------------------------------------------------------------
-
-# Past the main switch row and over the aux one: the aux replica, drains
-# on its far line, and above it the two loop pull-downs, whose gate line
-# ends rise from their far lines past the aux loop and whose vss ends
-# come down onto the replica's sources.
-set block_x  [expr {max($main_end + 0.5, $aux_left)}]
-set aux_tap  [lindex [switch_rows $y_aux -1] 2]
-set main_tap [lindex [switch_rows $y_main 1] 2]
-set vba_y    [line_y $y_aux -1 $aux_plan vba]
-
-lassign [short_fingers [expr {$arep_w * $arep_count}]] nf fw
-set width [dict get [fet_geometry $fw $arep_l $nf] width]
-set ya    [expr {$vba_y + 0.3}]
-set arep  [mos $arep_model $fw $arep_l $nf [expr {$block_x + 0.7 + $width / 2.0}] $ya]
-set columns [dict get $arep columns]
-set sy    [expr {$ya + 0.3}]
-for {set k 0} {$k <= $nf} {incr k} {
-    set c [lindex $columns $k]
-    if {$k % 2} {
-        via1_cross $c $vba_y
-        far_via vba $c $vba_y
-    } else {
-        via1_cross $c $sy
-    }
+# wells of the switch and mirror pfets, joined to the pairs' well below,
+# and their vdd rails, strapped down to the upper rows' vdd lines at
+# every well tap
+set rail_y [line_y $strip_y -1 $main_strip_plan vdd]
+set row_vdd [line_y $y_up 1 $main_row_plan vdd]
+foreach {start loop} [list $strip_left $main_loop $aux_start $aux_loop] {
+    rect nwell [expr {$start - 0.1}] $band_top [expr {$loop - 0.4}] [expr {$strip_yp + 1.0}]
+    rect m2 [expr {$start + 0.1}] [expr {$rail_y - $line_half}] [expr {$loop - 0.6}] [expr {$rail_y + $line_half}]
 }
-rect m2 [expr {[lindex $columns 1] - 0.13}] [expr {$vba_y - 0.13}] [expr {[lindex $columns end-1] + 0.13}] [expr {$vba_y + 0.13}]
-lassign [nfet_gate $arep -1] gx0 gy0 gx1 gy1
-set gx [lindex [dict get $arep fingers] 0]
-via1 $gx [expr {($gy0 + $gy1) / 2.0}]
-rect m2 [expr {$gx - 0.13}] [expr {($gy0 + $gy1) / 2.0}] [expr {$gx + 0.13}] $vba_y
-set arep_x1 [lindex $columns end]
-rect m2 [expr {$arep_x1 - 0.13}] $aux_tap [expr {$arep_x1 + 0.13}] $sy
-via1 $arep_x1 $aux_tap
-
-set rg_end [xres_end $rg_l]
-set sig_x  [expr {max($aux_ag_x, $arep_x1 + 1.0, $block_x + 2.0 * $rg_end + 1.0)}]
-set vss_x  [expr {$sig_x - 2.0 * $rg_end}]
-set lane   [expr {$ya + $fw / 2.0 + 0.39 + 0.4 + 0.635}]
-set lanes  {}
-foreach net {ag mg} {
-    device $rg_model [dict create l $rg_l guard 0] [expr {$sig_x - $rg_end}] $lane 90
-    via1 $sig_x $lane
-    via1 $vss_x $lane
-    lappend lanes $lane
-    set lane [expr {$lane + 1.27 + 0.4}]
+foreach x $well_taps {
+    rect m2 [expr {$x - 0.2}] $row_vdd [expr {$x + 0.2}] $rail_y
 }
-lassign $lanes ag_lane mg_lane
-riser ag $sig_x $ag_lane [line_y $y_aux -1 $aux_plan ag]
-riser mg $sig_x $mg_lane [line_y $y_main 1 $main_plan mg]
-rect m2 [expr {$vss_x - 0.13}] $sy [expr {$vss_x + 0.13}] $mg_lane
-set link_x [expr {$block_x + 0.2}]
-rect m2 [expr {$link_x - 0.13}] [expr {$sy - 0.13}] [expr {max($arep_x1, $vss_x) + 0.13}] [expr {$sy + 0.13}]
-set block_end [expr {$sig_x + $rg_l / 2.0 + 2.28 - $rg_end}]
-
-# hold resistor under the main switches, mhs at its right end
-set hold_end [xres_end $hold_r_l]
-set hy [expr {$tap_y + 0.385 + 0.3 + 0.635}]
-set hx [expr {$mhs_x - $hold_end}]
-device $hold_r_model [dict create l $hold_r_l guard 0] $hx $hy 90
-via1 $mhs_x $hy
-rect m2 [expr {$mhs_x - 0.13}] $hy [expr {$mhs_x + 0.13}] $mhs_y
-set hv [expr {$hx - $hold_end}]
-via1 $hv $hy
-rect m2 [expr {$hv - 0.13}] $hy [expr {$hv + 0.13}] $main_tap
-via1 $hv $main_tap
 
 # ------------------------------------------------------------------
 # substrate taps and vss
 # ------------------------------------------------------------------
 
-# The main tap joins the aux one through the aux replica's sources.
-set right [expr {max($block_end, $aux_loop, $arep_x1 + 0.5)}]
-tap p [expr {min($main_left, $hv - 0.3)}] [expr {$main_tap - 0.205}] [expr {$link_x + 0.3}] [expr {$main_tap + 0.205}]
-tap p $aux_left [expr {$aux_tap - 0.205}] $right [expr {$aux_tap + 0.205}]
-via1 $link_x $main_tap
-rect m2 [expr {$link_x - 0.13}] $sy [expr {$link_x + 0.13}] $main_tap
+# A met2 line at the taps' height joins the main and aux taps over the
+# resistors and takes their vss ends.
+tap p $strip_left [expr {$strip_yt - 0.205}] [expr {$main_end + 0.6}] [expr {$strip_yt + 0.205}]
+tap p $aux_start [expr {$strip_yt - 0.205}] $aux_end [expr {$strip_yt + 0.205}]
+set link_x0 [expr {$main_end + 0.3}]
+set link_x1 [expr {$aux_start + 0.3}]
+via1 $link_x0 $strip_yt
+via1 $link_x1 $strip_yt
+rect m2 [expr {$link_x0 - 0.13}] [expr {$strip_yt - 0.13}] [expr {$link_x1 + 0.13}] [expr {$strip_yt + 0.13}]
+foreach {x y} [list $hold_vss $hold_lane $mg_vss $mg_lane $ag_vss $ag_lane] {
+    via1 $x $y
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $strip_yt
+}
 
 # ------------------------------------------------------------------
-# far lines
+# Miller capacitors over the pairs
 # ------------------------------------------------------------------
+
+# the main one left of the main risers, the aux one past the aux risers
+set main_cc_end [miller [expr {$main_left + 1.0}] [line_y $y_up 1 $main_row_plan mg] \
+                                                [line_y $y_up 1 $main_row_plan iref]]
+if {$main_cc_end > $mg_x - 0.3} {
+    error "ds_bias: the main Miller capacitor reaches $main_cc_end um, past the main risers"
+}
+set aux_cc_end [miller [expr {$aux_risers + 1.8}] [line_y $y_up 1 $aux_row_plan ag] \
+                                                [line_y $y_up 1 $aux_row_plan iptat]]
+if {$aux_cc_end > $aux_right} {
+    error "ds_bias: the aux Miller capacitor reaches $aux_cc_end um, past its pair at $aux_right um"
+}
+
+# ------------------------------------------------------------------
+# outputs
+# ------------------------------------------------------------------
+
+# vbm leaves at the top left corner on met2, vba on its met4 line, which
+# runs left over the main risers
+set vbm_y  [line_y_of vbm]
+set top    [expr {$vbm_y + 0.6}]
+far_reach vbm 0.1
+stack 0.31 $vbm_y 2 4
+rect m2 0.06 $vbm_y 0.56 $top
+far_reach vba $vba_left
 
 dict for {net span} $far_lines {
-    lassign $span layer x0 x1 y
-    rect m$layer $x0 [expr {$y - $far_half}] $x1 [expr {$y + $far_half}]
+    lassign $span x0 x1 y
+    rect m4 $x0 [expr {$y - $far_half}] $x1 [expr {$y + $far_half}]
 }
 
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
 
-set vdd_y  [line_y $y_main 1 $main_plan vdd]
+set vdd_y [line_y $y_up 1 $main_row_plan vdd]
+set tap_cx [expr {$main_left - 0.595}]
 pin vdd m1 [expr {$tap_cx - 0.1}] [expr {$vdd_y - 0.6}] [expr {$tap_cx + 0.1}] [expr {$vdd_y - 0.3}] 1
-pin vss m1 [expr {$link_x - 0.5}] [expr {$main_tap - 0.1}] [expr {$link_x - 0.2}] [expr {$main_tap + 0.1}] 2
+pin vss m1 [expr {$strip_left + 0.5}] [expr {$strip_yt - 0.1}] $main_end [expr {$strip_yt + 0.1}] 2
 set index 3
-foreach {net row_y dir plan} [list iref $y_main 1 $main_plan iptat $y_aux -1 $aux_plan] {
-    set y [line_y $row_y $dir $plan $net]
-    set x [dict get $line_start $net]
-    pin $net m2 [expr {$x + 0.1}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}] $index
+foreach {net dac} {iref main iptat aux} {
+    set y [line_y $y_up 1 [set ${dac}_row_plan] $net]
+    set x [expr {[lindex [dict get $pairs $dac] 2] + 0.3}]
+    pin $net m2 $x [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}] $index
     incr index
 }
 foreach bit {bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen} {
@@ -994,12 +1059,10 @@ foreach bit {bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen} {
     pin $bit m1 $x0 $y0 $x1 $y1 $index
     incr index
 }
-foreach {net row_y dir plan} [list vbm $y_main 1 $main_plan vba $y_aux -1 $aux_plan] {
-    set y [line_y $row_y $dir $plan $net]
-    set x [dict get $line_start $net]
-    pin $net m2 [expr {$x + 0.1}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}] $index
-    incr index
-}
+pin vbm m2 0.06 [expr {$top - 0.3}] 0.56 $top $index
+incr index
+lassign [dict get $far_lines vba] x0 - y
+pin vba m4 $x0 [expr {$y - $far_half}] [expr {$x0 + 0.5}] [expr {$y + $far_half}] $index
 
 # ------------------------------------------------------------------
 # output
