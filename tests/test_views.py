@@ -69,7 +69,7 @@ def test_generator_instance_names_are_unique(tmp_path):
 
 @pytest.mark.parametrize("data", [DATA, resized()], ids=["committed", "resized"])
 def test_netlist_repeats_instances(tmp_path, data):
-    lines = netlist(tmp_path, data).splitlines()
+    lines = netlist(tmp_path, data, cell="ds_stage").splitlines()
 
     def count(prefix):
         return sum(line.startswith(prefix) for line in lines)
