@@ -13,8 +13,8 @@ set unit_w        16
 set unit_l        1
 set main_upper    {dummy b3 ped b2 b3 b1 ref ped b3 b2 b3 b0 pull ped b3 b2 b3 ped b1 ref b3 b2 ped b3 dummy}
 set main_lower    {dummy b3 ped b2 b3 ref b1 ped b3 b2 b3 ped feed b0 b3 b2 b3 ped ref b1 b3 b2 ped b3 dummy}
-set aux_upper     {dummy ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped b0 ref ped b3 b2 ref ped b3 b1 ped b3 ped b2 ref b3 ped dummy dummy}
-set aux_lower     {dummy dummy ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped ped b0 ped b3 ref b2 ped b3 ped b1 b3 ped ref b2 b3 ped dummy}
+set aux_upper     {dummy b3 ped b2 ref b3 ped b1 b3 ped b2 b3 b0 ped ref ref b3 b2 ped b3 b1 ped b3 ref b2 ped b3 dummy dummy}
+set aux_lower     {dummy dummy b3 ped b2 ref b3 ped b1 b3 ped b2 b3 ref dummy ped b0 b3 b2 ped b3 b1 ped b3 ref b2 ped b3 dummy}
 set main_gates    {ref mg ped mg pull mg feed mg b0 mb0g b1 mb1g b2 mb2g b3 mb3g}
 set main_drains   {ref iref ped dm pull vbm feed mva b0 dm b1 dm b2 dm b3 dm}
 set aux_gates     {ref ag ped apg b0 ab0g b1 ab1g b2 ab2g b3 ab3g}
