@@ -113,8 +113,8 @@ def analyse(run, aux_fingers, temp, replica_fingers):
     }
 
 
-def g3_at_codes(figures, levels_ua, aux_scale=1.0):
-    """Loaded g3 at each code; aux_scale 2 doubles the stage's aux device only."""
+def g3_at_codes(figures, levels_ua):
+    """Loaded g3 at each code."""
     code_ua = figures["code_ua"]
     values = []
     for level in levels_ua:
@@ -122,8 +122,7 @@ def g3_at_codes(figures, levels_ua, aux_scale=1.0):
             raise SizingError(f"{figures['corner']}: code of {level:g} uA lies outside the "
                               f"characterised aux bias ({code_ua[0]:.3g} to {code_ua[-1]:.3g} uA)")
         vba = float(np.interp(level, code_ua, figures["vba"])) - figures.get("offset_v", 0.0)
-        values.append(figures["g3_off"] + aux_scale * float(np.interp(vba, figures["vba"],
-                                                                     figures["aux_g3"])))
+        values.append(figures["g3_off"] + float(np.interp(vba, figures["vba"], figures["aux_g3"])))
     return np.array(values)
 
 
@@ -148,9 +147,9 @@ def shifted(figures, offset_v):
     return result
 
 
-def suppression_db(figures, levels_ua, aux_scale=1.0):
+def suppression_db(figures, levels_ua):
     """Predicted IM3 suppression at the best code, and that code."""
-    g3 = g3_at_codes(figures, levels_ua, aux_scale)
+    g3 = g3_at_codes(figures, levels_ua)
     best = int(np.argmin(np.abs(g3)))
     if g3[best] == 0.0:
         return CEILING_DB, best
@@ -166,6 +165,33 @@ def idd_top_ma(figures, levels_ua, data):
                 + top * ptat_scale(figures["temp"]) * data["aux_replica"]["fingers"]
                 / data["aux"]["fingers"] * 1e-3)
     return stage + replicas
+
+
+# ------------------------------------------------------------------
+# doubled-width fault
+# ------------------------------------------------------------------
+
+def doubled_width(cand):
+    """A copy of the candidate with the stage's aux device twice as wide.
+
+    The aux replica is a separate entry and keeps its width, so each code
+    sets the same aux gate voltage as before, as in the fault patch.
+    """
+    result = copy.deepcopy(cand)
+    try:
+        result["aux"]["w_um"] = 2.0 * float(cand["aux"]["w_um"])
+    except (KeyError, TypeError, ValueError):
+        raise SizingError("candidate without a numeric aux width") from None
+    return result
+
+
+def im3l_of(figures, count, label):
+    """IM3L of each level of a two-tone run; fail when one is missing or NaN."""
+    values = [f.get("im3l_dbm", math.nan) for f in figures]
+    if len(values) != count or any(math.isnan(v) for v in values):
+        raise SizingError(f"{label}: {len(values)} IM3L figures for {count} levels, "
+                          "or one is not a number")
+    return values
 
 
 def fault_caught(doubled_db, im3_min, margin):
@@ -292,6 +318,40 @@ class Runs:
             self.count += 1
         return self.cache[key]
 
+    def doubled(self, cand, corner, levels_ua):
+        """IM3 suppression and best code with the stage's aux device doubled.
+
+        The fault is run as the twotone bench runs it, on the schematic stage
+        with the wiring allowance: a coarse run of every code, then full runs
+        of aux off and the best few.
+        """
+        # bench imports this module, so it is imported here
+        from darsize import bench
+
+        key = ("doubled", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"],
+               tuple(levels_ua))
+        if key not in self.cache:
+            fault = doubled_width(cand)
+            tones = fault["twotone"]
+            head = twotone_runs.corner_head(corner, self.wired_netlist(fault))
+            folder = self._folder("doubled", f"m{key[1]}_a{key[2]}", corner["name"])
+
+            # coarse ranking of every code
+            coarse = bench.two_tone(fault, folder, head, list(levels_ua), tones["coarse"], "coarse")
+            coarse_dbm = im3l_of(coarse, len(levels_ua), f"{corner['name']} doubled coarse")
+            kept = bench.rank(dict(enumerate(coarse_dbm)), tones["coarse"]["keep"])
+
+            # full runs of aux off and the kept codes
+            full = bench.two_tone(fault, folder, head, [0.0] + [levels_ua[k] for k in kept],
+                                  tones["full"], "full")
+            full_dbm = im3l_of(full, len(kept) + 1, f"{corner['name']} doubled full")
+            if not math.isfinite(full_dbm[0]):
+                raise SizingError(f"{corner['name']}: no IM3L with the aux off")
+            value, best = bench.suppression(full_dbm[0], dict(zip(kept, full_dbm[1:])))
+            self.cache[key] = (min(CEILING_DB, value), best)
+            self.count += 2
+        return self.cache[key]
+
     def many(self, calls):
         return spice.side_by_side(calls, self.jobs)
 
@@ -370,20 +430,15 @@ def check(runs, cand, sets, limits, spread_ua=0.0, samples=(), two_tone=True):
     found["trim"] = plan
     levels = plan["levels_ua"]
 
-    # predicted suppression and the doubled aux fault at the sign-off corners
+    # predicted suppression at the sign-off corners
     im3_min = limits["im3"][0]
     found["suppression_db"] = {}
-    found["doubled_db"] = {}
     for corner in sets["signoff"]:
         f = by_name[corner["name"]]
         found["suppression_db"][corner["name"]] = suppression_db(f, levels)[0]
-        found["doubled_db"][corner["name"]] = suppression_db(f, levels, aux_scale=2.0)[0]
     worst = min(found["suppression_db"].values())
     if worst < im3_min + search["im3_margin_db"]:
         return False, dict(found, reason=f"predicted suppression {worst:.1f} dB")
-    if not fault_caught(found["doubled_db"], im3_min, search["fault_margin_db"]):
-        return False, dict(found, reason="doubled aux width still reaches "
-                                         f"{min(found['doubled_db'].values()):.1f} dB")
 
     # supply current at the top code
     found["idd_top_ma"] = idd_top_ma(by_name[sets["idd"]["name"]], levels, cand)
@@ -402,6 +457,23 @@ def check(runs, cand, sets, limits, spread_ua=0.0, samples=(), two_tone=True):
             return False, dict(found, reason=f"S11 {f['s11_db']:.1f} dB at {name}")
         if min(f["k_min"], f["mu_min"]) < stability:
             return False, dict(found, reason=f"K {f['k_min']:.3f}, mu {f['mu_min']:.3f} at {name}")
+
+    # doubled aux fault at the sign-off corners
+    # It comes last because its two-tone runs cost more than every check above.
+    found["doubled_db"] = {}
+    found["doubled_code"] = {}
+    if not two_tone:
+        # The grid comparison leaves the fault out: the loaded coefficients
+        # miss the second-order products that the drain feeds back to both
+        # gates, and those set the doubled-width figure.
+        return True, dict(found, fault="not predicted without two-tone runs")
+    doubled = runs.many([(runs.doubled, (cand, c, levels)) for c in sets["signoff"]])
+    for corner, (value, code) in zip(sets["signoff"], doubled):
+        found["doubled_db"][corner["name"]] = value
+        found["doubled_code"][corner["name"]] = code
+    if not fault_caught(found["doubled_db"], im3_min, search["fault_margin_db"]):
+        return False, dict(found, reason="doubled aux width still reaches "
+                                         f"{min(found['doubled_db'].values()):.1f} dB")
     return True, found
 
 
@@ -552,15 +624,18 @@ def record_text(data, cand, found, source):
     # predictions at each corner
     parts.append("# predicted at each corner from the loaded coefficients, moved in aux bias by\n"
                  "# the two-tone offset of the null (a crossing takes its kin's); suppression\n"
-                 f"# at the best code, capped at {CEILING_DB:g} dB, and with the stage's aux device doubled")
+                 f"# at the best code, capped at {CEILING_DB:g} dB; with the stage's aux device doubled,\n"
+                 "# suppression and best code of the twotone bench's runs of the schematic stage")
     for corner in sets["char"]:
         name = corner["name"]
         rows = [("null_ua", round(found["nulls_ua"][name], 2))]
         if name in found["offset_v"]:
             rows.append(("two_tone_offset_mv", round(found["offset_v"][name] * 1e3, 1)))
         if name in found["suppression_db"]:
-            rows += [("suppression_db", round(found["suppression_db"][name], 1)),
-                     ("doubled_aux_db", round(found["doubled_db"][name], 1))]
+            rows.append(("suppression_db", round(found["suppression_db"][name], 1)))
+        if name in found.get("doubled_db", {}):
+            rows += [("doubled_aux_db", round(found["doubled_db"][name], 1)),
+                     ("doubled_aux_code", found["doubled_code"][name])]
         parts.append(toml_table(f"corner.{name}", rows))
 
     # search figures

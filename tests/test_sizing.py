@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------
-# test_sizing.py  trim plan, g3 predictions and search helpers
+# test_sizing.py  trim plan, g3 predictions, fault and search
 # ------------------------------------------------------------------
 
 import math
+import tomllib
 
 import numpy as np
 import pytest
 
-from darsize import sizing
+from darsize import bench, design, sizing
 from darsize.sizing import SizingError
 
 G3_OFF  = -0.08
@@ -56,6 +57,217 @@ def test_fault_caught_at_margin(low, caught, where):
 def test_fault_caught_without_corners_fails():
     with pytest.raises(SizingError, match="no doubled-width prediction"):
         sizing.fault_caught({}, im3_min=12, margin=3)
+
+
+def test_doubled_width_doubles_the_aux_device_only():
+    cand   = design.load()
+    before = {name: dict(cand[name]) for name in ("main", "aux", "aux_replica")}
+    fault  = sizing.doubled_width(cand)
+    assert fault["aux"]["w_um"] == 2 * before["aux"]["w_um"]
+    assert fault["aux"]["fingers"] == before["aux"]["fingers"]
+    assert fault["aux_replica"] == before["aux_replica"]
+    assert fault["main"] == before["main"]
+    assert {name: cand[name] for name in before} == before
+
+
+@pytest.mark.parametrize("aux", [{"l_um": 0.15}, {"w_um": "five"}, {"w_um": None}],
+                         ids=["missing", "text", "none"])
+def test_doubled_width_without_aux_width_fails(aux):
+    with pytest.raises(SizingError, match="aux width"):
+        sizing.doubled_width({"aux": aux})
+
+
+# ------------------------------------------------------------------
+# doubled-width runs, the twotone bench's procedure on canned figures
+# ------------------------------------------------------------------
+
+LEVELS = [40.0, 44.0, 48.0, 52.0, 56.0]
+TT     = {"name": "tt", "temp": 27.0}
+
+# coarse IM3L by level ranks 48, 52 and 44 uA; 40 uA is never kept
+COARSE = {40.0: -105.0, 44.0: -109.0, 48.0: -114.0, 52.0: -112.0, 56.0: -108.0}
+
+
+class Bench:
+    """bench.two_tone answering from tables of IM3L by level, aux off at 0 uA;
+    a level missing from a table gives no figure."""
+
+    def __init__(self, coarse, full):
+        self.tables = {"coarse": coarse, "full": full}
+        self.calls = []
+
+    def two_tone(self, data, folder, head, levels, accuracy, name):
+        self.calls.append((name, list(levels), data["aux"]["w_um"], data["aux_replica"]["w_um"]))
+        table = self.tables[name]
+        return [{"im3l_dbm": table[level]} for level in levels if level in table]
+
+
+@pytest.fixture
+def fault_runs(monkeypatch, tmp_path):
+    def make(coarse=COARSE, full=None):
+        fake = Bench(coarse, full or {0.0: -100.0, 44.0: -110.0, 48.0: -113.0, 52.0: -114.5,
+                                      40.0: -140.0})
+        monkeypatch.setattr(bench, "two_tone", fake.two_tone)
+        monkeypatch.setattr(sizing.twotone_runs, "corner_head", lambda corner, netlist: netlist)
+        return sizing.Runs(design.load(), tmp_path, jobs=1), fake
+    return make
+
+
+def test_doubled_runs_every_code_then_the_best_three(fault_runs):
+    runs, fake = fault_runs()
+    cand = design.load()
+    width = cand["aux"]["w_um"]
+    assert runs.doubled(cand, TT, LEVELS) == (pytest.approx(14.5), 3)
+    assert fake.calls == [("coarse", LEVELS, 2 * width, width),
+                          ("full", [0.0, 48.0, 52.0, 44.0], 2 * width, width)]
+    assert runs.count == 2
+
+
+# the best full figure at the first and at the last kept code
+@pytest.mark.parametrize("full, best", [({48.0: -116.0, 52.0: -114.0, 44.0: -110.0}, 2),
+                                        ({48.0: -110.0, 52.0: -114.0, 44.0: -116.0}, 1)])
+def test_doubled_best_code_in_either_order(fault_runs, full, best):
+    runs, _ = fault_runs(full={**full, 0.0: -100.0})
+    value, code = runs.doubled(design.load(), TT, LEVELS)
+    assert code == best
+    assert value == pytest.approx(16.0)
+
+
+def test_doubled_reuses_its_runs_for_the_same_codes(fault_runs):
+    runs, fake = fault_runs()
+    cand = design.load()
+    runs.doubled(cand, TT, LEVELS)
+    runs.doubled(cand, TT, LEVELS)
+    assert len(fake.calls) == 2
+    runs.doubled(cand, TT, LEVELS[:-1])
+    assert len(fake.calls) == 4
+
+
+@pytest.mark.parametrize("least, want", [(-159.9, 59.9), (-160.1, sizing.CEILING_DB)])
+def test_doubled_capped_at_ceiling(fault_runs, least, want):
+    runs, _ = fault_runs(full={0.0: -100.0, 48.0: least, 52.0: -120.0, 44.0: -120.0})
+    assert runs.doubled(design.load(), TT, LEVELS)[0] == pytest.approx(want)
+
+
+@pytest.mark.parametrize("coarse, full", [
+    ({k: v for k, v in COARSE.items() if k != 56.0}, None),
+    ({**COARSE, 48.0: math.nan}, None),
+    (COARSE, {0.0: -math.inf, 44.0: -110.0, 48.0: -113.0, 52.0: -114.5}),
+    (COARSE, {0.0: -100.0, 44.0: -110.0, 48.0: math.nan, 52.0: -114.5}),
+    (COARSE, {0.0: -100.0, 44.0: -110.0, 52.0: -114.5}),
+], ids=["coarse_level_missing", "coarse_nan", "aux_off_without_im3", "full_nan",
+        "full_level_missing"])
+def test_doubled_garbled_runs_fail(fault_runs, coarse, full):
+    runs, _ = fault_runs(coarse=coarse, full=full)
+    with pytest.raises(SizingError):
+        runs.doubled(design.load(), TT, LEVELS)
+
+
+def test_doubled_figure_without_im3_fails(fault_runs, monkeypatch):
+    runs, fake = fault_runs()
+    monkeypatch.setattr(bench, "two_tone", lambda *args: [{"tone1_dbm": -28.0}] * len(args[3]))
+    with pytest.raises(SizingError, match="IM3L figures"):
+        runs.doubled(design.load(), TT, LEVELS)
+
+
+# ------------------------------------------------------------------
+# the fault rule inside check()
+# ------------------------------------------------------------------
+
+CORNERS = [{"name": "tt", "temp": 27.0}, {"name": "ss", "temp": 85.0}, {"name": "ff", "temp": -40.0}]
+SETS    = {"char": CORNERS, "signoff": CORNERS, "sp": CORNERS, "ratio": CORNERS[1],
+           "idd": CORNERS[2], "mismatch": CORNERS[0]}
+LIMITS  = {"im3": (12.0, None), "idd": (None, 3.0), "s21": (0.0, None), "s11": (None, -10.0),
+           "k": (1.0, None), "mu": (1.0, None)}
+SEARCH  = {"aux_g3_ratio": 1.3, "im3_margin_db": 8.0, "fault_margin_db": 3.0,
+           "idd_margin_ma": 0.1, "s21_margin_db": 0.3, "stability_margin": 0.05}
+CAND    = {"main": {"fingers": 35, "w_um": 10.0, "l_um": 0.5},
+           "aux": {"fingers": 18, "w_um": 5.0, "l_um": 0.15},
+           "aux_replica": {"fingers": 10}, "drive": {"main_ma": 2.4}}
+
+
+class CheckRuns:
+    """Canned figures of every run that check() asks for."""
+
+    def __init__(self, doubled_db):
+        self.data = {"search": SEARCH}
+        self.doubled_db = doubled_db
+        self.asked = []
+
+    def many(self, calls):
+        return [function(*args) for function, args in calls]
+
+    def characterise(self, cand, corner, seed=None):
+        # LINEAR nulls at 50 uA, where the plan puts a code
+        return figures(corner=corner["name"], seed=seed, temp=corner["temp"], g3=G3_OFF + LINEAR,
+                       null_v=0.50, null_ua=50.0, g3_ratio=1.5, i0=np.full(7, 2.5e-3))
+
+    def offset(self, cand, corner, found):
+        return 0.0
+
+    def sp(self, cand, corner, top_ua):
+        return {"s21_db": 1.0, "s11_db": -15.0, "k_min": 2.0, "mu_min": 2.0}
+
+    def doubled(self, cand, corner, levels_ua):
+        self.asked.append(corner["name"])
+        return self.doubled_db[corner["name"]], 0
+
+
+@pytest.mark.parametrize("low, passed", [(9.0, True), (9.05, False)])
+@pytest.mark.parametrize("where", ["tt", "ff"])
+def test_check_applies_fault_rule(low, passed, where):
+    doubled = {"tt": 14.0, "ss": 31.0, "ff": 17.5}
+    doubled[where] = low
+    runs = CheckRuns(doubled)
+    ok, found = sizing.check(runs, CAND, SETS, LIMITS)
+    assert ok is passed
+    assert runs.asked == ["tt", "ss", "ff"]
+    assert found["doubled_db"][where] == low
+    assert found["doubled_code"] == {"tt": 0, "ss": 0, "ff": 0}
+    if not passed:
+        assert found["reason"] == "doubled aux width still reaches 9.1 dB"
+
+
+def test_check_without_two_tone_leaves_fault_out():
+    runs = CheckRuns({"tt": 30.0, "ss": 30.0, "ff": 30.0})
+    ok, found = sizing.check(runs, CAND, SETS, LIMITS, two_tone=False)
+    assert ok and runs.asked == []
+    assert found["doubled_db"] == {} and "fault" in found
+
+
+# ------------------------------------------------------------------
+# sizing record rows of the fault
+# ------------------------------------------------------------------
+
+def record(doubled):
+    data    = design.load()
+    every   = [c["name"] for c in design.corners()]
+    signoff = [c["name"] for c in design.corners() if c["kind"] == "signoff"]
+    sp      = {"s21_db": 0.5, "s11_db": -12.0, "k_min": 3.0, "mu_min": 1.1}
+    found   = {"gate_area_um2": 188.5, "g3_ratio": 1.32, "idd_top_ma": 2.7,
+               "trim": sizing.plan_trim([47.8, 97.8]), "sp": {"tt": sp},
+               "nulls_ua": dict({name: 60.0 for name in every}, **{"tt sample 1": 55.0}),
+               "offset_v": {name: 0.01 for name in signoff},
+               "suppression_db": {name: 40.0 for name in signoff}, **doubled}
+    return tomllib.loads(sizing.record_text(data, data, found, "test"))["corner"]
+
+
+def test_record_writes_doubled_rows_at_signoff_corners():
+    rows = record({"doubled_db": {"tt": 11.98, "ss": 34.44, "ff": 18.27},
+                   "doubled_code": {"tt": 0, "ss": 0, "ff": 1}})
+    assert (rows["tt"]["doubled_aux_db"], rows["tt"]["doubled_aux_code"]) == (12.0, 0)
+    assert (rows["ff"]["doubled_aux_db"], rows["ff"]["doubled_aux_code"]) == (18.3, 1)
+    assert "doubled_aux_db" not in rows["ss_cold"]
+
+
+def test_record_without_fault_prediction_has_no_doubled_rows():
+    rows = record({})
+    assert all("doubled_aux_db" not in row for row in rows.values())
+
+
+def test_record_with_doubled_figure_but_no_code_fails():
+    with pytest.raises(KeyError):
+        record({"doubled_db": {"tt": 11.98}})
 
 
 # ------------------------------------------------------------------
@@ -123,14 +335,6 @@ def test_suppression_at_best_code():
     least      = abs(G3_OFF + 0.002 * (47.0 - 10.0))
     assert best == 2
     assert db == pytest.approx(20 * math.log10(abs(G3_OFF) / least))
-
-
-def test_doubled_aux_moves_null_down():
-    levels       = list(np.arange(11.0, 70.0, 4.0))
-    db, best     = sizing.suppression_db(figures(), levels)
-    db2, best2   = sizing.suppression_db(figures(), levels, aux_scale=2.0)
-    assert (levels[best], levels[best2]) == (51.0, 31.0)
-    assert db2 == pytest.approx(20 * math.log10(abs(G3_OFF) / abs(G3_OFF + 0.004 * 21.0)))
 
 
 @pytest.mark.parametrize("levels, best", [([52.0, 60.0, 66.0], 0), ([66.0, 60.0, 52.0], 2),
