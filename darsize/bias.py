@@ -258,14 +258,37 @@ def stage_nulls(data, record, corners, seeds, runs, folder):
     calls = ([(simulations.characterise, (data, corner)) for corner in corners]
              + [(simulations.characterise, (data, typical, seed)) for seed in seeds])
     figures = simulations.many(calls)
-    nulls = {}
+    nulls, maps = {}, {}
     for corner, found in zip(corners, figures[:len(corners)]):
         name = corner["name"]
         offset = offsets.get(name, offsets[sizing.OFFSET_FROM.get(name, "tt")])
         nulls[name] = _null_v(found, name) + offset
+        maps[name] = found
     for seed, found in zip(seeds, figures[len(corners):]):
         nulls[f"tt_s{seed}"] = _null_v(found, f"tt sample {seed}") + offsets["tt"]
-    return nulls
+    return nulls, maps
+
+
+def stand_in_levels(vba, found, where):
+    """The stand-in bias levels (total aux current at 27 C through the
+    bench replica) that set the real DAC's aux gate bias at every code,
+    from the characterisation's map of gate bias to level."""
+    low, high = float(found["vba"][0]), float(found["vba"][-1])
+    if not all(low <= v <= high for v in vba):
+        raise BiasError(f"{where}: the real DAC's aux gate bias, {min(vba):.4f} to "
+                        f"{max(vba):.4f} V, leaves the characterised {low:.4f} to {high:.4f} V")
+    return [float(np.interp(v, found["vba"], found["code_ua"])) for v in vba]
+
+
+def doubled_fault(data, verdict, maps, runs, folder, corners=("tt", "ss", "ff")):
+    """Suppression and best code with the stage's aux device doubled at each
+    sign-off corner, the codes setting the real DAC's aux gate bias."""
+    by_name = {c["name"]: c for c in design.corners()}
+    simulations = sizing.Runs(data, Path(folder), runs.jobs)
+    calls = [(simulations.doubled, (data, by_name[name],
+                                    stand_in_levels(verdict["vba"][name], maps[name], name)))
+             for name in corners]
+    return dict(zip(corners, simulations.many(calls)))
 
 
 def _null_v(found, where):
@@ -582,8 +605,8 @@ def size(data, record, runs, samples, log=print):
             if verdict["broken"]:
                 break
             if nulls is None:
-                nulls = stage_nulls(data, record, design.corners(), verdict["seeds"], runs,
-                                    runs.root / "nulls")
+                nulls, maps = stage_nulls(data, record, design.corners(), verdict["seeds"], runs,
+                                          runs.root / "nulls")
             codes = {key: null_code(verdict["vba"][key], value) for key, value in nulls.items()}
             near = outside(codes)
             log(f"  {label}, aux reference {plan['reference']} and pedestal {plan['pedestal']}: "
@@ -603,6 +626,11 @@ def size(data, record, runs, samples, log=print):
             raise BiasError(f"{label}: the nulls at {', '.join(near)} stay within an LSB of an "
                             f"end of the trim after {attempt} plans")
 
+        # the doubled aux width, predicted on the codes of the real DAC
+        doubled = doubled_fault(data, verdict, maps, runs, runs.root / "doubled")
+        log("  stage's aux device doubled: " + ", ".join(
+            f"{name} {value:.1f} dB at code {code}" for name, (value, code) in doubled.items()))
+
         worst = verdict["worst"]
         log(f"  {label} passes: sigma of DNL "
             f"{worst['dnl_sigma']:.3f} LSB, worst DNL {worst['dnl_lsb']:.3f} LSB, LSB weight "
@@ -612,7 +640,7 @@ def size(data, record, runs, samples, log=print):
                 "predicted": {"dnl_sigma_lsb": dnl_sigma, "main_sigma": main_sigma},
                 "sampled": worst, "samples": samples, "ranges": verdict["ranges"],
                 "pins": verdict["pins"], "typical_ma": typical_a * 1e3, "null_codes": codes,
-                "attempts": attempt}
+                "attempts": attempt, "doubled": doubled}
     raise BiasError("no unit of the search meets the mismatch and code range constraints")
 
 
@@ -649,6 +677,13 @@ def record_text(found):
             if not re.fullmatch(r"tt_s\d+", key)]
     rows.append(("samples", [round(min(sample_codes), 2), round(max(sample_codes), 2)]))
     parts.append(toml_table("generator.nulls", rows))
+    parts.append("# suppression and best code with the stage's aux device doubled, from the\n"
+                 "# twotone bench's runs of the doubled schematic stage at the real DAC's aux\n"
+                 "# gate bias of every code, dB")
+    rows = []
+    for name, (value, code) in found["doubled"].items():
+        rows += [(f"{name}_db", round(value, 1)), (f"{name}_code", code)]
+    parts.append(toml_table("generator.doubled_aux", rows))
     parts.append("# predicted sigma and the worst of the mismatch samples at tt")
     parts.append(toml_table("generator.mismatch", [
         ("predicted_dnl_sigma_lsb", round(found["predicted"]["dnl_sigma_lsb"], 4)),

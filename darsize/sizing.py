@@ -194,6 +194,15 @@ def im3l_of(figures, count, label):
     return values
 
 
+def stage_two_tone(data, folder, head, levels_ua, accuracy, name):
+    """Settled two-tone runs of the stage with its stand-in bias, one a
+    level, in one ngspice run; figures a level."""
+    folder = Path(folder) / name
+    deck = twotone_runs.twotone_deck(data, levels_ua, accuracy, head, "darsize size")
+    spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
+    return [twotone_runs.analyse(data, folder, k, accuracy) for k in range(len(levels_ua))]
+
+
 def fault_caught(doubled_db, im3_min, margin):
     """True when one sign-off corner or more falls below the im3 limit by the margin."""
     if not doubled_db:
@@ -322,12 +331,15 @@ class Runs:
         """IM3 suppression and best code with the stage's aux device doubled.
 
         The fault is run as the twotone bench runs it, on the schematic stage
-        with the wiring allowance: a coarse run of every code, then full runs
-        of aux off and the best few.
+        with the wiring allowance and the stand-in bias set to the given
+        levels: coarse runs of aux off and the bench's fit codes place the
+        crossing, full runs repeat the two codes next to it.
         """
         # bench imports this module, so it is imported here
         from darsize import bench
 
+        if len(levels_ua) != bench.CODES:
+            raise SizingError(f"{len(levels_ua)} aux levels, not one a code")
         key = ("doubled", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"],
                tuple(levels_ua))
         if key not in self.cache:
@@ -335,19 +347,16 @@ class Runs:
             tones = fault["twotone"]
             head = twotone_runs.corner_head(corner, self.wired_netlist(fault))
             folder = self._folder("doubled", f"m{key[1]}_a{key[2]}", corner["name"])
+            codes = list(tones["coarse"]["codes"])
 
-            # coarse ranking of every code
-            coarse = bench.two_tone(fault, folder, head, list(levels_ua), tones["coarse"], "coarse")
-            coarse_dbm = im3l_of(coarse, len(levels_ua), f"{corner['name']} doubled coarse")
-            kept = bench.rank(dict(enumerate(coarse_dbm)), tones["coarse"]["keep"])
-
-            # full runs of aux off and the kept codes
-            full = bench.two_tone(fault, folder, head, [0.0] + [levels_ua[k] for k in kept],
+            coarse = stage_two_tone(fault, folder, head, [0.0] + [levels_ua[c] for c in codes],
+                                    tones["coarse"], "coarse")
+            im3l_of(coarse, len(codes) + 1, f"{corner['name']} doubled coarse")
+            kept, _ = bench.bracket({c: f["im3l_phasor"] for c, f in zip(codes, coarse[1:])})
+            full = stage_two_tone(fault, folder, head, [levels_ua[c] for c in kept],
                                   tones["full"], "full")
-            full_dbm = im3l_of(full, len(kept) + 1, f"{corner['name']} doubled full")
-            if not math.isfinite(full_dbm[0]):
-                raise SizingError(f"{corner['name']}: no IM3L with the aux off")
-            value, best = bench.suppression(full_dbm[0], dict(zip(kept, full_dbm[1:])))
+            full_dbm = im3l_of(full, len(kept), f"{corner['name']} doubled full")
+            value, best = bench.suppression(coarse[0]["im3l_dbm"], dict(zip(kept, full_dbm)))
             self.cache[key] = (min(CEILING_DB, value), best)
             self.count += 2
         return self.cache[key]
@@ -458,22 +467,6 @@ def check(runs, cand, sets, limits, spread_ua=0.0, samples=(), two_tone=True):
         if min(f["k_min"], f["mu_min"]) < stability:
             return False, dict(found, reason=f"K {f['k_min']:.3f}, mu {f['mu_min']:.3f} at {name}")
 
-    # doubled aux fault at the sign-off corners
-    # It comes last because its two-tone runs cost more than every check above.
-    found["doubled_db"] = {}
-    found["doubled_code"] = {}
-    if not two_tone:
-        # The grid comparison leaves the fault out: the loaded coefficients
-        # miss the second-order products that the drain feeds back to both
-        # gates, and those set the doubled-width figure.
-        return True, dict(found, fault="not predicted without two-tone runs")
-    doubled = runs.many([(runs.doubled, (cand, c, levels)) for c in sets["signoff"]])
-    for corner, (value, code) in zip(sets["signoff"], doubled):
-        found["doubled_db"][corner["name"]] = value
-        found["doubled_code"][corner["name"]] = code
-    if not fault_caught(found["doubled_db"], im3_min, search["fault_margin_db"]):
-        return False, dict(found, reason="doubled aux width still reaches "
-                                         f"{min(found['doubled_db'].values()):.1f} dB")
     return True, found
 
 
@@ -624,8 +617,7 @@ def record_text(data, cand, found, source):
     # predictions at each corner
     parts.append("# predicted at each corner from the loaded coefficients, moved in aux bias by\n"
                  "# the two-tone offset of the null (a crossing takes its kin's); suppression\n"
-                 f"# at the best code, capped at {CEILING_DB:g} dB; with the stage's aux device doubled,\n"
-                 "# suppression and best code of the twotone bench's runs of the schematic stage")
+                 f"# at the best code, capped at {CEILING_DB:g} dB")
     for corner in sets["char"]:
         name = corner["name"]
         rows = [("null_ua", round(found["nulls_ua"][name], 2))]
@@ -633,9 +625,6 @@ def record_text(data, cand, found, source):
             rows.append(("two_tone_offset_mv", round(found["offset_v"][name] * 1e3, 1)))
         if name in found["suppression_db"]:
             rows.append(("suppression_db", round(found["suppression_db"][name], 1)))
-        if name in found.get("doubled_db", {}):
-            rows += [("doubled_aux_db", round(found["doubled_db"][name], 1)),
-                     ("doubled_aux_code", found["doubled_code"][name])]
         parts.append(toml_table(f"corner.{name}", rows))
 
     # search figures

@@ -319,7 +319,8 @@ FOUND = {"unit": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w_um": 16.0, "l_um": 
          "samples": 40, "ranges": {"tt": [1e-3, 2.4e-3, 3.6e-3]},
          "pins": {"tt": {"iref": 0.47, "iptat": 0.55}},
          "stand_in": {"reference": 9, "pedestal": 21}, "attempts": 2,
-         "null_codes": {"tt": 4.31, "ss": 11.2, "tt_s1": 3.9, "tt_s2": 5.02}}
+         "null_codes": {"tt": 4.31, "ss": 11.2, "tt_s1": 3.9, "tt_s2": 5.02},
+         "doubled": {"tt": (11.96, 0), "ss": (31.3, 0), "ff": (17.54, 1)}}
 
 
 def test_record_is_replaced_not_repeated(tmp_path):
@@ -335,6 +336,8 @@ def test_record_is_replaced_not_repeated(tmp_path):
                                                   "iptat_v": 0.55}
     assert record["trim"]["lsb_ua"] == 3.9
     assert record["generator"]["nulls"] == {"tt": 4.31, "ss": 11.2, "samples": [3.9, 5.02]}
+    assert record["generator"]["doubled_aux"] == {"tt_db": 12.0, "tt_code": 0, "ss_db": 31.3,
+                                                  "ss_code": 0, "ff_db": 17.5, "ff_code": 1}
     assert path.read_text().count(bias.RECORD_TITLE) == 1
 
 
@@ -427,3 +430,21 @@ def test_garbled_gate_table_file_fails(tmp_path, text):
 def test_missing_gate_table_fails(tmp_path):
     with pytest.raises(BiasError, match="no such file"):
         bias.read_gate_table(tmp_path / "dac_vba.txt")
+
+
+# ------------------------------------------------------------------
+# doubled aux width on the real DAC's codes
+# ------------------------------------------------------------------
+
+MAP = {"vba": np.array([0.40, 0.45, 0.50]), "code_ua": np.array([20.0, 50.0, 120.0])}
+
+
+def test_stand_in_levels_by_hand():
+    # 0.425 V lies halfway between 20 and 50 uA, 0.48 V at 0.6 of 50 to 120 uA
+    assert bias.stand_in_levels([0.425, 0.48], MAP, "tt") == pytest.approx([35.0, 92.0])
+
+
+@pytest.mark.parametrize("vba", [[0.399, 0.45], [0.45, 0.501]], ids=["below", "above"])
+def test_stand_in_levels_outside_the_characterised_bias_fail(vba):
+    with pytest.raises(BiasError, match="leaves the characterised"):
+        bias.stand_in_levels(vba, MAP, "tt")

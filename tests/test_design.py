@@ -57,7 +57,7 @@ def write_variant(tmp_path, data):
 
 def test_committed_design_loads():
     data = design.load(DESIGN)
-    assert data["cell"] == "ds_preamp"
+    assert data["cell"] == "ds_stage"
     assert data["main"]["fingers"] % data["main"]["rows"] == 0
     assert data["sp"]["fstart_hz"] < data["sp"]["f0_hz"] < data["sp"]["fstop_hz"]
 

@@ -81,16 +81,30 @@ def test_doubled_width_without_aux_width_fails(aux):
 # doubled-width runs, the twotone bench's procedure on canned figures
 # ------------------------------------------------------------------
 
-LEVELS = [40.0, 44.0, 48.0, 52.0, 56.0]
+LEVELS = [40.0 + 4.0 * code for code in range(16)]
 TT     = {"name": "tt", "temp": 27.0}
 
-# coarse IM3L by level ranks 48, 52 and 44 uA; 40 uA is never kept
-COARSE = {40.0: -105.0, 44.0: -109.0, 48.0: -114.0, 52.0: -112.0, 56.0: -108.0}
+
+def im3(dbm, degrees=0.0):
+    return {"im3l_dbm": dbm,
+            "im3l_phasor": 10.0 ** (dbm / 20.0) * np.exp(1j * np.radians(degrees))}
 
 
-class Bench:
-    """bench.two_tone answering from tables of IM3L by level, aux off at 0 uA;
-    a level missing from a table gives no figure."""
+# Coarse runs of aux off and codes 0, 5, 10 and 15: the in-phase part falls
+# on a line through zero at code 7.4, so the full runs take codes 7 and 8.
+def line(code):
+    return 1e-6 * (7.4 - code)
+
+
+COARSE = {0.0: im3(-100.0, 180.0),
+          **{LEVELS[c]: {"im3l_dbm": 20.0 * math.log10(abs(line(c))),
+                         "im3l_phasor": complex(line(c), 0.0)} for c in (0, 5, 10, 15)}}
+FULL   = {LEVELS[7]: im3(-125.0), LEVELS[8]: im3(-121.0)}
+
+
+class Stage:
+    """sizing.stage_two_tone answering from tables of figures by level; a
+    level missing from a table gives no figure."""
 
     def __init__(self, coarse, full):
         self.tables = {"coarse": coarse, "full": full}
@@ -99,79 +113,77 @@ class Bench:
     def two_tone(self, data, folder, head, levels, accuracy, name):
         self.calls.append((name, list(levels), data["aux"]["w_um"], data["aux_replica"]["w_um"]))
         table = self.tables[name]
-        return [{"im3l_dbm": table[level]} for level in levels if level in table]
+        return [table[level] for level in levels if level in table]
 
 
 @pytest.fixture
 def fault_runs(monkeypatch, tmp_path):
-    def make(coarse=COARSE, full=None):
-        fake = Bench(coarse, full or {0.0: -100.0, 44.0: -110.0, 48.0: -113.0, 52.0: -114.5,
-                                      40.0: -140.0})
-        monkeypatch.setattr(bench, "two_tone", fake.two_tone)
+    def make(coarse=COARSE, full=FULL):
+        fake = Stage(coarse, full)
+        monkeypatch.setattr(sizing, "stage_two_tone", fake.two_tone)
         monkeypatch.setattr(sizing.twotone_runs, "corner_head", lambda corner, netlist: netlist)
         return sizing.Runs(design.load(), tmp_path, jobs=1), fake
     return make
 
 
-def test_doubled_runs_every_code_then_the_best_three(fault_runs):
+def test_doubled_runs_aux_off_and_the_fit_codes_then_the_two_next_to_the_crossing(fault_runs):
     runs, fake = fault_runs()
     cand = design.load()
     width = cand["aux"]["w_um"]
-    assert runs.doubled(cand, TT, LEVELS) == (pytest.approx(14.5), 3)
-    assert fake.calls == [("coarse", LEVELS, 2 * width, width),
-                          ("full", [0.0, 48.0, 52.0, 44.0], 2 * width, width)]
+    # aux off -100 dBm less the least full run, -125 dBm at code 7
+    assert runs.doubled(cand, TT, LEVELS) == (pytest.approx(25.0), 7)
+    assert fake.calls == [("coarse", [0.0, LEVELS[0], LEVELS[5], LEVELS[10], LEVELS[15]],
+                           2 * width, width),
+                          ("full", [LEVELS[7], LEVELS[8]], 2 * width, width)]
     assert runs.count == 2
 
 
-# the best full figure at the first and at the last kept code
-@pytest.mark.parametrize("full, best", [({48.0: -116.0, 52.0: -114.0, 44.0: -110.0}, 2),
-                                        ({48.0: -110.0, 52.0: -114.0, 44.0: -116.0}, 1)])
+# the better full figure at the nearer and at the farther code
+@pytest.mark.parametrize("full, best", [({LEVELS[7]: im3(-126.0), LEVELS[8]: im3(-120.0)}, 7),
+                                        ({LEVELS[7]: im3(-120.0), LEVELS[8]: im3(-126.0)}, 8)])
 def test_doubled_best_code_in_either_order(fault_runs, full, best):
-    runs, _ = fault_runs(full={**full, 0.0: -100.0})
+    runs, _ = fault_runs(full=full)
     value, code = runs.doubled(design.load(), TT, LEVELS)
     assert code == best
-    assert value == pytest.approx(16.0)
+    assert value == pytest.approx(26.0)
 
 
-def test_doubled_reuses_its_runs_for_the_same_codes(fault_runs):
+def test_doubled_reuses_its_runs_for_the_same_levels(fault_runs):
     runs, fake = fault_runs()
     cand = design.load()
     runs.doubled(cand, TT, LEVELS)
     runs.doubled(cand, TT, LEVELS)
     assert len(fake.calls) == 2
-    runs.doubled(cand, TT, LEVELS[:-1])
+    runs.doubled(cand, {"name": "ss", "temp": 85.0}, LEVELS)
     assert len(fake.calls) == 4
 
 
 @pytest.mark.parametrize("least, want", [(-159.9, 59.9), (-160.1, sizing.CEILING_DB)])
 def test_doubled_capped_at_ceiling(fault_runs, least, want):
-    runs, _ = fault_runs(full={0.0: -100.0, 48.0: least, 52.0: -120.0, 44.0: -120.0})
+    runs, _ = fault_runs(full={LEVELS[7]: im3(least), LEVELS[8]: im3(-120.0)})
     assert runs.doubled(design.load(), TT, LEVELS)[0] == pytest.approx(want)
 
 
 @pytest.mark.parametrize("coarse, full", [
-    ({k: v for k, v in COARSE.items() if k != 56.0}, None),
-    ({**COARSE, 48.0: math.nan}, None),
-    (COARSE, {0.0: -math.inf, 44.0: -110.0, 48.0: -113.0, 52.0: -114.5}),
-    (COARSE, {0.0: -100.0, 44.0: -110.0, 48.0: math.nan, 52.0: -114.5}),
-    (COARSE, {0.0: -100.0, 44.0: -110.0, 52.0: -114.5}),
-], ids=["coarse_level_missing", "coarse_nan", "aux_off_without_im3", "full_nan",
-        "full_level_missing"])
+    ({k: v for k, v in COARSE.items() if k != LEVELS[15]}, FULL),
+    ({**COARSE, LEVELS[5]: {"im3l_dbm": math.nan, "im3l_phasor": complex(math.nan, 0.0)}}, FULL),
+    (COARSE, {LEVELS[7]: im3(-125.0), LEVELS[8]: {"im3l_dbm": math.nan}}),
+    (COARSE, {LEVELS[7]: im3(-125.0)}),
+], ids=["coarse_level_missing", "coarse_nan", "full_nan", "full_level_missing"])
 def test_doubled_garbled_runs_fail(fault_runs, coarse, full):
     runs, _ = fault_runs(coarse=coarse, full=full)
-    with pytest.raises(SizingError):
+    with pytest.raises((SizingError, bench.BenchError)):
         runs.doubled(design.load(), TT, LEVELS)
 
 
-def test_doubled_figure_without_im3_fails(fault_runs, monkeypatch):
-    runs, fake = fault_runs()
-    monkeypatch.setattr(bench, "two_tone", lambda *args: [{"tone1_dbm": -28.0}] * len(args[3]))
-    with pytest.raises(SizingError, match="IM3L figures"):
-        runs.doubled(design.load(), TT, LEVELS)
+def test_doubled_needs_a_level_a_code(fault_runs):
+    runs, _ = fault_runs()
+    with pytest.raises(SizingError, match="not one a code"):
+        runs.doubled(design.load(), TT, LEVELS[:-1])
 
 
 # ------------------------------------------------------------------
-# the fault rule inside check()
+# the fault rule stays out of the search
 # ------------------------------------------------------------------
 
 CORNERS = [{"name": "tt", "temp": 27.0}, {"name": "ss", "temp": 85.0}, {"name": "ff", "temp": -40.0}]
@@ -189,9 +201,8 @@ CAND    = {"main": {"fingers": 35, "w_um": 10.0, "l_um": 0.5},
 class CheckRuns:
     """Canned figures of every run that check() asks for."""
 
-    def __init__(self, doubled_db):
+    def __init__(self):
         self.data = {"search": SEARCH}
-        self.doubled_db = doubled_db
         self.asked = []
 
     def many(self, calls):
@@ -210,64 +221,15 @@ class CheckRuns:
 
     def doubled(self, cand, corner, levels_ua):
         self.asked.append(corner["name"])
-        return self.doubled_db[corner["name"]], 0
+        return 30.0, 0
 
 
-@pytest.mark.parametrize("low, passed", [(9.0, True), (9.05, False)])
-@pytest.mark.parametrize("where", ["tt", "ff"])
-def test_check_applies_fault_rule(low, passed, where):
-    doubled = {"tt": 14.0, "ss": 31.0, "ff": 17.5}
-    doubled[where] = low
-    runs = CheckRuns(doubled)
+def test_check_never_runs_the_fault():
+    # A design is not picked or turned away by whether the fault is caught.
+    runs = CheckRuns()
     ok, found = sizing.check(runs, CAND, SETS, LIMITS)
-    assert ok is passed
-    assert runs.asked == ["tt", "ss", "ff"]
-    assert found["doubled_db"][where] == low
-    assert found["doubled_code"] == {"tt": 0, "ss": 0, "ff": 0}
-    if not passed:
-        assert found["reason"] == "doubled aux width still reaches 9.1 dB"
-
-
-def test_check_without_two_tone_leaves_fault_out():
-    runs = CheckRuns({"tt": 30.0, "ss": 30.0, "ff": 30.0})
-    ok, found = sizing.check(runs, CAND, SETS, LIMITS, two_tone=False)
     assert ok and runs.asked == []
-    assert found["doubled_db"] == {} and "fault" in found
-
-
-# ------------------------------------------------------------------
-# sizing record rows of the fault
-# ------------------------------------------------------------------
-
-def record(doubled):
-    data    = design.load()
-    every   = [c["name"] for c in design.corners()]
-    signoff = [c["name"] for c in design.corners() if c["kind"] == "signoff"]
-    sp      = {"s21_db": 0.5, "s11_db": -12.0, "k_min": 3.0, "mu_min": 1.1}
-    found   = {"gate_area_um2": 188.5, "g3_ratio": 1.32, "idd_top_ma": 2.7,
-               "trim": sizing.plan_trim([47.8, 97.8]), "sp": {"tt": sp},
-               "nulls_ua": dict({name: 60.0 for name in every}, **{"tt sample 1": 55.0}),
-               "offset_v": {name: 0.01 for name in signoff},
-               "suppression_db": {name: 40.0 for name in signoff}, **doubled}
-    return tomllib.loads(sizing.record_text(data, data, found, "test"))["corner"]
-
-
-def test_record_writes_doubled_rows_at_signoff_corners():
-    rows = record({"doubled_db": {"tt": 11.98, "ss": 34.44, "ff": 18.27},
-                   "doubled_code": {"tt": 0, "ss": 0, "ff": 1}})
-    assert (rows["tt"]["doubled_aux_db"], rows["tt"]["doubled_aux_code"]) == (12.0, 0)
-    assert (rows["ff"]["doubled_aux_db"], rows["ff"]["doubled_aux_code"]) == (18.3, 1)
-    assert "doubled_aux_db" not in rows["ss_cold"]
-
-
-def test_record_without_fault_prediction_has_no_doubled_rows():
-    rows = record({})
-    assert all("doubled_aux_db" not in row for row in rows.values())
-
-
-def test_record_with_doubled_figure_but_no_code_fails():
-    with pytest.raises(KeyError):
-        record({"doubled_db": {"tt": 11.98}})
+    assert "doubled_db" not in found
 
 
 # ------------------------------------------------------------------
