@@ -42,6 +42,10 @@ set rbm_l        4.06
 set rba_model    sky130_fd_pr__res_high_po_0p35
 set rba_l        25.2
 
+set decap_model  sky130_fd_pr__cap_mim_m3_1
+set decap_w      23.0
+set decap_l      30.0
+
 # output path, unless darsize layout gives one
 if {![info exists gds_path]} {
     set gds_path build/gds/ds_stage.gds
@@ -209,6 +213,21 @@ set damp_r_y     [expr {$damp_y + $damp_plate_h + 0.5 + $damp_r_end + 0.175}]
 
 set block_left [expr {$damp_x - $damp_c_w / 2.0 - 0.2}]
 
+# vbm decoupling in the corner over the vbm line, left edge on the
+# block's, top level with the array's
+set decap       [mim_geometry $decap_w $decap_l]
+set decap_x     [expr {$block_left + [dict get $decap plate_w]}]
+set decap_y     [expr {$cap_py + $cap_plate_h - [dict get $decap plate_h]}]
+set decap_right [expr {$decap_x + [dict get $decap plate_e]}]
+set decap_bot   [expr {$decap_y - [dict get $decap plate_h]}]
+set decap_top_e [expr {$decap_x + [dict get $decap top_w]}]
+if {$decap_right > -$cap_plate_w - 1.2} {
+    error "ds_stage: the vbm decoupling plate comes within 1.2 um of the input plates"
+}
+if {$decap_bot < $ring_top + 0.5} {
+    error "ds_stage: the vbm decoupling plate reaches down to the guard ring"
+}
+
 # ------------------------------------------------------------------
 # guard ring
 # ------------------------------------------------------------------
@@ -331,6 +350,27 @@ rect m2 [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
 set damp_vss_y [expr {min($ring_bot + 1.0, $damp_y + $damp_plate_h - 0.6)}]
 stack $ring_left $damp_vss_y 1 3
 rect m3 [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]
+
+# ------------------------------------------------------------------
+# vbm decoupling
+# ------------------------------------------------------------------
+
+device $decap_model [dict create w $decap_w l $decap_l] [expr {$decap_x + [dict get $decap shift]}] $decap_y
+
+# vbm: top plate down on met4 to a stack on the bias resistor's vbm end.
+# A narrower plate ends short of the resistor, so the strip then steps
+# left along the vbm line.
+set decap_vbm_x [expr {min($rbm_x, $decap_top_e - 0.5)}]
+stack $rbm_x $vbm_y 2 4
+rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] [expr {$rbm_x + 0.31}] [expr {$vbm_y + 0.31}]
+rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] \
+        [expr {$decap_vbm_x + 0.5}] [expr {$decap_y - $decap_l / 2.0 + 0.7}]
+
+# vss: bottom plate down on met3 to a stack on the ring's top side
+set decap_vss_x [expr {$decap_right - 1.0}]
+stack $decap_vss_x $ring_top 1 3
+rect m3 [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] \
+        [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
 
 # ------------------------------------------------------------------
 # gate nets up to the top plates
