@@ -329,3 +329,179 @@ the rail, and reads the aux DAC as the stage current over its aux-off value at
 the nominal main code. The startup bench ramps the supply from zero in 1 us,
 with the nominal main code and the aux code 8, and reads the time until both
 gate biases stay within 2 mV of their DC values.
+
+
+5 Aux trim on the real DAC
+==========================
+
+``darsize size`` plans the aux trim twice. The stage sizing plans it on the
+bench's stand-in bias, an ideal PTAT current into a copy of the aux replica,
+and that plan gives the generator its first aux reference and pedestal. The
+generator step (``darsize bias``, which ``darsize size`` runs after the
+stage) then places every null on the codes of the real aux DAC and sets the
+reference and pedestal from them:
+
+1. The aux gate bias of the two-tone null at each sign-off corner, each
+   crossing and each of 40 fixed-seed mismatch samples at tt is the loaded
+   characterisation's g3 null, moved by the two-tone offset of the sizing
+   record (a crossing takes the offset of its kin, a sample that of tt).
+2. The dac bench of the block gives the aux gate bias ``vba`` at every trim
+   code, through the real DAC, its mirror's compliance and the generator's
+   own aux replica, at the same corners and on 40 samples of the
+   generator's mismatch. The null's code is the fractional code whose gate
+   bias equals the null's; the two draws of samples are independent.
+3. Each null, as its fingers (pedestal plus twice the code) over the
+   reference fingers, is a share of the reference current. The finest LSB,
+   the most reference fingers from 4 to 16, whose codes hold every share at
+   least one LSB inside both ends sets the reference, and the pedestal
+   follows. A new plan is judged again on the real DAC, up to three plans,
+   until a plan gives itself again.
+
+The run that wrote the committed record (``darsize size``, section 3 of the
+run records) started from the stand-in plan of 8 reference and 16 pedestal
+fingers. That plan put the null at ff, 85 C and 0.76 V at code 14.09, within
+an LSB of the top, and the second plan, 7 and 14 fingers, gave itself again.
+Its null codes are listed in the following table, from the sizing record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null code
+     - Corner
+     - Null code
+   * - tt
+     - 5.42
+     - sf
+     - 4.35
+   * - ss
+     - 11.89
+     - sf_cold_low
+     - 3.29
+   * - ff
+     - 3.13
+     - sf_cold_high
+     - 1.12
+   * - ss_cold
+     - 4.87
+     - sf_hot_low
+     - 9.67
+   * - ff_hot_low
+     - 12.35
+     - sf_hot_high
+     - 6.77
+   * - ff_hot
+     - 8.56
+     - fs
+     - 6.53
+   * - ss_hot_lowrc
+     - 10.76
+     - fs_cold_low
+     - 5.38
+   * - ff_cold_highrc
+     - 3.69
+     - fs_cold_high
+     - 3.41
+   * - 40 samples at tt
+     - 2.59 to 8.43
+     - fs_hot_low
+     - 11.84
+   * -
+     -
+     - fs_hot_high
+     - 8.54
+
+Every null lies at least 1.12 codes from an end, so none is within one LSB
+of an end. The lowest, sf at -40 C and 0.84 V, sets the pedestal, and ff at
+85 C and 0.76 V the top. The LSB is 5.14 uA of total aux current at 27 C
+with an ideal mirror and replica, coarser than the 3.9 uA of the plan before
+the crossings at the temperature and supply ends were added: sf at -40 C and
+0.84 V moved the lowest null from 47.8 to 41.7 uA on the stand-in bias, and
+the real DAC gives less current than its code asks where its outputs sit near
+the rail, which widens the spread between the highest and the lowest null.
+The extra crossings widened the range. The plan did not narrow it below
+what the corners, crossings and samples need.
+
+
+6 RF decoupling of the main bias input
+======================================
+
+With the benches driving the whole block through its pins, the first
+twotone run of the schematic block at tt found IM3L of -96.0 dBm with the
+aux off, against -102.3 dBm with the stand-in bias, and the aux codes moved
+it by only 3 dB (-98.5 to -99.5 dBm). The stand-in drove ``vbm`` from an
+ideal voltage source. In the generator ``vbm`` is the drain of the
+common-gate hold and of the gate-line pull-up, a high impedance at RF, so the
+tones that pass the main bias resistor reach the hold and the main replica,
+and what they make of them comes back to the main gate as IM3 that no aux
+code cancels.
+
+Scratch runs of the block's twotone deck (the deck of ``darsize.runs``, coarse
+settings with a 50 ps step, tt, schematic, the aux DAC of 9 reference and 21
+pedestal fingers of that time) with a capacitor added inside the top cell
+from ``vbm`` (or from ``vba`` too) to ``vss`` gave the IM3L listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added
+     - Aux off
+     - Code 0
+     - Code 8
+     - Code 15
+   * - nothing
+     - -95.9 dBm
+     - -98.5 dBm
+     - -99.2 dBm
+     - -99.5 dBm
+   * - 0.5 pF on vbm
+     - -101.7 dBm
+     - -112.8 dBm
+     - -116.6 dBm
+     - -113.1 dBm
+   * - 1.25 pF on vbm
+     - -102.3 dBm
+     - -116.7 dBm
+     -
+     -
+   * - 2 pF on vbm
+     - -102.3 dBm
+     - -116.9 dBm
+     - -120.4 dBm
+     - -113.3 dBm
+   * - 5 pF on vbm
+     - -102.3 dBm
+     - -116.9 dBm
+     - -120.1 dBm
+     - -113.2 dBm
+   * - 1 uF on vbm
+     - -102.4 dBm
+     - -117.0 dBm
+     - -119.7 dBm
+     - -113.1 dBm
+   * - 1 uF on vbm and on vba
+     - -102.4 dBm
+     - -117.1 dBm
+     - -119.5 dBm
+     - -113.0 dBm
+
+``vba`` needs no capacitor: the aux replica is a plain diode, a low
+impedance at every frequency, and grounding it too changed nothing. From
+1.25 pF on ``vbm`` the IM3L equals that of an ideal ground within 0.3 dB.
+The stage therefore holds a MIM capacitor ``xc4`` of 23 by 30 um (about
+1.4 pF) from ``vbm`` to ``vss``, in the empty corner above its main bias
+resistor, so the area of the block does not grow. It is drawn in the
+stage's layout and is part of the stage's netlist. The runs were not
+repeated at ss and ff, nor at other tone spacings; the tone spacing study
+is a later issue's.
+
+The hold still settles slowly. A 1.5 us coarse run at code 5, tt, with the
+capacitor of 2.5 pF then in the generator, read the main gate's mean
+voltage over successive 100 ns windows and rising by 73, 25, 8, 3 and 1 uV,
+a time constant near 90 ns against the 45 ns of the main bias resistor and
+coupling capacitor. The IM3L of the windows from 400, 500, 600 and 700 ns
+was -131.5, -130.4, -130.0 and -129.9 dBm. The benches' window from 500 ns
+therefore reads a null this deep (28 dB below aux off) about 0.5 dB deeper
+than the settled one; a figure near the 12 dB row, 16 dB shallower, moves
+far less.

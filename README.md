@@ -6,7 +6,10 @@ as an IF preamplifier on a 0.8 V rail, with its third-order intermodulation
 cancelled on chip by an auxiliary device biased near threshold. Its bias
 generator, ds_bias, holds two 4-bit pfet current DACs: the main DAC on the
 constant reference `iref` and the aux DAC on the PTAT reference `iptat`,
-each driving a replica of its stage device. darsize writes the schematic
+each driving a replica of its stage device. The top cell ds_preamp holds the
+stage (cell ds_stage) and ds_bias, with the ports of the specification's
+port table (in, out, vdd, vss, iref, iptat, bm0 to bm3, ba0 to ba3, auxen);
+every bench drives it through those pins. darsize writes the schematic
 netlists, the ngspice benches and the Magic Tcl that draws the layouts from
 one design file, and the command `signoff` judges the result.
 
@@ -23,7 +26,7 @@ the virtual environment .venv with the Python packages of pyproject.toml
 
 | Command | Does |
 | --- | --- |
-| `make` | main job: sizes the stage (`darsize size` writes design/ds_preamp.sizing.toml), sizes the bias generator (`darsize bias` adds its part to the same record), characterises the pick (`darsize char` writes build/char/*.npz), writes cells/*.spice, layout/*.tcl and benches/*.sp from the design file and the sizing record, and builds build/gds/ds_stage.gds, build/gds/ds_bias.gds and the top cell build/gds/ds_preamp.gds in batch Magic |
+| `make` | main job: sizes the stage and then the bias generator with the aux trim planned on its real DAC (`darsize size` writes design/ds_preamp.sizing.toml), characterises the pick (`darsize char` writes build/char/*.npz), writes cells/*.spice, layout/*.tcl and benches/*.sp from the design file and the sizing record, and builds build/gds/ds_stage.gds, build/gds/ds_bias.gds and the top cell build/gds/ds_preamp.gds in batch Magic |
 | `make check` | runs pytest, sizes the stage and the generator again and rebuilds every view into build/rebuilt, runs `signoff run signoff/ds_preamp.toml` whole and prints signoff/pending |
 
 `bash .ci/run` is the CI job. It checks that the tools are present, calls
@@ -49,23 +52,32 @@ schematic, the benches and the committed views that CI rebuilds.
 Two kinds of run are made outside CI. `signoff sim
 signoff/ds_preamp.crossings.toml BENCH --corner NAME` runs a bench at one of
 the crossing corners of the specification (slow and cold, fast and hot at low
-supply, passives against transistors, skewed processes).
-`darsize twotone --iaux UA` makes one settled two-tone run of the extracted
-block (after `signoff extract signoff/ds_preamp.toml`) on one core and prints
-the tone and IM3 figures and its run time. `darsize replicas --doc
+supply, passives against transistors, and the skewed processes at 27 C and
+0.80 V and at each end of the temperature range at each end of the supply
+range). `darsize twotone --iaux UA` makes one settled two-tone run of the
+extracted stage with its stand-in bias (after `signoff extract
+signoff/ds_preamp.toml ds_stage`) on one core and prints the tone and IM3
+figures and its run time. `darsize replicas --doc
 doc/replicas_table.rst` compares the three closures of the main replica (the
 common-gate hold in the cell, a plain diode and an nfet_03v3_nvt follower)
 at the sign-off corners and every crossing, on the schematic. doc/runs.rst,
 doc/replicas.rst and doc/bias_generator.rst record such runs.
 
-`darsize bias` sizes the bias generator. It takes the least unit pfet area
+`darsize bias` sizes the bias generator; `darsize size` runs it after the
+stage (`--stage-only` leaves it out). It takes the least unit pfet area
 whose sigma of DNL and of the main current over 40 fixed-seed mismatch
 samples of the dac bench meet the bounds of the design file, sets the main
 pedestal so that the nominal main code gives the main current of the design
-file at tt, checks that the main codes reach that current at every corner
-and crossing, and realises the aux trim plan of `darsize size` in whole
-fingers (reference, pedestal and LSB). It writes its part at the end of the
-sizing record.
+file at tt, and checks that the main codes reach that current at every
+corner and crossing. It then places the two-tone null of every corner,
+crossing and mismatch sample on the codes of the real aux DAC and sets the
+aux reference and pedestal so that each null lies at least one LSB inside
+both ends, with the finest LSB that does. Last it predicts the suppression
+with the stage's aux device doubled (the planted fault aux_width_doubled)
+by the twotone bench's runs of the doubled stage at the real DAC's gate
+voltages, and prints whether a sign-off corner falls 3 dB under the im3 row;
+the prediction is printed, never imposed on the design. It writes its part
+at the end of the sizing record.
 
 `darsize size` characterises the stage on the 50 ohm load line at every
 sign-off and crossing corner (`darsize char` does the same for one run),
@@ -86,11 +98,10 @@ Generated files are committed and carry a banner that names their generator.
 | design/ds_preamp.toml | design inputs: device kinds, passives, bench drive, search ranges and margins |
 | design/ds_preamp.sizing.toml | sizing record (generated by `darsize size`) |
 | darsize/ | the Python package and its Jinja2 templates |
-| cells/ds_preamp.spice, cells/ds_bias.spice | schematic netlists of the stage and the bias generator (generated by `darsize netlist`) |
+| cells/ds_preamp.spice, cells/ds_stage.spice, cells/ds_bias.spice | schematic netlists of the whole block, the stage and the bias generator (generated by `darsize netlist`) |
 | layout/procs.tcl, layout/ds_stage.tcl, layout/ds_bias.tcl, layout/ds_preamp.tcl | Magic Tcl that draws the layouts, with the drawing procedures the cells share; ds_preamp.tcl places the other two from their GDS (generated by `darsize layout`) |
-| benches/op.sp, benches/sp.sp | ngspice benches of the stage (generated by `darsize benches`) |
-| benches/dac.sp, benches/startup.sp | ngspice benches of the bias generator, with the stage as its load and reference sinks that lose current below about 0.2 V (generated by `darsize benches`) |
-| darsize/bench.py | the twotone and noise benches, which signoff runs as commands at each corner and sample |
+| benches/op.sp, benches/sp.sp, benches/dac.sp, benches/startup.sp | ngspice benches of the whole block, driven through its pins: codes as logic levels from the rail, the references as nfet_01v8 mirror sinks that lose current below about 0.2 V, auxen low for the aux-off baseline (generated by `darsize benches`) |
+| darsize/bench.py | the twotone and noise benches of the whole block, which signoff runs as commands at each corner and sample |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table, run records, the bias generator's description and the replica comparison |
