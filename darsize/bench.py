@@ -24,8 +24,8 @@ class BenchError(RuntimeError):
 
 def in_phase(phasors):
     """In-phase part of each code's IM3L phasor, along the lowest code's."""
-    if len(phasors) < 3:
-        raise BenchError("the fit needs coarse runs at three codes or more")
+    if len(phasors) < 2:
+        raise BenchError("the fit needs coarse runs at two codes or more")
     codes = sorted(phasors)
     values = np.array([phasors[code] for code in codes], dtype=complex)
     if not np.all(np.isfinite(values)) or abs(values[0]) == 0.0:
@@ -37,10 +37,13 @@ def in_phase(phasors):
 def crossing(parts):
     """Fractional code where the in-phase part first changes sign, from the
     quadratic through the two coarse codes about the change and the next
-    one out; None when the part keeps its sign over every coarse code."""
+    one out, or the straight line when there are only two; None when the
+    part keeps its sign over every coarse code."""
     codes = sorted(parts)
     for k, (low, high) in enumerate(zip(codes, codes[1:])):
         if (parts[low] > 0.0) != (parts[high] > 0.0):
+            if len(codes) == 2:
+                return low + (high - low) * parts[low] / (parts[low] - parts[high])
             third = codes[k + 2] if k + 2 < len(codes) else codes[k - 1]
             xs = [low, high, third]
             fit = np.polyfit(xs, [parts[x] for x in xs], 2)
@@ -58,8 +61,14 @@ def bracket(phasors, codes=CODES):
     IM3L is least and its neighbour."""
     parts = in_phase(phasors)
     found = crossing(parts)
+    ends = sorted(phasors)
+    if found is None and len(ends) == 2 and parts[ends[0]] != parts[ends[1]]:
+        # two codes: the straight line through them, past their ends
+        low, high = ends
+        found = low + (high - low) * parts[low] / (parts[low] - parts[high])
+        if not -1.0 < found < codes:
+            found = None
     if found is None:
-        ends = sorted(phasors)
         if abs(phasors[ends[-1]]) < abs(phasors[ends[0]]):
             return [codes - 1, codes - 2], None
         return [0, 1], None
@@ -108,12 +117,13 @@ def two_tone(data, folder, head, cases, accuracy, name):
             for index in range(len(cases))]
 
 
-def ranked_codes(data, folder, head):
-    """Coarse runs of aux off and of the fit's codes: the aux-off figures,
-    the coarse IM3L by code, the two codes next to the crossing, the nearer
-    first, and the fractional code of the crossing."""
+def ranked_codes(data, folder, head, sample=False):
+    """Coarse runs of aux off and of the fit's codes (fewer on a mismatch
+    sample): the aux-off figures, the coarse IM3L by code, the two codes
+    next to the crossing, the nearer first, and the fractional code of the
+    crossing."""
     coarse = data["twotone"]["coarse"]
-    codes = list(coarse["codes"])
+    codes = list(coarse["sample_codes"] if sample else coarse["codes"])
     figures = two_tone(data, folder, head, [None] + codes, coarse, "coarse")
     coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, figures[1:])}
     kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, figures[1:])})
@@ -135,8 +145,9 @@ def kept_count(full, seed):
 
 def twotone_bench(data):
     folder, head = environment()
-    off, coarse_dbm, kept, found = ranked_codes(data, folder, head)
-    kept = kept[:kept_count(data["twotone"]["full"], os.environ.get("SIGNOFF_SEED"))]
+    seed = os.environ.get("SIGNOFF_SEED")
+    off, coarse_dbm, kept, found = ranked_codes(data, folder, head, sample=bool(seed))
+    kept = kept[:kept_count(data["twotone"]["full"], seed)]
 
     full = two_tone(data, folder, head, kept, data["twotone"]["full"], "full")
     off_dbm = off["im3l_dbm"]

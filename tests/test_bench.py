@@ -61,9 +61,9 @@ def test_bracket_at_the_top_end_keeps_two_codes():
     assert kept == [15, 14]
 
 
-@pytest.mark.parametrize("phasors", [{0: 1.0, 5: -1.0}, {0: 0j, 5: 1.0, 10: -1.0},
+@pytest.mark.parametrize("phasors", [{0: 1.0}, {0: 0j, 5: 1.0, 10: -1.0},
                                      {0: 1.0, 5: complex("nan"), 10: -1.0}],
-                         ids=["two_codes", "first_zero", "nan"])
+                         ids=["one_code", "first_zero", "nan"])
 def test_bracket_rejects(phasors):
     with pytest.raises(BenchError):
         bench.bracket(phasors)
@@ -152,3 +152,29 @@ def test_kept_count_by_case(seed, count):
 def test_kept_count_rejects(full, seed):
     with pytest.raises((BenchError, KeyError)):
         bench.kept_count(full, seed)
+
+
+# ------------------------------------------------------------------
+# two coarse codes on a mismatch sample
+# ------------------------------------------------------------------
+
+# parts along code 3's phasor, so the first is positive; the straight line
+# through them gives the crossing, inside or past the two codes
+@pytest.mark.parametrize("parts, found, kept", [
+    ((4.0, -6.0), 5.0, [5, 6]),     # 3 + 5 * 4 / 10
+    ((4.0, 2.0), 13.0, [13, 14]),   # 3 + 5 * 4 / 2, past code 8
+    ((2.0, 7.0), 1.0, [1, 2]),      # 3 - 5 * 2 / 5, below code 3
+], ids=["inside", "above", "below"])
+def test_bracket_of_two_codes_by_hand(parts, found, kept):
+    got, at = bench.bracket({3: parts[0] + 0j, 8: parts[1] + 0j})
+    assert at == pytest.approx(found)
+    assert got == kept
+
+
+@pytest.mark.parametrize("parts, kept", [((1.0, 0.9), [15, 14]), ((1.0, 2.0), [0, 1])],
+                         ids=["falling", "rising"])
+def test_bracket_of_two_codes_past_both_ends_takes_the_least_end(parts, kept):
+    # the lines reach zero at code 3 + 5 * 10 = 53 and at 3 - 5 = -2, past
+    # either end of the codes, so the end of least IM3L is taken
+    got, at = bench.bracket({3: parts[0] + 0j, 8: parts[1] + 0j})
+    assert (got, at) == (kept, None)
