@@ -403,7 +403,7 @@ Its null codes are listed in the following table, from the sizing record.
      - fs_cold_high
      - 3.41
    * - 40 samples at tt
-     - 2.59 to 8.43
+     - 2.61 to 8.57
      - fs_hot_low
      - 11.84
    * -

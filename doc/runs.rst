@@ -438,7 +438,9 @@ The rows of the stage moved with the new trim plan. The suppression is 33.3,
 41 uA under the 3.0 mA row, because the op bench's stand-in aux replica now
 has ten fingers and draws ten times the current of the one-finger stand-in
 at the top code. The layout area of ds_bias is 4,247 um2, beside the stage's
-9,743 um2.
+9,743 um2. In this run the area row measured the stage cell alone, which was
+then the cell named ds_preamp; from section 7 on it is held on the whole
+block, stage and generator in one top cell.
 
 Both planted faults are caught. lsb_half_width gives an aux LSB weight of
 0.547 to 0.555 at tt, ss and ff against the row's 0.75. aux_width_doubled
