@@ -137,12 +137,20 @@ the centre in y. Every row ends in a dummy. The two rows of a pair turn their
 gates outward on either side of an n-well tap strip, and the pair is as tall
 as the 20 by 20 um Miller capacitor that stands over it.
 
-The gate switches, the reference loops, the replicas, the hold pair and the
-xhigh_po resistors lie in one strip over the upper rows. Each net's met2
-lines over the two rows are joined by a met3 riser, which goes on up to the
-net's met4 line over the strip. ds_bias lies 1.0 um below ds_stage in the top
-cell ds_preamp, with its left edge on the stage's. The floorplan is listed in
-the following table.
+The gate switches, the reference loops, the hold pair and the xhigh_po
+resistors lie in one strip over the upper rows. Each net's met2 lines over
+the two rows are joined by a met3 riser, which goes on up to the net's met4
+line over the strip. ds_bias lies 1.0 um below ds_stage in the top cell
+ds_preamp, with its left edge on the stage's.
+
+Each replica is drawn with the finger width and length of the stage device
+that it copies, so that both sit in one model bin at the same current
+density. The main replica is one upright 10 um finger and the aux replica
+ten 5 um fingers. The strip is too low for them, so they stand in a column
+past the aux pair, which the stage's greater width leaves free. ``dm`` and
+``vbm`` reach the main replica on two met4 tracks under the strip's lines,
+and the aux replica, under the strip's substrate tap, takes ``vba`` from its
+met4 line. The floorplan is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +168,8 @@ the following table.
      - 157.15 by 62.0 um
      - unchanged
    * - ds_bias
-     - 152.8 by 27.9 um
-     - 4,264 um2
+     - 152.2 by 27.9 um
+     - 4,247 um2
    * - ds_preamp
      - 157.15 by 90.9 um
      - 14,286 um2 against the 15,000 um2 row

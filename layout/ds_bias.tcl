@@ -108,7 +108,7 @@ set switch_drop   2.25
 set switch_tap    1.9
 set strip_gap     0.4
 
-# short nfet fingers of the loop inputs and replicas
+# short nfet fingers of the loop inputs
 set short_finger  1.25
 
 # line order from the row's edge inward: gate lines, then drain lines;
@@ -282,7 +282,8 @@ lassign [dict get $pairs aux] aux_left aux_right - aux_last
 
 # well over both pairs; Magic's latch-up rule wants a well tap within
 # 15 um of every p diffusion, so a tap strip runs between the rows
-rect nwell [expr {$pair_left - 0.98}] $band_bot [expr {$aux_last + 0.325}] $band_top
+set well_right [expr {$aux_last + 0.325}]
+rect nwell [expr {$pair_left - 0.98}] $band_bot $well_right $band_top
 tap n [expr {$pair_left - 0.8}] [expr {$tap_y - 0.205}] $aux_last [expr {$tap_y + 0.205}]
 
 # ------------------------------------------------------------------
@@ -681,13 +682,6 @@ proc short_fingers {w} {
     return [list $nf [expr {double($w) / $nf}]]
 }
 
-# centre of a short-finger nfet in the switch nfet row
-proc short_y {row_y dir fw} {
-    global swp_w
-    lassign [switch_rows $row_y $dir] yp
-    return [expr {$yp - $dir * ($swp_w / 2.0 + $fw / 2.0 + 1.3)}]
-}
-
 # Gate bars of an nfet on side, with the pads' other side joined round
 # its left end when short fingers alternate their pads.
 proc nfet_gate {fet side} {
@@ -783,40 +777,8 @@ proc reference_loop {left row_y dir plan line input in_model in_w in_l} {
 }
 
 # ------------------------------------------------------------------
-# main replica and its hold
+# hold pair
 # ------------------------------------------------------------------
-
-# Short-finger nfet in the switch nfet row, drains to one line, gate to
-# another, sources to the tap; each riser leaves past the device's left
-# end or from its gate bar. Returns the next free x.
-proc replica {left row_y dir plan model w l drain gate} {
-    lassign [switch_rows $row_y $dir] yp yn yt
-    lassign [short_fingers $w] nf fw
-    set width [dict get [fet_geometry $fw $l $nf] width]
-    set yi    [short_y $row_y $dir $fw]
-    set fet   [mos $model $fw $l $nf [expr {$left + 0.7 + $width / 2.0}] $yi]
-    set columns [dict get $fet columns]
-    set dy [expr {$yi + $dir * 0.3}]
-    set sy [expr {$yi - $dir * 0.3}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        via1_cross [lindex $columns $k] [expr {$k % 2 ? $dy : $sy}]
-    }
-    set c0 [lindex $columns 0]
-    set dx [expr {$c0 - 0.5}]
-    set sx [lindex $columns end]
-    rect m2 [expr {$dx - 0.13}] [expr {$dy - 0.13}] [expr {[lindex $columns end-1] + 0.13}] [expr {$dy + 0.13}]
-    rect m2 [expr {$c0 - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
-    rect m2 [expr {$sx - 0.13}] [expr {min($sy, $yt)}] [expr {$sx + 0.13}] [expr {max($sy, $yt)}]
-    via1 $sx $yt
-    riser $drain $dx $dy [line_y $row_y $dir $plan $drain]
-
-    lassign [nfet_gate $fet [expr {-$dir}]] gx0 gy0 gx1 gy1
-    set gx [expr {$gx0 + 0.2}]
-    set gy [expr {($gy0 + $gy1) / 2.0}]
-    via1 $gx $gy
-    riser $gate $gx $gy [line_y $row_y $dir $plan $gate]
-    return [expr {$sx + 0.6}]
-}
 
 # Thick-oxide hold pair: one finger each, source riser on the left,
 # drain riser on the right, gate riser from its tap-side pad. Returns
@@ -856,13 +818,12 @@ proc hold_pair {left row_y dir plan} {
 # main strip and resistors
 # ------------------------------------------------------------------
 
-# main switches, reference loop, replica and hold pair over the main pair
+# main switches, reference loop and hold pair over the main pair
 set strip_left [expr {$pair_left - 1.0}]
 lassign [switch_group $strip_left $strip_y -1 \
              {a bm0 mg mb0g a bm1 mg mb1g a bm2 mg mb2g a bm3 mg mb3g}] x -
 lassign [reference_loop $x $strip_y -1 $main_strip_plan mg iref $min_model $min_w $min_l] main_loop -
-set x [replica $main_loop $strip_y -1 $main_strip_plan $mrep_model [expr {$mrep_w * $mrep_count}] $mrep_l dm vbm]
-lassign [hold_pair $x $strip_y -1 $main_strip_plan] main_end mhs_x mhs_y
+lassign [hold_pair $main_loop $strip_y -1 $main_strip_plan] main_end mhs_x mhs_y
 
 # Loop pull-downs and the hold resistor lie in three lanes past the hold
 # pair, clear of the wells, their ends offset so that no riser meets
@@ -927,8 +888,10 @@ foreach net [concat $main_lines $main_strip] {
 }
 set x [expr {$mg_x + 1.2}]
 set vba_left $x
+set riser_x [dict create]
 foreach net [concat $shared $others] {
     pair_riser main $net $x
+    dict set riser_x $net $x
     if {$net in $shared} {set vba_left [expr {$x + $riser_pitch}]}
     set main_risers $x
     set x [expr {$x + $riser_pitch}]
@@ -951,13 +914,11 @@ foreach net [concat $aux_lines $aux_strip] {
 # aux strip
 # ------------------------------------------------------------------
 
-# aux switches, reference loop and replica; the replica may stand past
-# the aux pair when the pair is short
+# aux switches and reference loop
 set aux_start [expr {max($res_right, $aux_risers + 0.4) + 0.6}]
 lassign [switch_group $aux_start $strip_y -1 \
              {a auxen ag apg b ba0 ag ab0g b ba1 ag ab1g b ba2 ag ab2g b ba3 ag ab3g}] x rises
 lassign [reference_loop $x $strip_y -1 $aux_strip_plan ag iptat $ain_model $ain_w $ain_l] aux_loop -
-set aux_end [replica $aux_loop $strip_y -1 $aux_strip_plan $arep_model [expr {$arep_w * $arep_count}] $arep_l vba vba]
 
 # auxen: from the inverter and nand gates up to a met3 bus past the tap
 lassign [switch_rows $strip_y -1] strip_yp strip_yn strip_yt
@@ -986,6 +947,121 @@ foreach {start loop} [list $strip_left $main_loop $aux_start $aux_loop] {
 foreach x $well_taps {
     rect m2 [expr {$x - 0.2}] $row_vdd [expr {$x + 0.2}] $rail_y
 }
+
+# ------------------------------------------------------------------
+# replicas
+# ------------------------------------------------------------------
+
+# Each replica is drawn with the finger width and length of the stage
+# device that it copies, so that both sit in one model bin at one
+# current density. Only the column past the aux pair is as tall as a
+# main finger, so both replicas stand there, upright as in the stage.
+
+# nfet of nf fingers centred on x y, sources strapped on met2 above the
+# centre and drains below it; returns the device with its straps
+proc replica {model w l nf x y} {
+    set fet     [mos $model $w $l $nf $x $y]
+    set sy      [expr {$y + 0.3}]
+    set dy      [expr {$y - 0.3}]
+    set sources {}
+    set drains  {}
+    set k 0
+    foreach c [dict get $fet columns] {
+        if {$k % 2} {
+            via1_cross $c $dy
+            lappend drains $c
+        } else {
+            via1_cross $c $sy
+            lappend sources $c
+        }
+        incr k
+    }
+    rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$sy - 0.13}] [expr {[lindex $sources end] + 0.13}] [expr {$sy + 0.13}]
+    rect m2 [expr {[lindex $drains 0] - 0.13}] [expr {$dy - 0.13}] [expr {[lindex $drains end] + 0.13}] [expr {$dy + 0.13}]
+    return [dict merge $fet [dict create sy $sy dy $dy sources $sources drains $drains]]
+}
+
+# met2 up to a met4 track at x y
+proc track_via {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.38}] [expr {$y - 0.165}] [expr {$x + 0.38}] [expr {$y + 0.165}]
+}
+
+# dm and vbm tracks under the strip lines, from their main risers
+set lowest    [tcl::mathfunc::min {*}[lmap {net span} $far_lines {lindex $span 2}]]
+set dm_track  [expr {$lowest - $line_pitch}]
+set vbm_track [expr {$lowest - 2 * $line_pitch}]
+if {$vbm_track - $far_half < $band_top + 0.3} {
+    error "ds_bias: no room for the dm and vbm tracks under the strip lines"
+}
+foreach {net y} [list dm $dm_track vbm $vbm_track] {
+    via3 [dict get $riser_x $net] $y
+}
+
+# main replica, gate bar on the vbm track
+set column_left [expr {$well_right + 0.4}]
+set column_tap  [expr {$column_left + 0.205}]
+set main_w      [dict get [fet_geometry $mrep_w $mrep_l $mrep_count] width]
+set main_x      [expr {$column_left + 0.81 + $main_w / 2.0}]
+set main_y      [expr {$vbm_track - [dict get [mos_geometry $mrep_w $mrep_l $mrep_count] gate]}]
+set main_rep    [replica $mrep_model $mrep_w $mrep_l $mrep_count $main_x $main_y]
+set main_sy     [dict get $main_rep sy]
+set main_dy     [dict get $main_rep dy]
+
+# The column tap stops short of the tap row and joins it on met1: where
+# the two overlapped, their contact arrays broke the mcon spacing.
+set column_top  [expr {$strip_yt - 0.5}]
+tap p $column_left [expr {$main_y - $mrep_w / 2.0}] [expr {$column_left + 0.41}] $column_top
+rect m1 [expr {$column_tap - 0.145}] [expr {$column_top - 0.3}] [expr {$column_tap + 0.145}] $strip_yt
+
+# sources to the column tap
+via1 $column_tap $main_sy
+rect m2 [expr {$column_tap - 0.13}] [expr {$main_sy - 0.13}] [lindex [dict get $main_rep sources] 0] [expr {$main_sy + 0.13}]
+
+# drains up to the dm track
+set dm_x [expr {[lindex [dict get $main_rep columns] end] + 0.55}]
+rect m2 [lindex [dict get $main_rep drains] end] [expr {$main_dy - 0.13}] [expr {$dm_x + 0.13}] [expr {$main_dy + 0.13}]
+rect m2 [expr {$dm_x - 0.14}] [expr {$main_dy - 0.13}] [expr {$dm_x + 0.14}] $dm_track
+track_via $dm_x $dm_track
+
+# gate onto the vbm track
+gate_bar $main_rep 0 [expr {$mrep_count - 1}] 1
+set vbm_x [lindex [dict get $main_rep fingers] 0]
+via1 $vbm_x $vbm_track
+track_via $vbm_x $vbm_track
+
+# met4 tracks
+foreach {net y x} [list dm $dm_track $dm_x vbm $vbm_track $vbm_x] {
+    rect m4 [expr {[dict get $riser_x $net] - 0.16}] [expr {$y - $far_half}] [expr {$x + 0.16}] [expr {$y + $far_half}]
+}
+
+# aux replica under the tap row, a diode onto the vba line
+set aux_gap   0.5
+set aux_w     [dict get [fet_geometry $arep_w $arep_l $arep_count] width]
+set aux_first [expr {$dm_x + 1.5}]
+set aux_x     [expr {$aux_first - 0.145 + $aux_w / 2.0}]
+set aux_y     [expr {$strip_yt - 0.205 - $aux_gap - [dict get [mos_geometry $arep_w $arep_l $arep_count] gate] - 0.115}]
+set aux_rep   [replica $arep_model $arep_w $arep_l $arep_count $aux_x $aux_y]
+set aux_sy    [dict get $aux_rep sy]
+set aux_dy    [dict get $aux_rep dy]
+
+# gate to drains, drains to the vba line
+lassign [nfet_gate $aux_rep -1] gx0 gy0 gx1 gy1
+set gx [expr {$gx0 + 0.2}]
+set gy [expr {($gy0 + $gy1) / 2.0}]
+via1 $gx $gy
+rect m2 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] $aux_dy
+
+set vba_x [expr {$aux_first - 0.5}]
+rect m2 [expr {$vba_x - 0.13}] [expr {$aux_dy - 0.13}] [lindex [dict get $aux_rep drains] 0] [expr {$aux_dy + 0.13}]
+riser vba $vba_x $aux_dy [line_y_of vba]
+
+# sources to the tap row
+set aux_sx [lindex [dict get $aux_rep sources] end]
+rect m2 [expr {$aux_sx - 0.13}] $aux_sy [expr {$aux_sx + 0.13}] $strip_yt
+via1 $aux_sx $strip_yt
+set aux_end [expr {[lindex [dict get $aux_rep columns] end] + 0.6}]
 
 # ------------------------------------------------------------------
 # substrate taps and vss
