@@ -178,9 +178,11 @@ The generator's ``vbm`` line leaves at its upper left corner on met2 and runs
 up the stage's left edge to the stage's ``vbm`` pin. ``vba`` rises on met4 from
 its line over the strip to a via stack under the aux bias resistor. Both stay
 clear of ``in`` and of the coupling capacitors' plates. A met2 strap joins the
-generator's substrate tap to the corner of the stage's guard ring. With the aux
-reference and pedestal 30% larger (12 and 27 fingers) the aux pair grows to 37
-units a row, ds_bias to 163 um in width and ds_preamp to 14,828 um2.
+generator's substrate tap to the corner of the stage's guard ring. Before the
+replica column was added, a scratch build with the aux reference and
+pedestal 30% larger (12 and 27 fingers) grew the aux pair to 37 units a row,
+ds_bias to 163 um in width and ds_preamp to 14,828 um2; with the column that
+case was not built again.
 
 
 3 Sizing
