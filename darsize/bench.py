@@ -34,6 +34,11 @@ def in_phase(phasors):
     return {code: float((value * np.conj(unit)).real) for code, value in zip(codes, values)}
 
 
+def straight_zero(parts, low, high):
+    """Code where the straight line through two codes' parts crosses zero."""
+    return low + (high - low) * parts[low] / (parts[low] - parts[high])
+
+
 def crossing(parts):
     """Fractional code where the in-phase part first changes sign, from the
     quadratic through the two coarse codes about the change and the next
@@ -43,14 +48,14 @@ def crossing(parts):
     for k, (low, high) in enumerate(zip(codes, codes[1:])):
         if (parts[low] > 0.0) != (parts[high] > 0.0):
             if len(codes) == 2:
-                return low + (high - low) * parts[low] / (parts[low] - parts[high])
+                return straight_zero(parts, low, high)
             third = codes[k + 2] if k + 2 < len(codes) else codes[k - 1]
             xs = [low, high, third]
             fit = np.polyfit(xs, [parts[x] for x in xs], 2)
             roots = [float(r.real) for r in np.roots(fit)
                      if abs(r.imag) < 1e-12 and low - 1e-9 <= r.real <= high + 1e-9]
             # a straight line between the two when the quadratic gives no root there
-            straight = low + (high - low) * parts[low] / (parts[low] - parts[high])
+            straight = straight_zero(parts, low, high)
             return min(roots, key=lambda r: abs(r - straight)) if roots else straight
     return None
 
@@ -64,8 +69,7 @@ def bracket(phasors, codes=CODES):
     ends = sorted(phasors)
     if found is None and len(ends) == 2 and parts[ends[0]] != parts[ends[1]]:
         # two codes: the straight line through them, past their ends
-        low, high = ends
-        found = low + (high - low) * parts[low] / (parts[low] - parts[high])
+        found = straight_zero(parts, *ends)
         if not -1.0 < found < codes:
             found = None
     if found is None:
@@ -75,6 +79,37 @@ def bracket(phasors, codes=CODES):
     low = min(max(int(np.floor(found)), 0), codes - 2)
     pair = [low, low + 1]
     return sorted(pair, key=lambda code: (abs(code - found), code)), found
+
+
+def one_code_zero(off, phasor, code, pedestal, lsb=2):
+    """Fractional code of the null from aux off and one code.
+
+    The aux device's g3 grows about as its current, the fingers of the aux
+    DAC that the code turns on (the pedestal and lsb fingers a code), so the
+    in-phase part of IM3L along the aux-off phasor falls on a line from its
+    aux-off value at no fingers; the line crosses zero at the null's
+    fingers. None when the part has not fallen at the code.
+    """
+    if not (np.isfinite(off) and np.isfinite(phasor)) or abs(off) == 0.0:
+        raise BenchError("the aux-off or the coarse IM3L phasor is not a finite number, or zero")
+    if isinstance(pedestal, bool) or not isinstance(pedestal, int) or pedestal < 1:
+        raise BenchError(f"aux pedestal {pedestal!r} is not a whole number of fingers")
+    whole = abs(off)
+    part = float((phasor * np.conj(off / whole)).real)
+    if part >= whole:
+        return None
+    fingers = (pedestal + lsb * code) * whole / (whole - part)
+    return (fingers - pedestal) / lsb
+
+
+def bracket_one(off, phasor, code, pedestal, codes=CODES):
+    """The two trim codes next to the null that aux off and one code place,
+    the nearer first; the lowest codes when the part has not fallen."""
+    found = one_code_zero(off, phasor, code, pedestal)
+    if found is None or found < 0.0:
+        return [0, 1], found
+    low = min(int(np.floor(found)), codes - 2)
+    return sorted([low, low + 1], key=lambda c: (abs(c - found), c)), found
 
 
 def suppression(off_dbm, full_dbm):
@@ -106,7 +141,6 @@ def environment():
     return Path(folder), head
 
 
-
 def two_tone(data, folder, head, cases, accuracy, name):
     """Settled runs of the block, one a case (None: aux off, else a trim
     code), in one ngspice run; figures a case."""
@@ -117,17 +151,26 @@ def two_tone(data, folder, head, cases, accuracy, name):
             for index in range(len(cases))]
 
 
-def ranked_codes(data, folder, head, sample=False):
-    """Coarse runs of aux off and of the fit's codes (fewer on a mismatch
-    sample): the aux-off figures, the coarse IM3L by code, the two codes
-    next to the crossing, the nearer first, and the fractional code of the
-    crossing."""
+def ranked_codes(data, folder, head, sample=False, off=True):
+    """Coarse runs of aux off (unless off is false) and of the fit's codes,
+    or on a mismatch sample of aux off and one code: the aux-off figures or
+    None, the coarse IM3L by code, the two codes next to the null, the
+    nearer first, and the null's fractional code."""
     coarse = data["twotone"]["coarse"]
-    codes = list(coarse["sample_codes"] if sample else coarse["codes"])
-    figures = two_tone(data, folder, head, [None] + codes, coarse, "coarse")
-    coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, figures[1:])}
-    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, figures[1:])})
-    return figures[0], coarse_dbm, kept, found
+    if sample:
+        # one code: the null from it and aux off, in fingers of the aux DAC
+        code = coarse["sample_code"]
+        figures = two_tone(data, folder, head, [None, code], coarse, "coarse")
+        kept, found = bracket_one(figures[0]["im3l_phasor"], figures[1]["im3l_phasor"], code,
+                                  data["generator"]["aux"]["pedestal"])
+        return figures[0], {code: figures[1]["im3l_dbm"]}, kept, found
+    codes = list(coarse["codes"])
+    cases = ([None] if off else []) + codes
+    figures = two_tone(data, folder, head, cases, coarse, "coarse")
+    by_code = figures[1:] if off else figures
+    coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, by_code)}
+    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, by_code)})
+    return (figures[0] if off else None), coarse_dbm, kept, found
 
 
 def kept_count(full, seed):
@@ -169,7 +212,8 @@ def twotone_bench(data):
 
 def noise_bench(data):
     folder, head = environment()
-    _, coarse_dbm, kept, found = ranked_codes(data, folder, head)
+    # the code only: the noise bench needs no aux-off run
+    _, coarse_dbm, kept, found = ranked_codes(data, folder, head, off=False)
     best = kept[0]
 
     deck = spice.render("noise.sp.j2", source="darsize bench", code=best, **data)
@@ -198,7 +242,7 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(design.SIZING))
     args = parser.parse_args(argv)
     try:
-        data = design.load_sized(args.design, args.sizing)
+        data = design.load_biased(args.design, args.sizing)
         lines = twotone_bench(data) if args.bench == "twotone" else noise_bench(data)
     except (BenchError, design.DesignError, sizing.SizingError, twotone.TwoToneError,
             noise.NoiseError, RuntimeError, OSError, ValueError) as error:

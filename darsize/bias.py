@@ -506,10 +506,11 @@ def judge_samples(rows, search):
 # search
 # ------------------------------------------------------------------
 
-def judge_unit(cand, typical, samples, runs, folder):
+def judge_unit(cand, typical, samples, runs, folder, sampled=True):
     """Code range, reference pins and aux gate bias at every corner and
-    crossing, and the figures of the mismatch samples at tt, of one
-    candidate; "broken" names the first constraint it misses, or is None."""
+    crossing, and, when sampled, the figures of the mismatch samples at tt,
+    of one candidate; "broken" names the first constraint it misses, or is
+    None."""
     search = cand["generator"]["search"]
     corners = design.corners()
     tables = runs.many([(run_dac, (cand, c, Path(folder) / c["name"])) for c in corners])
@@ -529,6 +530,8 @@ def judge_unit(cand, typical, samples, runs, folder):
     low = low_pins(verdict["pins"], search["least_pin_v"])
     if low:
         verdict["broken"] = f"a reference pin under {search['least_pin_v']:g} V at " + ", ".join(low)
+        return verdict
+    if not sampled:
         return verdict
 
     sampled = runs.many([(run_dac, (cand, typical, Path(folder) / f"tt_s{seed}", seed))
@@ -596,28 +599,42 @@ def size(data, record, runs, samples, log=print):
 
         # The stand-in plan gives the first aux fingers; the nulls placed on
         # the real DAC's codes then set them, until a plan gives itself again
-        # or the attempts run out with every null an LSB inside the ends.
-        plan, near = aux_plan, []
+        # or the attempts run out with every null an LSB inside the ends. The
+        # first plan is judged at the corners only, and every later one with
+        # the mismatch samples too, so a plan is taken only with its samples.
+        plan, near, sampled = aux_plan, [], False
         for attempt in range(1, TRIM_ATTEMPTS + 1):
             cand = with_unit(data, unit, plan, pedestal)
             folder = runs.root / name / f"aux_{plan['reference']}_{plan['pedestal']}"
-            verdict = judge_unit(cand, typical, samples, runs, folder)
+            verdict = judge_unit(cand, typical, samples, runs, folder, sampled)
             if verdict["broken"]:
                 break
             if nulls is None:
                 nulls, maps = stage_nulls(data, record, design.corners(), verdict["seeds"], runs,
                                           runs.root / "nulls")
-            codes = {key: null_code(verdict["vba"][key], value) for key, value in nulls.items()}
+            codes = {key: null_code(verdict["vba"][key], value) for key, value in nulls.items()
+                     if key in verdict["vba"]}
             near = outside(codes)
-            log(f"  {label}, aux reference {plan['reference']} and pedestal {plan['pedestal']}: "
-                f"null codes {min(codes.values()):.2f} to {max(codes.values()):.2f}"
+            log(f"  {label}, aux reference {plan['reference']} and pedestal {plan['pedestal']}"
+                f"{'' if sampled else ', corners only'}: null codes "
+                f"{min(codes.values()):.2f} to {max(codes.values()):.2f}"
                 + (f", within an LSB of an end at {', '.join(near)}" if near else ""))
             reference, ped = plan_reference(shares(codes, plan["reference"], plan["pedestal"]),
                                             search["aux_reference"])
-            if (reference, ped) == (plan["reference"], plan["pedestal"]) or attempt == TRIM_ATTEMPTS:
+            if sampled and ((reference, ped) == (plan["reference"], plan["pedestal"])
+                            or attempt == TRIM_ATTEMPTS):
+                break
+            if attempt == TRIM_ATTEMPTS:
+                # the last attempt judges its plan with the samples
+                verdict = judge_unit(cand, typical, samples, runs, folder, True)
+                if not verdict["broken"]:
+                    codes = {key: null_code(verdict["vba"][key], value)
+                             for key, value in nulls.items()}
+                    near = outside(codes)
                 break
             plan = aux_plan_of(reference, ped, gen["iptat_ua"], data["aux"]["fingers"],
                                gen["aux"]["replica"])
+            sampled = True
         if verdict["broken"]:
             log(f"  {label}, aux reference {plan['reference']} and pedestal "
                 f"{plan['pedestal']}: {verdict['broken']}")

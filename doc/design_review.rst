@@ -153,17 +153,23 @@ fix, covering test or run, and status.
        extracted block (sections 3.3 and 5).
      - CI time printed by the CI job. Test that the short form gives the
        settled null within 1 dB.
-     - Covered. The gate bias time constant is about 50 ns. The twotone
-       bench ranks all 16 codes with coarse runs (50 ps step, reltol 1e-4)
-       and repeats aux off and the best three with full runs (20 ps step,
-       reltol 1e-6), all with the 500 ns pre-roll. A test shows the full
-       runs within 0.05 dB of the settled 10 ps run at aux off and at the
-       null code, and a test shows that the coarse ranking never reports
-       more suppression than full runs of every code, on a case where the
-       two ranks differ. No shortened pre-roll is used. The noise bench
-       takes its code from the same ranking. CI prints the time of each
-       stage and each check, and the budget is in the run records
-       (section 5).
+     - Covered, with the ranking cut down for the whole block. Every
+       twotone run now carries the bias generator, and on the extracted
+       block a coarse run takes about 13 s and a full run about 68 s, against
+       3.3 and 8.5 s for the stage with stand-in bias. The bench therefore
+       runs aux off and codes 0, 5, 10 and 15 coarse (100 ps step, reltol
+       1e-4), places the crossing of the IM3L phasor's in-phase part, and
+       repeats the two codes next to it with full runs (20 ps step, reltol
+       1e-6); a mismatch sample runs two coarse codes, 3 and 8, and one full
+       code. The aux-off IM3L comes from the coarse run, which a test holds
+       within 0.25 dB of the full run on the block (0.05 dB at tt). The
+       figure still comes only from full runs, so it never exceeds a full
+       run of every code, which a test checks. The 500 ns pre-roll is kept:
+       a coarse run of 1.5 us on the block read the IM3L at code 5, tt,
+       1.5 dB deeper than settled after 400 ns and 0.5 dB deeper after
+       500 ns (Bias generator, section 6), so no shorter pre-roll is used. The noise bench takes its
+       code from the same ranking. CI prints the time of each stage and each
+       check; the two-core budget is in the run records (section 9).
    * - R6
      - The half-width LSB mirror fault does not fail DNL. A pfet of half the
        width falls in another model bin and gives 0.60 to 0.77 of the unit

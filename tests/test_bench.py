@@ -178,3 +178,44 @@ def test_bracket_of_two_codes_past_both_ends_takes_the_least_end(parts, kept):
     # either end of the codes, so the end of least IM3L is taken
     got, at = bench.bracket({3: parts[0] + 0j, 8: parts[1] + 0j})
     assert (got, at) == (kept, None)
+
+
+# ------------------------------------------------------------------
+# one coarse code on a mismatch sample
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("part, found, kept", [
+    (-0.5, 1.0, [1, 2]),             # over-cancelled: 24 / 1.5 = 16 fingers, code 1
+    (0.25, 9.0, [9, 10]),            # short of the null: 24 / 0.75 = 32 fingers, code 9
+    (-0.0625, 4.2941, [4, 5]),       # 24 / 1.0625 = 22.588 fingers, code 4.29
+], ids=["over", "short", "near"])
+def test_one_code_zero_by_hand(part, found, kept):
+    # aux off 1 at 30 degrees; code 5 of pedestal 14 turns on 24 fingers;
+    # its part along aux off is given, with a quadrature part that does not count
+    turn = np.exp(1j * np.radians(30.0))
+    got, at = bench.bracket_one(1.0 * turn, (part + 0.3j) * turn, 5, 14)
+    assert at == pytest.approx(found, abs=1e-4)
+    assert got == kept
+
+
+@pytest.mark.parametrize("part", [1.0, 1.5], ids=["flat", "rising"])
+def test_one_code_zero_without_fall_takes_the_lowest_codes(part):
+    got, at = bench.bracket_one(1.0 + 0j, part + 0j, 5, 14)
+    assert (got, at) == ([0, 1], None)
+
+
+def test_one_code_zero_past_the_top_keeps_two_codes():
+    # 24 fingers over 0.4: 60 fingers, code 23, past the top
+    got, at = bench.bracket_one(1.0 + 0j, 0.6 + 0j, 5, 14)
+    assert at == pytest.approx(23.0)
+    assert got == [15, 14]
+
+
+@pytest.mark.parametrize("off, phasor, pedestal", [(0j, 0.5 + 0j, 14),
+                                                   (1.0 + 0j, complex("nan"), 14),
+                                                   (1.0 + 0j, 0.5 + 0j, 0),
+                                                   (1.0 + 0j, 0.5 + 0j, 14.0)],
+                         ids=["off_zero", "nan", "no_pedestal", "pedestal_float"])
+def test_one_code_zero_rejects(off, phasor, pedestal):
+    with pytest.raises(BenchError):
+        bench.one_code_zero(off, phasor, 5, pedestal)

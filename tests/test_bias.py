@@ -286,10 +286,13 @@ def test_pins_are_read(tmp_path):
 @pytest.mark.parametrize("text", ["iref iptat\n0.43\n", "iref iptat\n0.43 x\n",
                                   "iptat iref\n0.43 0.55\n", "iref iptat\n0.43 nan\n", ""])
 def test_garbled_pins_fail(tmp_path, text):
-    path = tmp_path / "dac_pins.txt"
+    garbled_fails(tmp_path / "dac_pins.txt", text, bias.read_pins)
+
+
+def garbled_fails(path, text, reader):
     path.write_text(text)
     with pytest.raises(BiasError):
-        bias.read_pins(path)
+        reader(path)
 
 
 def test_missing_pins_fail(tmp_path):
@@ -421,10 +424,7 @@ def test_gate_table_is_read(tmp_path):
                                   "code vba_v\n" + "".join(f"{15 - k} 0.3\n" for k in range(16))],
                          ids=["one_row", "header", "not_number", "codes_reversed"])
 def test_garbled_gate_table_file_fails(tmp_path, text):
-    path = tmp_path / "dac_vba.txt"
-    path.write_text(text)
-    with pytest.raises(BiasError):
-        bias.read_gate_table(path)
+    garbled_fails(tmp_path / "dac_vba.txt", text, bias.read_gate_table)
 
 
 def test_missing_gate_table_fails(tmp_path):
