@@ -446,3 +446,135 @@ Both planted faults are caught. lsb_half_width gives an aux LSB weight of
 0.547 to 0.555 at tt, ss and ff against the row's 0.75. aux_width_doubled
 gives 11.4, 31.3 and 17.5 dB of suppression at tt, ss and ff, so spec:im3
 fails at tt, by 0.6 dB, where darsize size predicted 5.4 dB.
+
+
+7 Whole block in the sign-off
+=============================
+
+From this run on, the top cell ds_preamp holds the stage (cell ds_stage)
+and the bias generator ds_bias, with the ports of the specification's port
+table, and every bench drives it through those pins: the codes as logic
+levels from the rail, the references as nfet_01v8 mirror sinks, auxen low
+for the aux-off baseline. The aux trim is planned on the real aux DAC
+(Bias generator, section 5), the stage carries the vbm decoupling capacitor
+(Bias generator, section 6), and the replicas are drawn with the stage's
+own fingers. .ci/run ran on a clean clone of commit 3ec8d35 with an empty
+HOME on the 8-core machine, with other runs sharing the cores; it ended with
+SIGNOFF OPEN. The twotone bench of that commit ranked a mismatch sample on
+aux off and codes 3 and 8; the landing ranks it on aux off and code 5
+(section 9). The figures at tt, ss and ff and over the 40 samples are listed
+in the following table, from its spec/table.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, ss and ff
+     - 40 samples at tt
+     - Limit
+   * - idd
+     - 2.686 to 2.860 mA
+     - 2.517 to 2.970 mA
+     - at most 3.0 mA
+   * - s21
+     - 1.60 to 2.89 dB
+     - 1.61 to 2.51 dB
+     - at least 0 dB
+   * - s11
+     - -25.7 to -19.3 dB
+     - -26.1 to -25.1 dB
+     - at most -10 dB
+   * - k
+     - 3.65 to 3.92
+     - 3.74 to 4.01
+     - at least 1
+   * - mu
+     - 1.054 to 1.078
+     -
+     - at least 1
+   * - im3
+     - 42.5, 35.6 and 34.2 dB at codes 5, 10 and 5
+     - 22.3 to 45.4 dB, every sample over 12 dB
+     - at least 12 dB
+   * - dac_main_dnl, dac_aux_dnl
+     - 0.012 to 0.042, 0.061 to 0.069 LSB
+     - at most 0.268 and 0.258 LSB
+     - at most 0.5 LSB
+   * - dac_main_lsb, dac_aux_lsb
+     - 1.012 to 1.028, 1.061 to 1.069
+     - 0.945 to 1.049, 0.975 to 1.130
+     - 0.75 to 1.25
+   * - monotonic, both DACs
+     - 1
+     - 1
+     - at least 1
+   * - startup
+     - 2.12 to 3.04 us
+     -
+     - at most 10 us
+   * - area, stage and generator
+     - 14,286 um2 (157.15 by 90.905 um)
+     -
+     - at most 15,000 um2
+   * - nf_stretch (printed)
+     - 8.64 to 8.71 dB
+     -
+     - at most 8 dB, missed
+
+Every row met on the stage alone is still met on the whole block. idd now
+counts the generator's current and the two reference currents; its highest
+sample, 2.970 mA at sample 29, is 30 uA under the row. The suppression moved
+against the bench-replica figures of section 4 (34.2, 41.0 and 26.0 dB at
+tt, ss and ff) to 42.5, 35.6 and 34.2 dB, for these reasons:
+
+* The code grid changed. The real aux DAC's codes step by 5.14 uA of total
+  aux current at 27 C with an ideal mirror and replica, against 3.9 uA for
+  the stand-in levels, and start at 36.0 uA against 43.8 uA, so every null
+  falls at another place between two codes. The suppression at the best
+  code is set by how near a code lies to the null, and the full runs at the
+  two codes next to it differ by 2.7 to 16 dB here (tt: 5 at -144.8 dBm, 4
+  at -128.4 dBm; ss: 10 at -137.0 dBm, 9 at -134.3 dBm; ff: 5 at -137.0 dBm,
+  4 at -133.9 dBm), so a figure moves by several dB with any change of the
+  grid, up or down.
+* At tt and ff the null lies 0.09 and 0.67 code from the best code, which
+  puts the figure near the runs' numerical floor of about -140 dBm (about 38
+  dB of suppression); at ss it lies 0.44 code from the best code, and the
+  coarser steps leave more of the null's residual. None of the three is
+  near the 12 dB row, which moves least with the grid.
+* The aux gate is driven from the real DAC through the generator's aux
+  replica and the wiring of the block, which moves each null by up to 2.7
+  codes against the plan on the schematic (section 8); the bench finds the
+  null where it is, so this moves the best code, not the figure's floor.
+
+The aux-off IM3L (-102.3, -101.4 and -102.8 dBm) and the tones agree with
+section 4 within 0.5 dB, so the generator in the loop, with the vbm
+decoupling capacitor, adds no IM3 of its own at 190 and 200 MHz.
+
+The planted faults ran in copies of the project. lsb_half_width gives an aux
+LSB weight of LSBFAULT, against the row's 0.75, and is caught.
+aux_width_doubled gives FAULTRUN of suppression at tt, ss and ff, against
+the prediction of darsize size of 18.4, 30.1 and 15.9 dB, so spec:im3 does
+not fail and the fault is not caught (Prediction of the doubled aux width
+fault, section 8).
+
+
+8 Twotone at the crossings
+==========================
+
+The twotone, dac and startup benches ran once on the extracted block at
+every crossing of signoff/ds_preamp.crossings.toml, and at tt, ss and ff,
+with the command below on the tree of commit 3ec8d35, without mismatch and
+outside CI. The crossings now hold sf and fs at each end of the temperature
+range at each end of the supply range.
+
+::
+
+   signoff sim signoff/ds_preamp.crossings.toml twotone dac startup --samples 0 -j 3 --out build/crossings_run
+
+The twotone figures are listed in the following table. The crossing is the
+fractional code where the in-phase part of IM3L changes sign on the extracted
+block, as the bench finds it; the distance is that code's distance from the
+nearer end of the codes, 0 and 15, in LSB. The planned code is the null's
+code on the schematic in the sizing record (Bias generator, section 5).
+
+CROSSTABLE
