@@ -577,4 +577,151 @@ block, as the bench finds it; the distance is that code's distance from the
 nearer end of the codes, 0 and 15, in LSB. The planned code is the null's
 code on the schematic in the sizing record (Bias generator, section 5).
 
-CROSSTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Suppression
+     - Best code
+     - Crossing
+     - Distance from the nearer end (LSB)
+     - Planned code
+   * - tt
+     - 42.5 dB
+     - 5
+     - 4.91
+     - 4.91
+     - 5.42
+   * - ss
+     - 35.6 dB
+     - 10
+     - 9.56
+     - 5.44
+     - 11.89
+   * - ff
+     - 34.2 dB
+     - 5
+     - 4.33
+     - 4.33
+     - 3.13
+   * - ss_cold
+     - 29.1 dB
+     - 5
+     - 4.77
+     - 4.77
+     - 4.87
+   * - ff_hot_low
+     - 45.0 dB
+     - 10
+     - 9.61
+     - 5.39
+     - 12.35
+   * - ff_hot
+     - 34.7 dB
+     - 6
+     - 6.44
+     - 6.44
+     - 8.56
+   * - ss_hot_lowrc
+     - 42.2 dB
+     - 11
+     - 11.06
+     - 3.94
+     - 10.76
+   * - ff_cold_highrc
+     - 32.9 dB
+     - 2
+     - 2.24
+     - 2.24
+     - 3.69
+   * - sf
+     - 38.3 dB
+     - 3
+     - 3.27
+     - 3.27
+     - 4.35
+   * - sf_cold_low
+     - 28.0 dB
+     - 0
+     - below 0
+     - past the end
+     - 3.29
+   * - sf_cold_high
+     - 27.6 dB
+     - 0
+     - 0.29
+     - 0.29
+     - 1.12
+   * - sf_hot_low
+     - 46.0 dB
+     - 7
+     - 6.51
+     - 6.51
+     - 9.67
+   * - sf_hot_high
+     - 24.7 dB
+     - 5
+     - 5.00
+     - 5.00
+     - 6.77
+   * - fs
+     - 40.7 dB
+     - 7
+     - 7.29
+     - 7.29
+     - 6.53
+   * - fs_cold_low
+     - 40.2 dB
+     - 7
+     - 7.37
+     - 7.37
+     - 5.38
+   * - fs_cold_high
+     - not measured
+     -
+     -
+     -
+     - 3.41
+   * - fs_hot_low
+     - 32.5 dB
+     - 14
+     - 14.06
+     - 0.94
+     - 11.84
+   * - fs_hot_high
+     - 45.4 dB
+     - 10
+     - 9.83
+     - 5.17
+     - 8.54
+
+Every crossing that was measured holds the im3 row, from 24.7 dB at sf,
+85 C, 0.84 V to 46.0 dB at sf, 85 C, 0.76 V. fs at -40 C and 0.84 V was not
+measured in this run: its bench did not finish within the bench's 20
+minutes, because each of its full runs took about 11 minutes (against about
+1 minute elsewhere) with the machine shared with other runs.
+
+Three crossings put their null within one LSB of an end of the codes on the
+extracted block, which the plan counts as a miss: at sf, -40 C the null lies
+below code 0 at 0.76 V and 0.29 code above it at 0.84 V, and at fs, 85 C,
+0.76 V it lies at code 14.06. The plan on the schematic put these three at
+codes 3.29, 1.12 and 11.84. The extracted nulls lie up to 2.7 codes from the
+planned ones, both ways (ff, 85 C, 0.76 V: 9.61 against 12.35), more than the
+one LSB of margin that the plan keeps. The suppression stays high there
+(28.0, 27.6 and 32.5 dB), because the end code still lies within about one
+code of the null. The trim plan sees the crossings only on the schematic
+stage with the two-tone offset of its sign-off kin; planning on the
+extracted block, or a margin that covers the difference, is not built, and
+the finding stays listed in signoff/pending under darsize:study:crossings.
+
+The dac and startup rows hold at every crossing: DNL at most 0.127 LSB (main,
+fs, -40 C, 0.76 V) and 0.244 LSB (aux, fs, 85 C, 0.76 V), LSB weights 1.009 to
+1.109, both DACs monotonic, settling at most 5.75 us (sf, -40 C, 0.76 V). The
+op and sp benches ran once at every crossing with the command below: idd
+2.456 to 2.883 mA, S21 0.45 to 4.01 dB (least at ss, 85 C with low R and
+C), S11 at most -19.3 dB, K at least 2.94 and mu at least 1.054, every row
+met.
+
+::
+
+   signoff sim signoff/ds_preamp.crossings.toml op sp --samples 0 -j 2 --out build/crossings_opsp
