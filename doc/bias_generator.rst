@@ -117,8 +117,8 @@ from the sizing record.
      - 1 gate-line pull-up, 1 hold bias
      - 1 finger of 10/0.5 um
    * - aux
-     - 9
-     - 21
+     - 7
+     - 14
      - 2, 4, 8, 16
      -
      - 10 fingers of 5/0.15 um
@@ -196,11 +196,13 @@ nfet_01v8_lvt) and gm/Id at tt, skips a unit whose prediction is more than
 every corner and crossing, and then runs the dac bench on 40 fixed-seed
 mismatch samples at tt. The first unit whose sampled sigma of DNL, sampled
 main current sigma, worst DNL and LSB weights meet the design file's bounds
-is taken. The aux reference and pedestal realise the trim plan of ``darsize
-size`` in whole fingers with one LSB to spare at each end.
+is taken. The aux reference and pedestal are then planned on the real aux
+DAC (section 5). ``darsize size`` runs this step after the stage.
 
 The sizing figures are listed in the following table, from the sizing record
-that ``darsize bias`` wrote on the tree of commit 574e787.
+that ``darsize size`` wrote on the tree of this landing (the same record was
+rebuilt by CI from the design file in the run of section 7 of the run
+records).
 
 .. list-table::
    :header-rows: 1
@@ -212,23 +214,24 @@ that ``darsize bias`` wrote on the tree of commit 574e787.
      - 16/1 um pfet_01v8_lvt
      - least area that passes
    * - sigma of DNL, predicted and over 40 samples
-     - 0.126 and 0.116 LSB
+     - 0.124 and 0.106 LSB
      - 0.125 LSB
    * - worst DNL over 40 samples
-     - 0.230 LSB
+     - 0.246 LSB
      - 0.4 LSB (row 0.5 less a 0.1 margin)
    * - LSB weight over 40 samples
-     - 0.960 to 1.100
+     - 0.941 to 1.119
      - 0.80 to 1.20
    * - main current sigma, predicted and over 40 samples
-     - 3.82 and 4.27 %
+     - 3.80 and 3.82 %
      - 4.5 %
    * - main current over 40 samples
-     - 2.226 to 2.638 mA
+     - 2.221 to 2.590 mA
      -
-   * - aux LSB and code range at 27 C
-     - 4.0 uA, 42.0 to 102.0 uA
-     - plan 3.9 uA, nulls 47.8 to 97.8 uA
+   * - aux reference, pedestal and LSB, codes at 27 C
+     - 7 and 14 fingers, 5.14 uA, 36.0 to 113.1 uA (ideal mirror and
+       replica)
+     - every null at least one LSB inside both ends (section 5)
 
 The smaller units were turned away. Units of L 2 um cannot reach the main
 current at ss, -40 C and 0.76 V, where the unit's Vsg nearly fills the rail,
@@ -239,7 +242,13 @@ current from the rail, and the idd row is closer than the S21 row at the
 highest sample.
 
 The main current at the nominal code 8 is listed for each corner in the
-sizing record, from 2.347 mA at ss to 2.561 mA at ff. It lies 3 to 13 %
+sizing record (schematic), 2.347 mA at ss and 2.561 mA at ff, and 2.251 to
+2.587 mA over every corner and crossing. On the
+extracted block it agreed with the schematic within 0.5 % at tt once the
+replicas were drawn with the stage's own fingers; with 1.25 um fingers it
+had been 27 % high (3.09 against 2.43 mA), because a narrow finger falls in
+another model bin than the stage's, though LVS, which compares total widths,
+passed. It lies 3 to 13 %
 above the current the code asks for (doc/replicas.rst). The main pedestal
 takes up the part of this that is the same at every corner. The likely cause
 is that the replica drain sits near 0.5 V and the stage's drain at the rail,
@@ -249,17 +258,15 @@ which was not checked by a run of this project's commands.
 4 Bench figures
 ===============
 
-The dac and startup benches were run on the schematic at the sign-off corners
-and every crossing with the commands below, on the tree of commit 574e787.
-The extracted figures at tt, ss and ff and over the mismatch samples, from
-the sign-off run, are in the run records (section 6).
-
-The first configuration serves tt, ss and ff and the second the crossings.
+The dac and startup benches drive the whole block through its pins. They
+were run once on the extracted block at the sign-off corners and at every
+crossing with the command below, on the tree of commit 3ec8d35, outside CI.
+The figures over the mismatch samples, from the sign-off run, are in the
+run records (section 7).
 
 ::
 
-   signoff sim signoff/ds_preamp.toml BENCH --corner NAME --schematic --samples 0
-   signoff sim signoff/ds_preamp.crossings.toml BENCH --corner NAME --schematic --samples 0
+   signoff sim signoff/ds_preamp.crossings.toml twotone dac startup --samples 0 -j 3 --out build/crossings_run
 
 The figures are listed in the following table.
 
@@ -275,68 +282,117 @@ The figures are listed in the following table.
    * - tt
      - 0.012
      - 1.012
-     - 0.046
-     - 1.046
-     - 2.18
+     - 0.061
+     - 1.061
+     - 2.12
    * - ss
-     - 0.041
-     - 1.027
-     - 0.050
-     - 1.050
-     - 2.93
+     - 0.042
+     - 1.028
+     - 0.067
+     - 1.067
+     - 3.04
    * - ff
      - 0.013
      - 1.013
-     - 0.052
-     - 1.052
-     - 1.98
+     - 0.069
+     - 1.069
+     - 2.41
    * - ss_cold
-     - 0.066
-     - 1.044
-     - 0.059
-     - 1.059
-     - 3.63
+     - 0.068
+     - 1.045
+     - 0.081
+     - 1.081
+     - 3.68
    * - ff_hot_low
-     - 0.021
+     - 0.022
      - 1.016
-     - 0.054
-     - 1.054
-     - 1.61
+     - 0.066
+     - 1.066
+     - 1.71
    * - ff_hot
-     - 0.018
+     - 0.019
      - 1.011
-     - 0.052
-     - 1.052
-     - 1.48
+     - 0.065
+     - 1.065
+     - 1.57
    * - ss_hot_lowrc
-     - 0.039
+     - 0.040
      - 1.027
-     - 0.050
-     - 1.050
-     - 2.88
+     - 0.067
+     - 1.067
+     - 3.05
    * - ff_cold_highrc
      - 0.011
      - 1.011
-     - 0.052
-     - 1.052
-     - 2.06
+     - 0.069
+     - 1.069
+     - 2.16
    * - sf
      - 0.009
      - 1.009
-     - 0.047
-     - 1.047
-     - 1.89
+     - 0.062
+     - 1.062
+     - 2.04
+   * - sf_cold_low
+     - 0.015
+     - 1.015
+     - 0.064
+     - 1.064
+     - 5.75
+   * - sf_cold_high
+     - 0.012
+     - 1.012
+     - 0.067
+     - 1.067
+     - 2.60
+   * - sf_hot_low
+     - 0.017
+     - 1.017
+     - 0.060
+     - 1.060
+     - 1.75
+   * - sf_hot_high
+     - 0.013
+     - 1.013
+     - 0.061
+     - 1.061
+     - 1.57
    * - fs
-     - 0.020
-     - 1.020
-     - 0.053
-     - 1.053
-     - 2.21
+     - 0.021
+     - 1.021
+     - 0.070
+     - 1.070
+     - 2.39
+   * - fs_cold_low
+     - 0.127
+     - 1.065
+     - 0.109
+     - 1.109
+     - 3.94
+   * - fs_cold_high
+     - 0.017
+     - 1.017
+     - 0.065
+     - 1.065
+     - 2.80
+   * - fs_hot_low
+     - 0.061
+     - 1.038
+     - 0.244
+     - 1.090
+     - 2.35
+   * - fs_hot_high
+     - 0.039
+     - 1.011
+     - 0.100
+     - 1.064
+     - 2.09
 
 Both DACs are monotonic at every corner. The dac bench reads each DAC's
-output as the drain current of the stage cell, with the stage's drain held at
-the rail, and reads the aux DAC as the stage current over its aux-off value at
-the nominal main code. The startup bench ramps the supply from zero in 1 us,
+output as the drain current of the stage inside the block, with the block's
+drain held at the rail and its input grounded, and reads the aux DAC as the
+stage current over its aux-off value at the nominal main code; it also writes
+the aux gate bias ``vba`` at every aux code, which the trim plan reads. The startup bench ramps the supply from zero in 1 us,
 with the nominal main code and the aux code 8, and reads the time until both
 gate biases stay within 2 mV of their DC values.
 
