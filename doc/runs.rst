@@ -677,10 +677,10 @@ code on the schematic in the sizing record (Bias generator, section 5).
      - 7.37
      - 5.38
    * - fs_cold_high
-     - not measured
-     -
-     -
-     -
+     - at least 39.2 dB (see below)
+     - 5
+     - 5.24
+     - 5.24
      - 3.41
    * - fs_hot_low
      - 32.5 dB
@@ -696,10 +696,16 @@ code on the schematic in the sizing record (Bias generator, section 5).
      - 8.54
 
 Every crossing that was measured holds the im3 row, from 24.7 dB at sf,
-85 C, 0.84 V to 46.0 dB at sf, 85 C, 0.76 V. fs at -40 C and 0.84 V was not
-measured in this run: its bench did not finish within the bench's 20
-minutes, because each of its full runs took about 11 minutes (against about
-1 minute elsewhere) with the machine shared with other runs.
+85 C, 0.84 V to 46.0 dB at sf, 85 C, 0.76 V. At fs, -40 C and 0.84 V the
+bench did not finish within its 20 minutes: each of its full runs takes
+about 11 minutes there, against about 1 minute elsewhere; why was not found.
+A second run of that crossing alone (``signoff sim
+signoff/ds_preamp.crossings.toml twotone --corner fs_cold_high --samples 0
+-j 1``) finished its coarse runs and the first full run before the time-out:
+the crossing lies at code 5.24, and code 5 gives -139.1 dBm against the
+aux-off -100.0 dBm, 39.2 dB of suppression. The bench's figure, the better
+of the two full codes, is therefore at least 39.2 dB; the full run of code
+6 was cut off.
 
 Three crossings put their null within one LSB of an end of the codes on the
 extracted block, which the plan counts as a miss: at sf, -40 C the null lies
