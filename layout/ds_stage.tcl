@@ -32,14 +32,17 @@ set term_l       2.46
 set term_units   4
 
 set damp_r_model sky130_fd_pr__res_high_po_5p73
+set damp_r_w     5.73
 set damp_r_l     2.46
 set damp_c_model sky130_fd_pr__cap_mim_m3_1
 set damp_c_w     17.0
 set damp_c_l     17.0
 
 set rbm_model    sky130_fd_pr__res_high_po_0p35
+set rbm_w        0.35
 set rbm_l        4.06
 set rba_model    sky130_fd_pr__res_high_po_0p35
+set rba_w        0.35
 set rba_l        25.2
 
 set decap_model  sky130_fd_pr__cap_mim_m3_1
@@ -68,18 +71,22 @@ set cap_py       [expr {2.0 * $cap_plate_h + 1.2}]
 set m1 [mos_geometry $main_w $main_l $main_nf]
 set m2 [mos_geometry $aux_w $aux_l $aux_nf]
 
-# ------------------------------------------------------------------
-# cell
-# ------------------------------------------------------------------
+# MIM unit outline, its bottom plate, from the capacitor centre
+proc mim_box {geometry x y} {
+    return [list [expr {$x - [dict get $geometry plate_w]}] [expr {$y - [dict get $geometry plate_h]}] \
+                 [expr {$x + [dict get $geometry plate_e]}] [expr {$y + [dict get $geometry plate_h]}]]
+}
 
-drc off
-snap internal
-load ds_stage
-select top cell
-erase *
+# High-po resistor outline. Its implant reaches 0.2 um past the poly,
+# and is never narrower than 1.27 um.
+proc res_box {x y w l} {
+    set half_w [expr {max($w / 2.0 + 0.2, 0.635)}]
+    set half_h [expr {[res_end $l] + 0.375}]
+    return [list [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]]
+}
 
 # ------------------------------------------------------------------
-# capacitor array
+# capacitor array plan
 # ------------------------------------------------------------------
 
 # Two rows; slot (0,0) holds the transistors and resistors, the aux units
@@ -103,6 +110,256 @@ for {set c 1} {$c < $columns} {incr c} {
         incr left -1
     }
 }
+
+# ------------------------------------------------------------------
+# slot floorplan
+# ------------------------------------------------------------------
+
+# Other met3 keeps 1.2 um from a bottom plate and 1.34 um from the MIM
+# layer, so the slot's met3 stays well inside its outline.
+set slot_m3_right [expr {$cap_px - $cap_plate_w - 1.25}]
+set slot_m3_top   [expr {$cap_py - $cap_plate_h - 1.25}]
+set plate_left    [expr {$cap_px - $cap_plate_w}]
+
+set gate1   [dict get $m1 gate]
+set gate2   [dict get $m2 gate]
+set width1  [dict get $m1 width]
+set width2  [dict get $m2 width]
+set pitch1  [dict get $m1 pitch]
+set pitch2  [dict get $m2 pitch]
+set row_gap 0.7
+set row1    [expr {$main_rows * $width1 + ($main_rows - 1) * $row_gap}]
+set row2    [expr {$aux_rows * $width2 + ($aux_rows - 1) * $row_gap}]
+
+# aux bias resistor column beside the ring
+set rba_x    [expr {$slot_m3_right - 0.4}]
+set rba_end  [res_end $rba_l]
+
+# guard ring centre line and the devices inside it
+set ring_right [expr {$rba_x - 0.175 - 0.7 - 0.085}]
+set margin     1.4
+set inner      0.7
+set content_r  [expr {$ring_right - $inner}]
+set row1_r     [expr {$content_r - $margin}]
+set row1_l     [expr {$row1_r - $row1}]
+set rbm_x      [expr {$row1_l - 0.8 - 0.2}]
+set content_l  [expr {$rbm_x - 0.2}]
+set term_pitch [expr {$term_w + 0.48}]
+set term_row   [expr {$term_units * $term_pitch - 0.48}]
+set ring_left  [expr {min($content_l - $inner, $ring_right - 0.6 - $term_row)}]
+set row2_r     $row1_r
+set row2_l     [expr {$row2_r - $row2}]
+
+# rows downward from the slot top, so a wider aux device deepens the ring
+set y1       [expr {$slot_m3_top - 0.31 - ($gate1 + 0.135) - 0.2}]
+set y2       [expr {$y1 - ($gate1 + 0.385) - $row_gap - ($gate2 + 0.385)}]
+set ring_top [expr {$y1 + $gate1 + 0.385 + $inner}]
+set ring_bot [expr {$y2 - $gate2 - 0.385 - $inner}]
+
+# drain and source straps over the fingers' halves
+set half1 [expr {$main_w / 2.0}]
+set half2 [expr {$aux_w / 2.0}]
+set out1  [list [expr {$y1 - $half1 + 0.35}] [expr {$y1 - 0.4}]]
+set vss1  [list [expr {$y1 + 0.4}] [expr {$y1 + $half1 - 0.35}]]
+set out2  [list [expr {$y2 + 0.3}] [expr {$y2 + $half2 - 0.3}]]
+set vss2  [list [expr {$y2 - $half2 + 0.3}] [expr {$y2 - 0.3}]]
+
+# The kit's via1 procedure only warns and draws nothing in a box under
+# 0.26 um, which would leave narrow fingers unconnected, so stop here.
+foreach {name strap} [list "main drain" $out1 "main source" $vss1 "aux drain" $out2 "aux source" $vss2] {
+    if {[lindex $strap 1] - [lindex $strap 0] - 0.2 < 0.26} {
+        error "ds_stage: the $name strap has no room for a via1 row; the fingers are too narrow"
+    }
+}
+
+# out riser left of the aux device, under the main drains
+set out_x [expr {max($row2_l - 2.0, $row1_l + 0.6)}]
+
+# main bias resistor left of the main device, gate end on its lower bar
+set rbm_end [res_end $rbm_l]
+set rbm_bot [expr {$y1 - $gate1 + 0.215}]
+set rbm_y   [expr {$rbm_bot + $rbm_end}]
+set vbm_y   [expr {$rbm_y + $rbm_end - 0.3}]
+
+# termination below the ring, right aligned with it
+set term_end   [res_end $term_l]
+set term_y     [expr {$ring_bot - 0.085 - 0.6 - ($term_end + 0.175)}]
+set term_r     [expr {$ring_right - 0.3}]
+set term_l_x   [expr {$term_r - $term_row}]
+
+# input sheet under the termination's lower ends, out along met3 to the
+# bottom plate of the aux unit
+set pad_lo   1.205
+set pad_hi   [expr {$term_end + 0.115}]
+set in_lo    [expr {$term_y - $pad_hi}]
+set in_hi    [expr {$term_y - $pad_lo}]
+set via_lo   [expr {$in_lo + 0.35}]
+set via_hi   [expr {$in_lo + 1.05}]
+set sheet_lo [expr {$via_lo - 0.15}]
+set sheet_hi [expr {$via_hi + 0.15}]
+set riser_hi [expr {max($sheet_hi, 1.0 - $cap_plate_h)}]
+
+# Aux bias resistor, ga end on top, as high as the slot allows. The
+# block's vba riser ends in a via stack 0.85 um under the vba end, and
+# below a deep ring the input sheet runs across that spot on met3, so the
+# resistor then comes down until the stack clears the sheet.
+set vba_drop 0.85
+set rba_top  [expr {min($cap_top_h - 0.21, $slot_m3_top - 0.01,
+                        $sheet_lo - 0.3 - 0.31 + $vba_drop + 2.0 * $rba_end)}]
+set rba_y    [expr {$rba_top - $rba_end}]
+set vba_y    [expr {$rba_y - $rba_end}]
+
+# ga stubs into the aux unit's top plate, from the aux gate bar and from
+# the resistor's top end
+set aux_left  [expr {$cap_px - $cap_top_w}]
+set ga_x      [expr {$row2_r + 0.55}]
+set ga_y      [expr {$y2 + $gate2 + 0.135}]
+set rba_stack [expr {$rba_top - 0.3}]
+foreach {name stub_y} [list "aux gate" $ga_y "aux bias resistor" $rba_stack] {
+    if {abs($stub_y) > $cap_top_h - 0.31} {
+        error "ds_stage: the $name's ga stub at y $stub_y um misses the aux unit's top plate"
+    }
+}
+
+# drain damping in a column left of the slot, plate on the array's bottom
+set damp_plate_h [expr {$damp_c_l / 2.0 + 0.2}]
+set damp_right   [expr {min($ring_left - 0.3, $term_l_x) - 1.5}]
+set damp_x       [expr {$damp_right - ($damp_c_w / 2.0 + 1.66)}]
+set damp_y       [expr {$damp_plate_h - $cap_plate_h}]
+set damp_r_end   [res_end $damp_r_l]
+set damp_r_y     [expr {$damp_y + $damp_plate_h + 0.5 + $damp_r_end + 0.175}]
+set damp_out_x   [expr {$damp_x + 1.5}]
+set damp_out_y   [expr {$damp_r_y - $damp_r_end + 0.5}]
+
+# damping vss strap 1 um above the ring's corner, kept on the plate
+set damp_vss_y [expr {max(min($ring_bot + 1.0, $damp_y + $damp_plate_h - 0.6),
+                          $damp_y - $damp_plate_h + 0.6)}]
+
+set block_left [expr {$damp_x - $damp_c_w / 2.0 - 0.2}]
+
+# vbm decoupling in the corner over the vbm line, left edge on the
+# block's, top level with the array's
+set decap       [mim_geometry $decap_w $decap_l]
+set decap_x     [expr {$block_left + [dict get $decap plate_w]}]
+set decap_y     [expr {$cap_py + $cap_plate_h - [dict get $decap plate_h]}]
+set decap_right [expr {$decap_x + [dict get $decap plate_e]}]
+set decap_bot   [expr {$decap_y - [dict get $decap plate_h]}]
+set decap_top_e [expr {$decap_x + [dict get $decap top_w]}]
+set decap_vss_x [expr {$decap_right - 1.0}]
+if {$decap_right > -$cap_plate_w - 1.2} {
+    error "ds_stage: the vbm decoupling plate comes within 1.2 um of the input plates"
+}
+if {$decap_bot < $ring_top + 0.5} {
+    error "ds_stage: the vbm decoupling plate reaches down to the guard ring"
+}
+
+# ------------------------------------------------------------------
+# part outlines
+# ------------------------------------------------------------------
+
+# Every part claims its outline before anything is drawn: the devices and
+# the guard ring on one layer, the straps and sheets that run between
+# parts on their metal, each with the spacing it keeps from other nets.
+# Claims of one net may meet; any other meeting stops the build.
+set claims {}
+proc claim {name layer net room x0 y0 x1 y1} {
+    global claims
+    foreach value {x0 y0 x1 y1} {
+        set $value [snapped [set $value]]
+    }
+    foreach other $claims {
+        lassign $other name2 layer2 net2 room2 a0 b0 a1 b1
+        if {$layer2 ne $layer || ($net ne "" && $net eq $net2)} {
+            continue
+        }
+        # a gap of exactly the room passes
+        set gap [expr {max($room, $room2) - 0.001}]
+        if {$x0 < $a1 + $gap && $a0 < $x1 + $gap && $y0 < $b1 + $gap && $b0 < $y1 + $gap} {
+            error [format "ds_stage: %s would meet %s (%s, %.3f %.3f %.3f %.3f against %.3f %.3f %.3f %.3f um)" \
+                $name $name2 $layer $x0 $y0 $x1 $y1 $a0 $b0 $a1 $b1]
+        }
+    }
+    lappend claims [list $name $layer $net $room $x0 $y0 $x1 $y1]
+}
+
+# transistor rows to the outer edges of their gate bars and the join
+# right of them; the generated cells reach 0.125 um past the rows' width
+foreach {name row_y row_gate row_l row_r} [list "the main device" $y1 $gate1 $row1_l $row1_r \
+                                                 "the aux device"  $y2 $gate2 $row2_l $row2_r] {
+    claim $name {device outlines} {} 0 \
+        [expr {$row_l - 0.125}] [expr {$row_y - $row_gate - 0.385}] \
+        [expr {$row_r + 0.75}]  [expr {$row_y + $row_gate + 0.385}]
+}
+
+# guard ring sides to the edge of their implant
+set band 0.21
+foreach {side lo_x lo_y hi_x hi_y} [list bottom       $ring_left  $ring_bot $ring_right $ring_bot \
+                                         top          $ring_left  $ring_top $ring_right $ring_top \
+                                         "left side"  $ring_left  $ring_bot $ring_left  $ring_top \
+                                         "right side" $ring_right $ring_bot $ring_right $ring_top] {
+    claim "the guard ring's $side" {device outlines} vss 0 \
+        [expr {$lo_x - $band}] [expr {$lo_y - $band}] [expr {$hi_x + $band}] [expr {$hi_y + $band}]
+}
+
+# resistors
+set term_box [lreplace [res_box [expr {$term_l_x + $term_w / 2.0}] $term_y $term_w $term_l] 2 2 \
+                  [lindex [res_box [expr {$term_r - $term_w / 2.0}] $term_y $term_w $term_l] 2]]
+claim "the termination"        {device outlines} {} 0 {*}$term_box
+claim "the main bias resistor" {device outlines} {} 0 {*}[res_box $rbm_x $rbm_y $rbm_w $rbm_l]
+claim "the aux bias resistor"  {device outlines} {} 0 {*}[res_box $rba_x $rba_y $rba_w $rba_l]
+claim "the damping resistor"   {device outlines} {} 0 {*}[res_box $damp_x $damp_r_y $damp_r_w $damp_r_l]
+
+# capacitors, as devices and as met3 plates
+set damp_box  [mim_box [mim_geometry $damp_c_w $damp_c_l] $damp_x $damp_y]
+set decap_box [mim_box $decap $decap_x $decap_y]
+dict for {key net} $caps {
+    lassign [split $key ,] c r
+    set plate [mim_box $cap [expr {$c * $cap_px}] [expr {$r * $cap_py}]]
+    claim "coupling unit $c,$r"                {device outlines} {} 0 {*}$plate
+    claim "coupling unit $c,$r's bottom plate" met3 in 1.2 {*}$plate
+}
+claim "the damping capacitor"                       {device outlines} {} 0 {*}$damp_box
+claim "the damping capacitor's bottom plate"        met3 vss 1.2 {*}$damp_box
+claim "the vbm decoupling capacitor"                {device outlines} {} 0 {*}$decap_box
+claim "the vbm decoupling capacitor's bottom plate" met3 vss 1.2 {*}$decap_box
+
+# met2 straps and lines
+claim "the main drain strap"  met2 out 0.14 $row1_l [lindex $out1 0] $row1_r [lindex $out1 1]
+claim "the main source strap" met2 vss 0.14 $row1_l [lindex $vss1 0] [expr {$ring_right + 0.2}] [lindex $vss1 1]
+claim "the aux drain strap"   met2 out 0.14 [expr {$damp_x + 1.0}] [lindex $out2 0] $row2_r [lindex $out2 1]
+claim "the aux source strap"  met2 vss 0.14 $row2_l [lindex $vss2 0] [expr {$ring_right + 0.2}] [lindex $vss2 1]
+claim "the out riser"         met2 out 0.14 [expr {$out_x - 0.5}] [lindex $out2 0] [expr {$out_x + 0.5}] [lindex $out1 1]
+claim "the damping resistor's out riser" met2 out 0.14 \
+    [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
+    [expr {$damp_out_x + 0.5}] [expr {max($damp_out_y, [lindex $out2 1])}]
+claim "the vbm line"  met2 vbm 0.14 $block_left [expr {$vbm_y - 0.25}] [expr {$rbm_x + 0.25}] [expr {$vbm_y + 0.25}]
+claim "the input pad" met2 in 0.14 [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.1}] \
+                                   [expr {$term_r - 0.4}] [expr {$via_hi + 0.1}]
+
+# met3 sheets and straps, and the room of the block's vba via stack
+claim "the input sheet" met3 in 0.3 [expr {$term_l_x + 0.4}] $sheet_lo [expr {$plate_left + 1.0}] $sheet_hi
+claim "the input riser" met3 in 0.3 $plate_left $sheet_lo [expr {$plate_left + 1.0}] $riser_hi
+claim "the block's vba via stack" met3 vba 0.3 \
+    [expr {$rba_x - 0.31}] [expr {$vba_y - $vba_drop - 0.31}] \
+    [expr {$rba_x + 0.31}] [expr {$vba_y - $vba_drop + 0.31}]
+claim "the damping vss strap" met3 vss 0.3 \
+    [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]
+claim "the decoupling vss strip" met3 vss 0.3 \
+    [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
+
+# ------------------------------------------------------------------
+# cell
+# ------------------------------------------------------------------
+
+drc off
+snap internal
+load ds_stage
+select top cell
+erase *
+
+# ------------------------------------------------------------------
+# capacitor array
+# ------------------------------------------------------------------
 
 dict for {key net} $caps {
     lassign [split $key ,] c r
@@ -156,79 +413,6 @@ foreach {row net} {1 gm 0 ga} {
 }
 
 # ------------------------------------------------------------------
-# slot floorplan
-# ------------------------------------------------------------------
-
-# Other met3 keeps 1.2 um from a bottom plate and 1.34 um from the MIM
-# layer, so the slot's met3 stays well inside its outline.
-set slot_m3_right [expr {$cap_px - $cap_plate_w - 1.25}]
-set slot_m3_top   [expr {$cap_py - $cap_plate_h - 1.25}]
-
-set gate1   [dict get $m1 gate]
-set gate2   [dict get $m2 gate]
-set width1  [dict get $m1 width]
-set width2  [dict get $m2 width]
-set row_gap 0.7
-set row1    [expr {$main_rows * $width1 + ($main_rows - 1) * $row_gap}]
-set row2    [expr {$aux_rows * $width2 + ($aux_rows - 1) * $row_gap}]
-
-# aux bias resistor beside the ring, its ga stub inside the aux top plate
-set rba_x    [expr {$slot_m3_right - 0.4}]
-set rba_top  [expr {min($cap_top_h - 0.21, $slot_m3_top - 0.01)}]
-set rba_y    [expr {$rba_top - [res_end $rba_l]}]
-
-# guard ring centre line and the devices inside it
-set ring_right [expr {$rba_x - 0.175 - 0.7 - 0.085}]
-set margin     1.4
-set inner      0.7
-set content_r  [expr {$ring_right - $inner}]
-set row1_r     [expr {$content_r - $margin}]
-set row1_l     [expr {$row1_r - $row1}]
-set rbm_x      [expr {$row1_l - 0.8 - 0.2}]
-set content_l  [expr {$rbm_x - 0.2}]
-set term_pitch [expr {$term_w + 0.48}]
-set term_row   [expr {$term_units * $term_pitch - 0.48}]
-set ring_left  [expr {min($content_l - $inner, $ring_right - 0.6 - $term_row)}]
-set row2_r     $row1_r
-set row2_l     [expr {$row2_r - $row2}]
-
-set y1       [expr {$slot_m3_top - 0.31 - ($gate1 + 0.135) - 0.2}]
-set y2       [expr {$y1 - ($gate1 + 0.385) - $row_gap - ($gate2 + 0.385)}]
-set ring_top [expr {$y1 + $gate1 + 0.385 + $inner}]
-set ring_bot [expr {$y2 - $gate2 - 0.385 - $inner}]
-
-# termination below the ring, right aligned with it
-set term_end   [res_end $term_l]
-set term_y     [expr {$ring_bot - 0.085 - 0.6 - ($term_end + 0.175)}]
-set term_r     [expr {$ring_right - 0.3}]
-set term_l_x   [expr {$term_r - $term_row}]
-
-# drain damping in a column left of the slot, plate on the block's bottom
-set damp_plate_h [expr {$damp_c_l / 2.0 + 0.2}]
-set damp_right   [expr {min($ring_left - 0.3, $term_l_x) - 1.5}]
-set damp_x       [expr {$damp_right - ($damp_c_w / 2.0 + 1.66)}]
-set damp_y       [expr {$damp_plate_h - $cap_plate_h}]
-set damp_r_end   [res_end $damp_r_l]
-set damp_r_y     [expr {$damp_y + $damp_plate_h + 0.5 + $damp_r_end + 0.175}]
-
-set block_left [expr {$damp_x - $damp_c_w / 2.0 - 0.2}]
-
-# vbm decoupling in the corner over the vbm line, left edge on the
-# block's, top level with the array's
-set decap       [mim_geometry $decap_w $decap_l]
-set decap_x     [expr {$block_left + [dict get $decap plate_w]}]
-set decap_y     [expr {$cap_py + $cap_plate_h - [dict get $decap plate_h]}]
-set decap_right [expr {$decap_x + [dict get $decap plate_e]}]
-set decap_bot   [expr {$decap_y - [dict get $decap plate_h]}]
-set decap_top_e [expr {$decap_x + [dict get $decap top_w]}]
-if {$decap_right > -$cap_plate_w - 1.2} {
-    error "ds_stage: the vbm decoupling plate comes within 1.2 um of the input plates"
-}
-if {$decap_bot < $ring_top + 0.5} {
-    error "ds_stage: the vbm decoupling plate reaches down to the guard ring"
-}
-
-# ------------------------------------------------------------------
 # guard ring
 # ------------------------------------------------------------------
 
@@ -248,8 +432,6 @@ rect m1 [expr {$ring_right - 0.115}] [expr {$ring_bot - 0.115}] [expr {$ring_rig
 # transistors
 # ------------------------------------------------------------------
 
-set pitch1 [dict get $m1 pitch]
-set pitch2 [dict get $m2 pitch]
 set x1s [transistor_row $main_model $main_w $main_l $main_nf $main_rows $row1_l $y1 $row_gap]
 set x2s [transistor_row $aux_model $aux_w $aux_l $aux_nf $aux_rows $row2_l $y2 $row_gap]
 
@@ -261,13 +443,6 @@ foreach {y gate left right} [list $y1 $gate1 $row1_l $row1_r $y2 $gate2 $row2_l 
 }
 
 # drain and source straps on met2
-set half1 [expr {$main_w / 2.0}]
-set half2 [expr {$aux_w / 2.0}]
-set out1  [list [expr {$y1 - $half1 + 0.35}] [expr {$y1 - 0.4}]]
-set vss1  [list [expr {$y1 + 0.4}] [expr {$y1 + $half1 - 0.35}]]
-set out2  [list [expr {$y2 + 0.3}] [expr {$y2 + $half2 - 0.3}]]
-set vss2  [list [expr {$y2 - $half2 + 0.3}] [expr {$y2 - 0.3}]]
-
 strap_columns $x1s $width1 $pitch1 $main_nf [expr {[lindex $out1 0] + 0.1}] [expr {[lindex $out1 1] - 0.1}] 0
 strap_columns $x1s $width1 $pitch1 $main_nf [expr {[lindex $vss1 0] + 0.1}] [expr {[lindex $vss1 1] - 0.1}] 1
 strap_columns $x2s $width2 $pitch2 $aux_nf [expr {[lindex $out2 0] + 0.1}] [expr {[lindex $out2 1] - 0.1}] 0
@@ -279,7 +454,6 @@ rect m2 [expr {$damp_x + 1.0}] [lindex $out2 0] $row2_r [lindex $out2 1]
 rect m2 $row2_l [lindex $vss2 0] [expr {$ring_right + 0.2}] [lindex $vss2 1]
 
 # out: aux drains up to the main drains, left of the aux device
-set out_x [expr {max($row2_l - 2.0, $row1_l + 0.6)}]
 rect m2 [expr {$out_x - 0.5}] [lindex $out2 0] [expr {$out_x + 0.5}] [lindex $out1 1]
 
 # vss: sources onto the ring's right side
@@ -293,38 +467,32 @@ foreach strap [list $vss1 $vss2] {
 # resistors
 # ------------------------------------------------------------------
 
-set rbm_end [res_end $rbm_l]
-set rbm_bot [expr {$y1 - $gate1 + 0.215}]
-set rbm_y   [expr {$rbm_bot + $rbm_end}]
 device $rbm_model [dict create l $rbm_l guard 0] $rbm_x $rbm_y
 device $rba_model [dict create l $rba_l guard 0] $rba_x $rba_y
 device $term_model [dict create l $term_l nx $term_units guard 0] [expr {($term_l_x + $term_r) / 2.0}] $term_y
 
 # main bias: gate end on the lower gate bar, vbm end out over the ring
 rect m1 [expr {$rbm_x - 0.2}] [expr {$y1 - $gate1 - 0.385}] $row1_l [expr {$y1 - $gate1 + 0.115}]
-set vbm_y [expr {$rbm_y + $rbm_end - 0.3}]
 stack $rbm_x $vbm_y 1 2
 rect m2 $block_left [expr {$vbm_y - 0.25}] [expr {$rbm_x + 0.25}] [expr {$vbm_y + 0.25}]
 
 # termination: top ends onto the ring, bottom ends to the input sheet
-set pad_lo 1.205
-set pad_hi [expr {$term_end + 0.115}]
 for {set i 0} {$i < $term_units} {incr i} {
     set tx [expr {$term_l_x + $i * $term_pitch + $term_w / 2.0}]
     rect m1 [expr {$tx - 0.5}] [expr {$term_y + $term_end}] [expr {$tx + 0.5}] [expr {$ring_bot + 0.1}]
 }
-set in_lo [expr {$term_y - $pad_hi}]
-set in_hi [expr {$term_y - $pad_lo}]
 rect m1 [expr {$term_l_x + 0.2}] $in_lo [expr {$term_r - 0.2}] $in_hi
-set via_lo [expr {$in_lo + 0.35}]
-set via_hi [expr {$in_lo + 1.05}]
 setbox [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi
 paint via1
 rect m2 [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.1}] [expr {$term_r - 0.4}] [expr {$via_hi + 0.1}]
 setbox [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi
 paint via2
-rect m3 [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.15}] \
-        [expr {$cap_px - $cap_plate_w + 1.0}] [expr {$via_hi + 0.15}]
+rect m3 [expr {$term_l_x + 0.4}] $sheet_lo [expr {$plate_left + 1.0}] $sheet_hi
+
+# Where the ring is deep enough to put the sheet below the array, a riser
+# turns it up into the aux unit's bottom plate; otherwise the riser lies
+# within the sheet.
+rect m3 $plate_left $sheet_lo [expr {$plate_left + 1.0}] $riser_hi
 
 # ------------------------------------------------------------------
 # drain damping
@@ -340,14 +508,11 @@ rect m4 [expr {$damp_x - 0.5}] [expr {$damp_y + $damp_c_l / 2.0 - 0.7}] \
         [expr {$damp_x + 0.5}] [expr {$damp_stack + 0.31}]
 
 # out: lower resistor end onto the aux drain strap
-set damp_out_x [expr {$damp_x + 1.5}]
-set damp_out_y [expr {$damp_r_y - $damp_r_end + 0.5}]
 stack $damp_out_x $damp_out_y 1 2
 rect m2 [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
         [expr {$damp_out_x + 0.5}] [expr {max($damp_out_y, [lindex $out2 1])}]
 
 # vss: bottom plate to the ring's left side on met3
-set damp_vss_y [expr {min($ring_bot + 1.0, $damp_y + $damp_plate_h - 0.6)}]
 stack $ring_left $damp_vss_y 1 3
 rect m3 [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]
 
@@ -367,7 +532,6 @@ rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] \
         [expr {$decap_vbm_x + 0.5}] [expr {$decap_y - $decap_l / 2.0 + 0.7}]
 
 # vss: bottom plate down on met3 to a stack on the ring's top side
-set decap_vss_x [expr {$decap_right - 1.0}]
 stack $decap_vss_x $ring_top 1 3
 rect m3 [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] \
         [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
@@ -386,12 +550,8 @@ foreach x $x1s {
 rect m4 [expr {[lindex $x1s 0] - 0.31}] [expr {$gm_y - 0.31}] [expr {[lindex $x1s end] + 0.31}] [expr {$gm_y + 0.31}]
 
 # ga: aux gate and bias resistor, met4 stubs into the aux unit
-set aux_left [expr {$cap_px - $cap_top_w}]
-set ga_y [expr {$y2 + $gate2 + 0.135}]
-set ga_x [expr {$row2_r + 0.55}]
 stack $ga_x $ga_y 1 4
 rect m4 $ga_x [expr {$ga_y - 0.31}] [expr {$aux_left + 0.5}] [expr {$ga_y + 0.31}]
-set rba_stack [expr {$rba_top - 0.3}]
 stack $rba_x $rba_stack 1 4
 rect m4 $rba_x [expr {$rba_stack - 0.31}] [expr {$aux_left + 0.5}] [expr {$rba_stack + 0.31}]
 
@@ -403,7 +563,6 @@ set in_y [expr {($via_lo + $via_hi) / 2.0}]
 pin in  m3 [expr {$term_l_x + 0.4}] [expr {$in_y - 0.2}] [expr {$term_l_x + 1.4}] [expr {$in_y + 0.2}] 1
 pin out m2 [expr {$damp_x + 1.0}] [lindex $out2 0] [expr {$damp_x + 2.0}] [lindex $out2 1] 2
 pin vbm m2 $block_left [expr {$vbm_y - 0.25}] [expr {$block_left + 1.0}] [expr {$vbm_y + 0.25}] 3
-set vba_y [expr {$rba_y - [res_end $rba_l]}]
 pin vba m1 [expr {$rba_x - 0.1}] [expr {$vba_y}] [expr {$rba_x + 0.1}] [expr {$vba_y + 0.5}] 4
 
 # vss at the ring's lower left corner, where the block joins the
