@@ -116,3 +116,17 @@ def test_committed_benches_are_current(tmp_path):
     fresh = {path.name: path.read_text() for path in cli.write_benches(DATA, SOURCE, tmp_path)}
     kept  = {path.name: path.read_text() for path in (ROOT / "benches").glob("*.sp")}
     assert kept == fresh
+
+
+def test_generator_replica_keeps_its_own_width(tmp_path):
+    # the aux width fault doubles the stage's aux device and not its replica,
+    # which the sizing record keeps as its own entry
+    data = copy.deepcopy(DATA)
+    data["aux"]["w_um"] = 2 * DATA["aux_replica"]["w_um"]
+    stage = netlist(tmp_path / "stage", data, "ds_stage").splitlines()
+    generator = netlist(tmp_path / "bias", data, "ds_bias").splitlines()
+    aux = [line for line in stage if line.startswith("xm2_")]
+    replica = [line for line in generator if line.startswith("xarep_")]
+    assert aux and all(f"w={data['aux']['w_um']}" in line for line in aux)
+    assert len(replica) == DATA["aux_replica"]["fingers"]
+    assert all(f"w={DATA['aux_replica']['w_um']} " in line for line in replica)
