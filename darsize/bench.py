@@ -22,15 +22,17 @@ class BenchError(RuntimeError):
 # ranking
 # ------------------------------------------------------------------
 
-def in_phase(phasors):
-    """In-phase part of each code's IM3L phasor, along the lowest code's."""
+def in_phase(phasors, reference=None):
+    """In-phase part of each code's IM3L phasor, along the reference phasor
+    (the aux-off IM3L), or along the lowest code's where none is given."""
     if len(phasors) < 2:
         raise BenchError("the fit needs coarse runs at two codes or more")
     codes = sorted(phasors)
     values = np.array([phasors[code] for code in codes], dtype=complex)
-    if not np.all(np.isfinite(values)) or abs(values[0]) == 0.0:
-        raise BenchError("a coarse IM3L phasor is not a finite number, or the first is zero")
-    unit = values[0] / abs(values[0])
+    along = values[0] if reference is None else complex(reference)
+    if not np.all(np.isfinite(values)) or not np.isfinite(along) or abs(along) == 0.0:
+        raise BenchError("a coarse IM3L phasor is not a finite number, or the reference is zero")
+    unit = along / abs(along)
     return {code: float((value * np.conj(unit)).real) for code, value in zip(codes, values)}
 
 
@@ -60,11 +62,14 @@ def crossing(parts):
     return None
 
 
-def bracket(phasors, codes=CODES):
+def bracket(phasors, codes=CODES, reference=None):
     """The two trim codes next to the in-phase crossing, the nearer first.
     Without a crossing the null lies past an end: the end where the coarse
-    IM3L is least and its neighbour."""
-    parts = in_phase(phasors)
+    IM3L is least and its neighbour. The in-phase part is taken along the
+    aux-off IM3L where it is given: with the aux device far too strong the
+    lowest code's IM3L can stand at right angles to the rest, and a part
+    along it changes sign where no null lies."""
+    parts = in_phase(phasors, reference)
     found = crossing(parts)
     ends = sorted(phasors)
     if found is None and len(ends) == 2 and parts[ends[0]] != parts[ends[1]]:
@@ -169,7 +174,8 @@ def ranked_codes(data, folder, head, sample=False, off=True):
     figures = two_tone(data, folder, head, cases, coarse, "coarse")
     by_code = figures[1:] if off else figures
     coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, by_code)}
-    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, by_code)})
+    kept, found = bracket({code: f["im3l_phasor"] for code, f in zip(codes, by_code)},
+                          reference=figures[0]["im3l_phasor"] if off else None)
     return (figures[0] if off else None), coarse_dbm, kept, found
 
 
@@ -212,8 +218,7 @@ def twotone_bench(data):
 
 def noise_bench(data):
     folder, head = environment()
-    # the code only: the noise bench needs no aux-off run
-    _, coarse_dbm, kept, found = ranked_codes(data, folder, head, off=False)
+    _, coarse_dbm, kept, found = ranked_codes(data, folder, head)
     best = kept[0]
 
     deck = spice.render("noise.sp.j2", source="darsize bench", code=best, **data)

@@ -352,7 +352,8 @@ class Runs:
             coarse = stage_two_tone(fault, folder, head, [0.0] + [levels_ua[c] for c in codes],
                                     tones["coarse"], "coarse")
             im3l_of(coarse, len(codes) + 1, f"{corner['name']} doubled coarse")
-            kept, _ = bench.bracket({c: f["im3l_phasor"] for c, f in zip(codes, coarse[1:])})
+            kept, _ = bench.bracket({c: f["im3l_phasor"] for c, f in zip(codes, coarse[1:])},
+                                    reference=coarse[0]["im3l_phasor"])
             full = stage_two_tone(fault, folder, head, [levels_ua[c] for c in kept],
                                   tones["full"], "full")
             full_dbm = im3l_of(full, len(kept), f"{corner['name']} doubled full")

@@ -219,3 +219,25 @@ def test_one_code_zero_past_the_top_keeps_two_codes():
 def test_one_code_zero_rejects(off, phasor, pedestal):
     with pytest.raises(BenchError):
         bench.one_code_zero(off, phasor, 5, pedestal)
+
+
+# ------------------------------------------------------------------
+# the in-phase part along aux off
+# ------------------------------------------------------------------
+
+def test_bracket_along_aux_off_finds_the_null_at_the_bottom():
+    # aux far too strong (the doubled aux at ff): code 0 nearly nulls and
+    # stands at right angles to the rest, which grow in phase with aux off;
+    # along code 0 the part changes sign between 10 and 15, along aux off
+    # between 0 and 5
+    off = 1.0 * np.exp(1j * np.pi)
+    phasors = {0: 0.01 * np.exp(1j * np.pi / 2) - 0.001 * off, 5: 0.7 * off, 10: 1.8 * off,
+               15: 2.9 * off + 0.5j}
+    kept, found = bench.bracket(phasors, reference=off)
+    assert kept == [0, 1]
+    assert 0.0 <= found < 0.5
+
+
+def test_bracket_rejects_a_zero_reference():
+    with pytest.raises(BenchError):
+        bench.bracket({0: 1.0 + 0j, 5: -1.0 + 0j}, reference=0j)
