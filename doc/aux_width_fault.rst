@@ -600,9 +600,34 @@ every corner, crossing and mismatch sample (Bias generator, section 5). The
 crossings now include sf and fs at each end of the temperature range at each
 end of the supply range. The fault still doubles only the stage's aux
 device, so every code sets the same aux gate bias and the aux current
-doubles. Three trim plans were tried. None changes the design only so that
-the fault is caught, and none cuts the range below what the corners,
-crossings and samples need. The figures are listed in the following table.
+doubles.
+
+Two defects made the first whole-block fault run (in the sign-off of commit
+3ec8d35) report the fault as caught, with 0.0 dB of suppression at every
+corner, for reasons that had nothing to do with the aux device's width:
+
+* The stage's layout writer drew the doubled aux rows deeper, which moved
+  the termination's input sheet down through the top cell's via stack to
+  the stage's vba pin, and so shorted vba to in. The fault run checks only
+  the im3 row, not LVS, so the broken layout ran. The writer now places
+  those parts from the device geometry, claims every part's outline before
+  drawing and stops with an error where two nets would meet; the doubled
+  build is DRC and LVS clean (157.15 by 92.16 um).
+* The generator's netlist and layout took the aux replica's width from the
+  stage's aux device, not from the sizing record's own aux replica entry, so
+  the patch doubled the replica too. They now take the replica entry, and a
+  test holds the replica at its width when the stage's aux device doubles.
+
+A third defect showed in the next fault run: at ff the doubled aux nulls
+near code 0, and there code 0's IM3L stands at right angles to the other
+codes', so an in-phase part taken along code 0 changed sign between codes 10
+and 15 and the bench kept codes 11 and 12, reading 1.0 dB where code 0 gave
+about 28 dB. The bench and the prediction now take the in-phase part along
+the aux-off IM3L, and a test holds that case.
+
+Three trim plans were tried. None changes the design only so that the fault
+is caught, and none cuts the range below what the corners, crossings and
+samples need. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -619,30 +644,35 @@ crossings and samples need. The figures are listed in the following table.
    * - 2, the plan on the real DAC (the design)
      - aux reference 7, pedestal 14 fingers, LSB 5.14 uA at 27 C; nulls at
        codes 1.12 to 12.35
-     - predicted 18.4, 30.1 and 15.9 dB at codes 0, 1 and 3; fault run
-       FAULTRUN
-     - darsize size on the tree of the landing (sizing record); the fault run
-       in its sign-off (Run records, section 7)
+     - predicted 18.4, 30.1 and 18.1 dB at codes 0, 1 and 1; fault run
+       17.1, 30.7 and 30.3 dB at codes 0, 1 and 1; not caught
+     - darsize size (sizing record, [generator.doubled_aux]); the fault run
+       of commit cc59f0a (Run records, section 7)
    * - 3, the stand-in plan on the real DAC
      - aux reference 8, pedestal 16 fingers, LSB 4.50 uA; turned away, since
        the null at ff, 85 C and 0.76 V lies at code 14.09, within an LSB of
        the top
-     - predicted 18.3, 29.9 and 16.8 dB at codes 0, 2 and 3
+     - predicted 18.3, 29.9 and 18.2 dB at codes 0, 2 and 2
      - a scratch run of darsize's doubled prediction on that plan's dac
-       tables at tt, ss and ff, from the same darsize size run
+       tables at tt, ss and ff, from the darsize size run of the landing
+
+The prediction of attempt 2 agrees with its fault run within 3 dB at tt
+and ss (1.3 dB over and 0.6 dB under the fault run), which is the comparison
+at one corner that the plan asks for. At ff it reads 12.2 dB under the fault
+run: there the doubled null lies between codes 0 and 1 of the extracted
+block, and the schematic stage with its wiring allowance at the real DAC's
+gate voltages places it differently; that difference was not studied.
 
 Attempt 1 no longer holds a design: its range starts at 43.8 uA, and sf at
 -40 C and 0.84 V puts its null at 41.7 uA on the stand-in bias, below that
 range's first code. With the crossings at the ends of the ranges the lowest
-null sets the pedestal, and the doubled null of a sign-off corner lies near
-half of that corner's null current. The fault is caught at a corner only if
-code 0 sits above about 62 % of that corner's null current, where twice the
-aux g3 at code 0 overshoots the main's by a quarter (12 dB); at tt the
-pedestal is 14 of the null's 24.8 fingers, 56 %, and at ff 14 of 20.3, 69 %,
-but there the doubled aux's quadrature floor of section 3.6 holds the figure
-near 16 dB. A finer LSB (attempt 3) moves the codes by less than the
-doubled null needs. This is finding R2 of the design review: a trim range
-that covers the corners and crossings also covers the doubled-width null.
+null sets the pedestal, and the doubled aux needs about half of a corner's
+null current. At tt and ss the doubled null lies at or just below code 0,
+where the suppression stays at 17 to 31 dB; at ff it lies near code 0 too.
+A finer LSB (attempt 3) moves the codes by less than the doubled null needs.
+This is finding R2 of the design review: a trim range that covers the
+corners and crossings also covers, or comes within about one code of, the
+doubled-width null.
 
 What would catch it is a trim whose range follows the null more closely
 over temperature and process, so that the range can be narrower than the

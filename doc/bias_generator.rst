@@ -421,10 +421,12 @@ reference and pedestal from them:
    the most reference fingers from 4 to 16, whose codes hold every share at
    least one LSB inside both ends sets the reference, and the pedestal
    follows. A new plan is judged again on the real DAC, up to three plans,
-   until a plan gives itself again.
+   until a plan gives itself again; the first plan is judged at the corners
+   and crossings only, every later one with the 40 samples too, so no plan
+   is taken without its samples.
 
-The run that wrote the committed record (``darsize size``, section 3 of the
-run records) started from the stand-in plan of 8 reference and 16 pedestal
+The ``darsize size`` run that wrote the committed record, and CI's rebuild
+of it, started from the stand-in plan of 8 reference and 16 pedestal
 fingers. That plan put the null at ff, 85 C and 0.76 V at code 14.09, within
 an LSB of the top, and the second plan, 7 and 14 fingers, gave itself again.
 Its null codes are listed in the following table, from the sizing record.

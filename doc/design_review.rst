@@ -75,20 +75,22 @@ fix, covering test or run, and status.
        (sections 1.1, 3.2 and 4.2).
      - Fault aux_width_doubled, which must fail spec:im3. Unit test of the
        prediction with a case just past the 3 dB margin.
-     - Caught in CI, with little margin. darsize size predicts the
-       suppression with only the stage's aux device doubled at each sign-off
-       corner and stops unless one corner falls to 9 dB or less, and the
-       rule has a unit test just past its 3 dB margin. The aux replica is
-       now the generator's ten fingers, which narrows the spread of the
-       mismatch nulls, so the trim plan covers 47.8 to 97.8 uA at 27 C in
-       steps of 3.9 uA (before, 44.3 to 100.2 uA in 4.4 uA). The prediction
-       is 5.4, 14.5 and 2.4 dB at tt, ss and ff. The fault
-       aux_width_doubled runs in CI on every landing, and in the sign-off
-       run of commit 574e787 the doubled aux reaches 11.4, 31.3 and 17.5 dB
-       at tt, ss and ff, so spec:im3 fails at tt by 0.6 dB (run records,
-       section 6). The prediction is still 6.0 dB optimistic at tt. The
-       benches still drive the aux gate from a stand-in of the generator's
-       replica, not from the aux DAC.
+     - Not met, listed. The fault aux_width_doubled runs in CI on every
+       landing on the whole block, driven through the real aux DAC, and it
+       does not fail spec:im3: 17.1, 30.7 and 30.3 dB at tt, ss and ff
+       (run records, section 7). With the crossings at the ends of the temperature and
+       supply ranges, the trim range must reach down to the null of sf at
+       -40 C, and the doubled null of every sign-off corner lies at or near
+       its first code. darsize size now predicts the fault by running the
+       twotone bench's procedure on the doubled stage at the real DAC's gate
+       voltages, 18.4, 30.1 and 18.1 dB, within 3 dB of the fault run at
+       tt and ss and 12.2 dB under it at ff; the static scaling by two was 6 to 17 dB
+       optimistic (Prediction of the doubled aux width fault, sections 4 to
+       6). The plan's rule (below 12 dB by 3 dB at a corner) is printed,
+       not imposed on the search, because a search that turns a design
+       away until the fault is caught changes the design only for the
+       fault. Three attempts and the analysis are in that study, section 8,
+       and signoff/pending keeps the fault with its figures.
    * - R3
      - The main bias does not deliver its set current. DIBL lowers the mirror
        output current with Vsd even in weak inversion, so a plain diode

@@ -550,12 +550,20 @@ The aux-off IM3L (-102.3, -101.4 and -102.8 dBm) and the tones agree with
 section 4 within 0.5 dB, so the generator in the loop, with the vbm
 decoupling capacitor, adds no IM3 of its own at 190 and 200 MHz.
 
-The planted faults ran in copies of the project. lsb_half_width gives an aux
-LSB weight of LSBFAULT, against the row's 0.75, and is caught.
-aux_width_doubled gives FAULTRUN of suppression at tt, ss and ff, against
-the prediction of darsize size of 18.4, 30.1 and 15.9 dB, so spec:im3 does
-not fail and the fault is not caught (Prediction of the doubled aux width
-fault, section 8).
+The planted faults ran in copies of the project. In this run
+aux_width_doubled read 0.0 dB at every corner, through two defects of the
+fault's build that the study of the fault describes (Prediction of the
+doubled aux width fault, section 8): the stage's layout writer shorted vba to
+in with the doubled aux rows, and the generator doubled its aux replica too.
+Both were mended, and the ranking was mended for a third defect that the
+next fault run showed. The faults then ran again on their own with
+``signoff run signoff/ds_preamp.toml --only faults -j 6`` on the tree of
+commit cc59f0a. lsb_half_width gives an aux LSB weight of 0.550 to 0.554 at
+tt, ss and ff, against the row's 0.75, and is caught. aux_width_doubled gives
+17.1, 30.7 and 30.3 dB of suppression at tt, ss and ff (codes 0, 1 and 1),
+against the prediction of darsize size of 18.4, 30.1 and 18.1 dB, so
+spec:im3 does not fail and the fault is not caught; it stays listed in
+signoff/pending with these figures.
 
 
 8 Twotone at the crossings
