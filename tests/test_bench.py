@@ -241,3 +241,30 @@ def test_bracket_along_aux_off_finds_the_null_at_the_bottom():
 def test_bracket_rejects_a_zero_reference():
     with pytest.raises(BenchError):
         bench.bracket({0: 1.0 + 0j, 5: -1.0 + 0j}, reference=0j)
+
+
+# ------------------------------------------------------------------
+# deck of the block
+# ------------------------------------------------------------------
+
+def test_block_deck_sets_auxen_and_codes():
+    from darsize import design, runs
+    data = design.load_sized()
+    deck = runs.block_deck(data, [None, 9], data["twotone"]["full"], "* head\n", "test")
+    control = deck.split(".control", 1)[1]
+    first, second = control.split("destroy all")[:2]
+    assert "alter vsauxen dc = 0" in first
+    assert "alter vsauxen dc = 1" in second
+    # code 9: bits 0 and 3
+    assert [l for l in second.splitlines() if l.startswith("alter vsba")] == [
+        "alter vsba0 dc = 1", "alter vsba1 dc = 0", "alter vsba2 dc = 0", "alter vsba3 dc = 1"]
+    assert "* head\n\nxdut" in deck
+
+
+@pytest.mark.parametrize("cases", [[], [16], [-1], [True], [2.0]],
+                         ids=["none", "above", "below", "bool", "float"])
+def test_block_deck_rejects_bad_cases(cases):
+    from darsize import design, runs
+    data = design.load_sized()
+    with pytest.raises(ValueError):
+        runs.block_deck(data, cases, data["twotone"]["full"], "", "test")
