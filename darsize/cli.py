@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import bias, design, layout, replicas, runs, sizing, spice, twotone
+from darsize import bias, design, layout, replicas, runs, sizing, spice, tonepair, twotone
 
 BENCHES = ("op", "sp", "dac", "startup")
 
@@ -149,6 +149,42 @@ def characterise(args):
 
 
 # ------------------------------------------------------------------
+# tone pairs on the extracted whole block
+# ------------------------------------------------------------------
+
+def block_head(corner_name, netlist):
+    """Models of a corner and the extracted whole block."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist}: no netlist (run signoff extract "
+                           "signoff/ds_preamp.toml ds_preamp first)")
+    return runs.corner_head(corner_of(corner_name), netlist.read_text())
+
+
+def tone_pair(data, args):
+    head = block_head(args.corner, args.netlist)
+    pair = (args.f1, args.f2)
+    folder = args.out or f"build/tonepair/{args.corner}"
+    result = tonepair.run_pairs(data, head, [pair], folder, args.jobs, args.all_codes)[pair]
+    print("\n".join(tonepair.lines_of(pair, result)))
+    return 0
+
+
+def tone_study(data, args, line):
+    head = block_head(args.corner, args.netlist)
+    pairs = tonepair.study_pairs(data)
+    results = tonepair.run_pairs(data, head, pairs, args.out, args.jobs)
+    for pair in pairs:
+        print("\n".join(tonepair.lines_of(pair, results[pair])))
+    run = tonepair.commit()
+    written = [spice.write(args.doc, tonepair.table(data, results, line, run)),
+               tonepair.plot(data, results, args.png, run)]
+    for path in written:
+        print(f"darsize: wrote {path}")
+    return 0
+
+
+# ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
 
@@ -198,6 +234,26 @@ def main(argv=None):
     command.add_argument("--netlist", default="build/extracted/ds_stage.spice")
     command.add_argument("--out", default=None, help="run folder")
 
+    command = commands.add_parser("tonepair", help="IM3 suppression of the extracted whole block "
+                                                   "at one tone pair, over the aux codes")
+    command.add_argument("--f1", type=float, required=True, help="lower tone, Hz")
+    command.add_argument("--f2", type=float, required=True, help="upper tone, Hz")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--netlist", default="build/extracted/ds_preamp.spice")
+    command.add_argument("--all-codes", action="store_true",
+                         help="full runs of all 16 codes, not only the two next to the crossing")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--out", default=None, help="run folders")
+
+    command = commands.add_parser("tonestudy", help="suppression over tone spacing and centre "
+                                                    "frequency, table and plot")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--netlist", default="build/extracted/ds_preamp.spice")
+    command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
+    command.add_argument("--out", default="build/tonestudy", help="run folders")
+    command.add_argument("--doc", default="doc/tone_study_table.rst", help="RST table")
+    command.add_argument("--png", default="doc/tone_study.png", help="plot")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
@@ -212,6 +268,11 @@ def main(argv=None):
             line = " ".join(["darsize"] + list(sys.argv[1:] if argv is None else argv))
             return replicas.command(data, args.folder, args.jobs, args.doc, line,
                                     args.design, args.sizing)
+        if args.command == "tonepair":
+            return tone_pair(data, args)
+        if args.command == "tonestudy":
+            line = " ".join(["darsize"] + list(sys.argv[1:] if argv is None else argv))
+            return tone_study(data, args, line)
         if args.command == "netlist":
             written = write_netlist(data, source, args.out)
         elif args.command == "benches":
@@ -236,7 +297,7 @@ def main(argv=None):
                     tcl = Path(args.out) / "layout" / f"{cell}.tcl"
                     written.append(layout.build_gds(tcl, Path(args.gds_dir) / f"{cell}.gds"))
     except (design.DesignError, twotone.TwoToneError, sizing.SizingError, bias.BiasError,
-            RuntimeError, OSError,
+            tonepair.TonePairError, RuntimeError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"darsize: {error}", file=sys.stderr)
         return 1

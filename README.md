@@ -22,7 +22,8 @@ folder that holds sky130A (default /opt/pdk).
 
 The two commands below do all the set-up on a fresh clone. Each one creates
 the virtual environment .venv with the Python packages of pyproject.toml
-(numpy, scipy, jinja2, spicelib and pytest) on its first run.
+(numpy, jinja2, matplotlib and pytest) on its first run. scipy and spicelib,
+named there before, were dropped: no module of the project imports them.
 
 | Command | Does |
 | --- | --- |
@@ -62,6 +63,21 @@ doc/replicas_table.rst` compares the three closures of the main replica (the
 common-gate hold in the cell, a plain diode and an nfet_03v3_nvt follower)
 at the sign-off corners and every crossing, on the schematic. doc/runs.rst,
 doc/replicas.rst and doc/bias_generator.rst record such runs.
+
+`darsize tonepair --f1 HZ --f2 HZ` runs the twotone bench at one tone pair
+on the extracted whole block (after `signoff extract signoff/ds_preamp.toml
+ds_preamp`), at tt unless `--corner` names another. It takes the shortest
+window that holds whole cycles of both tones and whole steps, after the
+settled 500 ns pre-roll, and fails with the shortest such window when it is
+longer than the design file's longest_window_s (2 us). Coarse runs of aux
+off and codes 0, 5, 10 and 15 place the null as the bench does; full runs
+(20 ps step, reltol 1e-6) of aux off and the two codes next to it (every
+code with `--all-codes`) give the suppression, the best code and the parts
+of IM3L at it in phase with and in quadrature to the aux-off IM3L, and the
+quadrature floor: the suppression that the quadrature part at the null
+leaves, which no aux current raises. `darsize tonestudy` runs the study
+points of the design file the same way and writes doc/tone_study_table.rst
+and doc/tone_study.png (matplotlib), each naming its command and commit.
 
 `darsize bias` sizes the bias generator; `darsize size` runs it after the
 stage (`--stage-only` leaves it out). It takes the least unit pfet area
