@@ -25,6 +25,7 @@ REQUIRED      = {
     "bias.main":        PASSIVE_KEYS,
     "bias.aux":         PASSIVE_KEYS,
     "bias.decap":       PASSIVE_KEYS,
+    "bias.decap_stack": PASSIVE_KEYS,
     "drive":            ("main_ma", "aux_ua"),
     "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
     "generator":               ("iref_ua", "iptat_ua", "bits", "nominal_code"),

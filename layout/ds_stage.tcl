@@ -45,9 +45,10 @@ set rba_model    sky130_fd_pr__res_high_po_0p35
 set rba_w        0.35
 set rba_l        25.2
 
-set decap_model  sky130_fd_pr__cap_mim_m3_1
 set decap_w      23.0
 set decap_l      30.0
+set stack_w      21.4
+set stack_l      31.7
 
 # output path, unless darsize layout gives one
 if {![info exists gds_path]} {
@@ -253,6 +254,33 @@ if {$decap_bot < $ring_top + 0.5} {
     error "ds_stage: the vbm decoupling plate reaches down to the guard ring"
 }
 
+# Stacked vbm decoupling: a second MIM (capm2) over the first, whose top
+# plate (met4, vbm) is its bottom plate; its top plate (met5) is vss. A
+# capm2 may not cross the first MIM's contacts, so the first MIM is drawn
+# here with its contacts in one strip along its top edge, and the capm2
+# lies below that strip, reaching down past the first MIM over a met4
+# widening of vbm. Its right edge keeps 1.34 um from the met4 of the vss
+# stack that takes met5 down to the first MIM's bottom plate.
+set decap_x0    [expr {$decap_x - $decap_w / 2.0}]
+set decap_x1    [expr {$decap_x + $decap_w / 2.0}]
+set decap_y0    [expr {$decap_y - $decap_l / 2.0}]
+set decap_y1    [expr {$decap_y + $decap_l / 2.0}]
+set stack_x0    [expr {$decap_x - [dict get $decap top_w] + 0.3}]
+set stack_x1    [expr {$stack_x0 + $stack_w}]
+set stack_y1    [expr {$decap_y1 - 2.0}]
+set stack_y0    [expr {$stack_y1 - $stack_l}]
+set stack_via_x [expr {$decap_right - 0.66}]
+set stack_via_y [expr {$decap_y0 + 0.9}]
+if {$stack_x1 > $stack_via_x - 0.64 - 1.34} {
+    error "ds_stage: the stacked decoupling plate comes within 1.34 um of its vss via"
+}
+if {$stack_x1 > $decap_x + [dict get $decap top_w] - 0.14} {
+    error "ds_stage: the stacked decoupling plate is wider than the first plate's met4"
+}
+if {$stack_y0 < $vbm_y + 0.16 + 0.8} {
+    error "ds_stage: the stacked decoupling plate comes within 0.8 um of the vbm via3"
+}
+
 # ------------------------------------------------------------------
 # part outlines
 # ------------------------------------------------------------------
@@ -322,6 +350,9 @@ claim "the damping capacitor"                       {device outlines} {} 0 {*}$d
 claim "the damping capacitor's bottom plate"        met3 vss 1.2 {*}$damp_box
 claim "the vbm decoupling capacitor"                {device outlines} {} 0 {*}$decap_box
 claim "the vbm decoupling capacitor's bottom plate" met3 vss 1.2 {*}$decap_box
+claim "the stacked decoupling plate's met4"       met4 vbm 1.34 \
+    [expr {$decap_x - [dict get $decap top_w]}] [expr {$stack_y0 - 0.2}] \
+    [expr {$decap_x + [dict get $decap top_w]}] $stack_y1
 
 # met2 straps and lines
 claim "the main drain strap"  met2 out 0.14 $row1_l [lindex $out1 0] $row1_r [lindex $out1 1]
@@ -520,7 +551,14 @@ rect m3 [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left 
 # vbm decoupling
 # ------------------------------------------------------------------
 
-device $decap_model [dict create w $decap_w l $decap_l] [expr {$decap_x + [dict get $decap shift]}] $decap_y
+# first MIM, as the kit's generator draws it but with its top-plate
+# contacts in one strip along the top edge
+rect m3 [expr {$decap_x - [dict get $decap plate_w]}] [expr {$decap_y - [dict get $decap plate_h]}] \
+        $decap_right [expr {$decap_y + [dict get $decap plate_h]}]
+rect mimcap $decap_x0 $decap_y0 $decap_x1 $decap_y1
+rect m4 [expr {$decap_x - [dict get $decap top_w]}] [expr {$decap_y - [dict get $decap top_h]}] \
+        [expr {$decap_x + [dict get $decap top_w]}] [expr {$decap_y + [dict get $decap top_h]}]
+rect mimcc [expr {$decap_x0 + 0.3}] [expr {$decap_y1 - 1.5}] [expr {$decap_x1 - 0.3}] [expr {$decap_y1 - 0.3}]
 
 # vbm: top plate down on met4 to a stack on the bias resistor's vbm end.
 # A narrower plate ends short of the resistor, so the strip then steps
@@ -535,6 +573,21 @@ rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] \
 stack $decap_vss_x $ring_top 1 3
 rect m3 [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] \
         [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
+
+# stacked MIM: met4 widening of vbm under its lower part, the capm2 plate
+# and its contacts, and met5 over to a stack down to the first MIM's
+# bottom plate (vss)
+rect m4 [expr {$decap_x - [dict get $decap top_w]}] [expr {$stack_y0 - 0.2}] \
+        [expr {$decap_x + [dict get $decap top_w]}] [expr {$decap_y}]
+rect mimcap2 $stack_x0 $stack_y0 $stack_x1 $stack_y1
+rect mimcap2contact [expr {$stack_x0 + 0.3}] [expr {$stack_y0 + 0.3}] \
+                    [expr {$stack_x1 - 0.3}] [expr {$stack_y1 - 0.3}]
+stack $stack_via_x $stack_via_y 3 4
+rect m4 [expr {$stack_via_x - 0.64}] [expr {$stack_via_y - 0.64}] \
+        [expr {$stack_via_x + 0.64}] [expr {$stack_via_y + 0.64}]
+rect via4 [expr {$stack_via_x - 0.59}] [expr {$stack_via_y - 0.59}] \
+          [expr {$stack_via_x + 0.59}] [expr {$stack_via_y + 0.59}]
+rect m5 $stack_x0 $stack_y0 [expr {$stack_via_x + 0.71}] [expr {$stack_via_y + 0.71}]
 
 # ------------------------------------------------------------------
 # gate nets up to the top plates
