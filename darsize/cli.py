@@ -173,11 +173,14 @@ def tone_pair(data, args):
 def tone_study(data, args, line):
     head = block_head(args.corner, args.netlist)
     pairs = tonepair.study_pairs(data)
-    results = tonepair.run_pairs(data, head, pairs, args.out, args.jobs)
+    if args.collect:
+        results = tonepair.collect_pairs(data, pairs, args.out)
+    else:
+        results = tonepair.run_pairs(data, head, pairs, args.out, args.jobs)
     for pair in pairs:
         print("\n".join(tonepair.lines_of(pair, results[pair])))
-    run = tonepair.commit()
-    written = [spice.write(args.doc, tonepair.table(data, results, line, run)),
+    run = args.run or tonepair.commit()
+    written = [spice.write(args.doc, tonepair.table(data, results, line, run, args.collect)),
                tonepair.plot(data, results, args.png, run)]
     for path in written:
         print(f"darsize: wrote {path}")
@@ -253,6 +256,11 @@ def main(argv=None):
     command.add_argument("--out", default="build/tonestudy", help="run folders")
     command.add_argument("--doc", default="doc/tone_study_table.rst", help="RST table")
     command.add_argument("--png", default="doc/tone_study.png", help="plot")
+    command.add_argument("--collect", action="store_true",
+                         help="take the figures from the full runs already in --out, run nothing")
+    command.add_argument("--run", default=None,
+                         help="the tree the runs were made on, for the table and the plot "
+                              "(default: the commit of this tree)")
 
     args = parser.parse_args(argv)
     try:

@@ -196,3 +196,35 @@ def test_table_and_plot_are_written(tmp_path):
     assert "     - +3.00" in text
     path = tonepair.plot(data, results, tmp_path / "study.png", "abc1234")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def write_run(folder, im3l, f1=190e6, f2=200e6):
+    """A wave file of two tones of 0.2 V and a lower IM3 phasor im3l, over
+    the full runs' window from 500 to 600 ns at 20 ps."""
+    folder.mkdir(parents=True)
+    time = 500e-9 + np.arange(5001) * 20e-12
+    wave = (0.2 * np.cos(2 * np.pi * f1 * time) + 0.2 * np.cos(2 * np.pi * f2 * time)
+            + abs(im3l) * np.cos(2 * np.pi * (2 * f1 - f2) * time + np.angle(im3l)))
+    np.savetxt(folder / "twotone_0.txt", np.column_stack([time, wave]))
+
+
+def test_collect_reads_the_full_runs(tmp_path):
+    # aux off 10 uV; code 5 +1 uV in phase, 0.5 uV in quadrature; code 6
+    # -2 uV in phase: code 5 is the best, 20 log(10 / 1.118) = 19.03 dB
+    base = tmp_path / "190_200"
+    write_run(base / "full_off", 10e-6)
+    write_run(base / "full_code5", 1e-6 + 0.5e-6j)
+    write_run(base / "full_code6", -2e-6 + 0.5e-6j)
+    data = fake_data()
+    pair = (190e6, 200e6)
+    result = tonepair.collect_pairs(data, [pair], tmp_path)[pair]
+    assert result["best_code"] == 5
+    assert result["suppression_db"] == pytest.approx(19.03, abs=0.01)
+    assert result["quadrature"] / result["in_phase"] == pytest.approx(0.5, rel=1e-3)
+    assert result["null_code"] == pytest.approx(5 + 1 / 3, abs=1e-3)
+
+
+def test_collect_without_an_aux_off_run_fails(tmp_path):
+    write_run(tmp_path / "190_200" / "full_code5", 1e-6)
+    with pytest.raises(TonePairError, match="no full aux-off run"):
+        tonepair.collect_pairs(fake_data(), [(190e6, 200e6)], tmp_path)
