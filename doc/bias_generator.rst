@@ -561,8 +561,12 @@ The stage therefore holds a MIM capacitor ``xc4`` of 23 by 30 um (about
 1.4 pF) from ``vbm`` to ``vss``, in the empty corner above its main bias
 resistor, so the area of the block does not grow. It is drawn in the
 stage's layout and is part of the stage's netlist. The runs were not
-repeated at ss and ff, nor at other tone spacings; the tone spacing study
-is a later issue's.
+repeated at ss and ff. The tone-pair study (IM3 suppression over the tone
+pairs, sections 3 and 4) later found that the tones left at ``vbm`` by this
+capacitor still set a quadrature residual of IM3L that grows at centre
+frequencies below 190 MHz; a second plate of the kit's capm2 MIM, stacked
+over ``xc4`` as ``xc5``, now doubles the decoupling to about 2.8 pF with no
+area.
 
 The hold still settles slowly. A 1.5 us coarse run at code 5, tt, with the
 capacitor of 2.5 pF then in the generator, read the main gate's mean
