@@ -42,8 +42,8 @@ the suppression that the quadrature part alone leaves, taken where the
 in-phase part crosses zero between the two full codes: no aux current moves
 IM3L off that line, so no code can do better than the floor.
 
-At 190/200 MHz on the landed block (commit b35dfb0, the tree of 5ee6959
-with the command added) ``darsize tonepair --f1 190e6 --f2 200e6`` gives
+At 190/200 MHz on the landed block (the tree of 5ee6959 with the command
+of commit b35dfb0, run before that commit) ``darsize tonepair --f1 190e6 --f2 200e6`` gives
 42.60 dB at code 5, against 42.5 dB at code 5 from the sign-off's twotone
 bench at tt on 5ee6959 (run records, section 7; its aux-off IM3L comes from a
 coarse run). At this pair the quadrature part (-144.88 dBm) already
