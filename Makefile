@@ -11,7 +11,7 @@ SIZING  := design/ds_preamp.sizing.toml
 export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views check test rebuild signoff clean
+.PHONY: all views check test rebuild guard-ring signoff clean
 
 # main job
 all: views
@@ -23,8 +23,9 @@ views: $(VENV)/.installed
 	darsize layout
 	darsize benches
 
-# tests, rebuilt views and the whole sign-off
-check: test rebuild signoff
+# tests, rebuilt views, the guard ring check on the rebuilt layout and the
+# whole sign-off
+check: test rebuild guard-ring signoff
 
 test: $(VENV)/.installed
 	@start=$$(date +%s); pytest -q; status=$$?; \
@@ -43,6 +44,12 @@ signoff: rebuild
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"; exit $$status
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# p+ guard ring of the stage on the built layout
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+guard-ring:
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/ds_preamp.gds ds_stage
 
 # python environment
 $(VENV)/.installed: pyproject.toml
