@@ -1,6 +1,6 @@
-=================
-Guard ring check
-=================
+======================================
+Guard ring check and the layout faults
+======================================
 
 The stage's transistors sit inside a p+ tap ring on ``vss`` (architecture,
 section 1.6). signoff does not check that ring, so the project does:
@@ -73,3 +73,22 @@ then gave a ds_stage subcircuit of 53 nfets, all with their bulk on
 whole cell, so the bulk figure alone does not show the ring; the
 ``getnode`` readings on the tap do. The scripts of this reading were run
 outside the repository and are not committed.
+
+
+4 Gate short and cut spacing faults
+===================================
+
+Two more planted faults patch the stage's layout writer, and signoff
+rebuilds the layout in a copy and requires a check of its own to fail.
+gate_short (tests/faults/gate_short.patch) adds a met1 strap from the joint
+of the main device's gate bars down to the aux device's gate bars, shorting
+``gm`` to ``ga``; lvs must fail. cut_spacing (tests/faults/cut_spacing.patch)
+splits the via stack at the ``vbm`` end of the main bias resistor into two
+stacks 0.29 um apart, whose via1 cuts then lie 0.14 um apart; drc must fail.
+
+``signoff run`` of a configuration holding only these two faults, on the
+tree of commit edaed16 with them added, caught both. gate_short was caught
+by lvs on ds_preamp: the layout has one net with two gates, two bias
+resistor ends and two MIM top plates where the schematic has ``xstage/gm``
+and ``xstage/ga``. cut_spacing was caught by drc on ds_preamp: one error of
+the KLayout deck's via.2 (via1 spacing 0.17 um) at (-19.75, 11.74) um.

@@ -29,7 +29,7 @@ named there before, were dropped: no module of the project imports them.
 | --- | --- |
 | `make` | main job: sizes the stage and then the bias generator with the aux trim planned on its real DAC (`darsize size` writes design/ds_preamp.sizing.toml), characterises the pick (`darsize char` writes build/char/*.npz), writes cells/*.spice, layout/*.tcl and benches/*.sp from the design file and the sizing record, and builds build/gds/ds_stage.gds, build/gds/ds_bias.gds and the top cell build/gds/ds_preamp.gds in batch Magic |
 | `make check` | runs pytest, sizes the stage and the generator again and rebuilds every view into build/rebuilt, runs the guard ring check on the rebuilt layout, runs `signoff run signoff/ds_preamp.toml` whole and prints signoff/pending |
-| `make guard-ring` | checks that a closed p+ tap ring on vss surrounds every transistor of ds_stage in build/gds/ds_preamp.gds (checks/guard_ring.py, run with `$PYTHON_EXE`, default /opt/eda/bin/python3, which has the klayout module; doc/guard_ring.rst) |
+| `make guard-ring` | checks that a closed p+ tap ring on vss surrounds every transistor of ds_stage in build/gds/ds_preamp.gds (checks/guard_ring.py, run with `$PYTHON_EXE`, default /opt/eda/bin/python3, which has the klayout module; doc/guard_ring.rst, which also describes the gate_short and cut_spacing faults) |
 
 `bash .ci/run` is the CI job. It checks that the tools are present, calls
 `make check`, and prints the time of each stage and each signoff check, the
