@@ -739,3 +739,59 @@ met.
 ::
 
    signoff sim signoff/ds_preamp.crossings.toml op sp --samples 0 -j 2 --out build/crossings_opsp
+
+
+9 CI time on two cores
+======================
+
+.ci/run ran on a clean clone of commit ee8c4c8 (the whole block with the
+generator in every twotone run, the stacked ``vbm`` decoupling and both
+planted faults of that tree) with an empty HOME, held to two cores of the
+8-core machine by ``taskset -c 0,1``, while other runs used the other six
+cores. Its stages before the sign-off took 639 s (pytest) and 982 s
+(``darsize size``: 424 s for the stage's search and 466 s for the
+generator's sizing and trim plan), 1,621 s in all, against 265 s and 398 s
+at commit 574e787 (section 5). The run was stopped during the sign-off's
+twotone bench, 54 minutes after its start, with the bench's three corners
+done and its first mismatch sample running, to free the machine for the
+landing's CI; it has no total.
+
+The sign-off on two cores took 2,271 s at commit 574e787 (spec and faults,
+section 5), when the stage benches did not yet run through the generator.
+With the two stages above, the whole run would take at least 3,892 s (65
+minutes) even if the sign-off had not grown, over the 60 minutes that CI may
+take. The budget is therefore not met, and signoff/pending lists
+darsize:ci:two_core_budget with these figures. The levers are the pytest
+set, which doubled with the tests of the block's twotone deck, and the
+generator's trim plan, which runs the dac bench over 40 samples and the
+twotone stand-in at every corner and crossing.
+
+
+10 Sign-off with the stacked vbm decoupling
+===========================================
+
+.ci/run ran on a clean clone of commit ee8c4c8 with an empty HOME, held to
+six cores by ``taskset -c 2-7`` while other runs shared them. The spec check
+passed every row of the table that is built (25 of 28 items; the three model
+rows are listed) in 2,186 s. The following figures changed against section
+7, where the block had the single vbm capacitor.
+
+* im3: 58.87, 37.23 and 32.28 dB at tt, ss and ff (codes 5, 10 and 5),
+  against 42.5, 35.6 and 34.2 dB. At tt the null now lies 0.03 code above
+  code 5 and its quadrature part nearly vanishes (IM3 suppression over the
+  tone pairs, section 5); at ff it lies about midway between codes, where
+  the trim step leaves about 32 dB.
+* Over the 40 samples the suppression lies from 21.41 dB (sample 40) to
+  56.81 dB (sample 29), every one over the 12 dB row.
+* idd_mc reaches 2.928 mA at sample 20, 72 uA under the 3.0 mA row (2.970
+  mA before). The extra capacitor adds an instance to the netlist, which
+  changes the kit's mismatch draws of the devices after it, so the samples
+  are not the same draws as before; the corner figures of idd (2.686 to
+  2.860 mA) did not change.
+* startup: 2.19 to 3.04 us, against 2.12 to 3.04 us; the doubled ``vbm``
+  capacitance does not slow the worst settling that the row measures.
+
+The other rows read as in section 7. The noise figure still misses the 8 dB
+stretch row (8.62 to 8.71 dB). The run was stopped in its faults check, to
+free the machine for the landing's CI, so this section records no fault
+figures.
