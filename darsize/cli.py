@@ -171,11 +171,11 @@ def tone_pair(data, args):
 
 
 def tone_study(data, args, line):
-    head = block_head(args.corner, args.netlist)
     pairs = tonepair.study_pairs(data)
     if args.collect:
         results = tonepair.collect_pairs(data, pairs, args.out)
     else:
+        head = block_head(args.corner, args.netlist)
         results = tonepair.run_pairs(data, head, pairs, args.out, args.jobs)
     for pair in pairs:
         print("\n".join(tonepair.lines_of(pair, results[pair])))

@@ -126,8 +126,19 @@ def dac_row_pairs(data):
 # scripts and GDS
 # ------------------------------------------------------------------
 
+# The stage's writer draws the two vbm decoupling plates layer by layer,
+# as a capm MIM with a capm2 MIM stacked over it.
+DECAP_MODELS = {"bias.decap": "sky130_fd_pr__cap_mim_m3_1",
+                "bias.decap_stack": "sky130_fd_pr__cap_mim_m3_2"}
+
+
 def write_layout(data, source, out):
     """Render layout/procs.tcl and one drawing script per cell under out."""
+    for dotted, model in DECAP_MODELS.items():
+        table = data["bias"][dotted.split(".")[1]]
+        if table["model"] != model:
+            raise RuntimeError(f"[{dotted}] model {table['model']}: the stage's layout writer "
+                               f"draws only {model} there")
     folder = Path(out) / "layout"
     written = [spice.write(folder / "procs.tcl", spice.render("procs.tcl.j2", source=source))]
     orders = dac_row_pairs(data)

@@ -226,6 +226,8 @@ def collect_pairs(data, pairs, folder):
         runs_of = {}
         for run in sorted(base.glob("full_*")):
             tag = run.name[len("full_"):]
+            if tag != "off" and not (tag.startswith("code") and tag[len("code"):].isdigit()):
+                raise TonePairError(f"{run}: not a run folder of aux off or of a code")
             case = None if tag == "off" else int(tag[len("code"):])
             runs_of[case] = runs.analyse(moved, run, 0, accuracy, gate=False)
         if None not in runs_of or len(runs_of) < 2:

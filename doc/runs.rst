@@ -793,5 +793,13 @@ rows are listed) in 2,186 s. The following figures changed against section
 
 The other rows read as in section 7. The noise figure still misses the 8 dB
 stretch row (8.62 to 8.71 dB). The run was stopped in its faults check, to
-free the machine for the landing's CI, so this section records no fault
-figures.
+free the machine for the landing's CI.
+
+That CI, on a clean clone of commit 63d4349 with an empty HOME and all
+eight cores, passed with SIGNOFF OPEN in 3,565 s (spec 1,723 s, faults
+1,154 s) and gave the same spec figures. guard_ring_removed, gate_short,
+cut_spacing and lsb_half_width (aux LSB weight 0.550 to 0.554) were caught.
+aux_width_doubled gave 17.23, 31.17 and 31.15 dB at tt, ss and ff (codes 0,
+1 and 0), so it is still not caught; the prediction of darsize size (18.4,
+30.1 and 18.1 dB) lies within 3 dB of it at tt and ss and 13.1 dB under it at
+ff.

@@ -228,3 +228,10 @@ def test_collect_without_an_aux_off_run_fails(tmp_path):
     write_run(tmp_path / "190_200" / "full_code5", 1e-6)
     with pytest.raises(TonePairError, match="no full aux-off run"):
         tonepair.collect_pairs(fake_data(), [(190e6, 200e6)], tmp_path)
+
+
+def test_collect_of_a_garbled_run_folder_fails(tmp_path):
+    write_run(tmp_path / "190_200" / "full_off", 10e-6)
+    write_run(tmp_path / "190_200" / "full_codeX", 1e-6)
+    with pytest.raises(TonePairError, match="not a run folder"):
+        tonepair.collect_pairs(fake_data(), [(190e6, 200e6)], tmp_path)

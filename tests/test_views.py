@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from darsize import cli, design
+from darsize import cli, design, layout
 
 ROOT   = Path(__file__).resolve().parents[1]
 SOURCE = f"{design.DESIGN} and {design.SIZING}"
@@ -130,3 +130,14 @@ def test_generator_replica_keeps_its_own_width(tmp_path):
     assert aux and all(f"w={data['aux']['w_um']}" in line for line in aux)
     assert len(replica) == DATA["aux_replica"]["fingers"]
     assert all(f"w={DATA['aux_replica']['w_um']} " in line for line in replica)
+
+
+@pytest.mark.parametrize("dotted", ["decap", "decap_stack"])
+def test_layout_refuses_a_decoupling_plate_it_does_not_draw(tmp_path, dotted):
+    # the stage's writer draws the vbm plates as a capm MIM with a capm2
+    # MIM over it; either swapped for the other kind is refused
+    data = copy.deepcopy(DATA)
+    other = {"decap": "sky130_fd_pr__cap_mim_m3_2", "decap_stack": "sky130_fd_pr__cap_mim_m3_1"}
+    data["bias"][dotted]["model"] = other[dotted]
+    with pytest.raises(RuntimeError, match=f"bias.{dotted}"):
+        layout.write_layout(data, SOURCE, tmp_path)
