@@ -173,8 +173,10 @@ def breakdown(contributions, groups=DS_PREAMP_GROUPS):
 
 def _net_is(net, name):
     """True when a net of the flat netlist is the stage's net of that name,
-    at the top or under an instance path (xstage_gm, xstage.gm, xstage/gm)."""
-    net = net.lower()
+    at the top or under an instance path (xstage_gm, xstage.gm, xstage/gm).
+    On the RC extraction a net's other pieces are NET__PIECE, each read as
+    its net."""
+    net = net.lower().split("__", 1)[0]
     return net == name or net.endswith(("_" + name, "." + name, "/" + name))
 
 

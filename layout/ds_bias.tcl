@@ -247,35 +247,52 @@ proc dac_row {order left row_y dir gates drains plan} {
     return $fet
 }
 
-# Both rows of each DAC with a well tap column before them and their
-# met2 lines; the vdd lines run on to the next pair's tap column. Pairs
-# by DAC: left and right outline, first and last column.
-set pairs [dict create]
-set left  $pair_left
-foreach dac {main aux} {
-    set plan  [set ${dac}_row_plan]
-    set upper [dac_row [set ${dac}_upper] $left $y_up 1 [set ${dac}_gates] [set ${dac}_drains] $plan]
-    dac_row [set ${dac}_lower] $left $y_low -1 [set ${dac}_gates] [set ${dac}_drains] $plan
-    set columns [dict get $upper columns]
-    set right   [expr {[lindex $columns end] + 0.145}]
-    dict set pairs $dac [list $left $right [lindex $columns 0] [lindex $columns end]]
+# One DAC as a pair of rows, gates outward, with a well tap column
+# before them and their met2 lines. The vdd lines run on to vdd_end when
+# it is set (the next pair's tap column).
+proc dac_pair {pair} {
+    global y_up y_low edge line_half
+    dict with pair {}
+    dac_row $upper $left $y_up 1 $gates $drains $plan
+    dac_row $lower $left $y_low -1 $gates $drains $plan
 
     set tap_cx [expr {$left - 0.595}]
     tap n [expr {$left - 0.8}] [expr {$y_low - $edge}] [expr {$left - 0.39}] [expr {$y_up + $edge}]
     foreach {row_y dir} [list $y_up 1 $y_low -1] {
         dict for {net offset} $plan {
             set y  [line_y $row_y $dir $plan $net]
-            set x0 [expr {[lindex $columns 0] - 0.2}]
-            set x1 [expr {[lindex $columns end] + 0.2}]
+            set x0 [expr {$first - 0.2}]
+            set x1 [expr {$last + 0.2}]
             if {$net eq "vdd"} {
                 via1 $tap_cx $y
                 set x0 [expr {$tap_cx - 0.2}]
-                if {$dac eq "main"} {set x1 [expr {$right + $pair_gap - 0.595 + 0.2}]}
+                if {$vdd_end ne ""} {set x1 $vdd_end}
             }
             rect m2 $x0 [expr {$y - $line_half}] $x1 [expr {$y + $line_half}]
         }
     }
+}
+
+# DAC pairs side by side from pair_left, placed by their columns: left
+# and right outline, first and last column
+set pairs [dict create]
+set dac_pairs {}
+set left  $pair_left
+foreach dac {main aux} {
+    set units   [llength [set ${dac}_upper]]
+    set nf      [expr {$units * $unit_nf}]
+    set width   [dict get [fet_geometry $finger_w $unit_l $nf] width]
+    set columns [lindex [mos_columns $finger_w $unit_l $nf [expr {$left + $width / 2.0}]] 0]
+    set right   [expr {[lindex $columns end] + 0.145}]
+    dict set pairs $dac [list $left $right [lindex $columns 0] [lindex $columns end]]
+    lappend dac_pairs [dict create upper [set ${dac}_upper] lower [set ${dac}_lower] \
+        gates [set ${dac}_gates] drains [set ${dac}_drains] plan [set ${dac}_row_plan] \
+        left $left first [lindex $columns 0] last [lindex $columns end] \
+        vdd_end [expr {$dac eq "main" ? $right + $pair_gap - 0.595 + 0.2 : ""}]]
     set left [expr {$right + $pair_gap}]
+}
+foreach pair $dac_pairs {
+    dac_pair $pair
 }
 lassign [dict get $pairs main] main_left main_right
 lassign [dict get $pairs aux] aux_left aux_right - aux_last
@@ -300,9 +317,9 @@ set cc_tw  [dict get $cc top_w]
 set cc_y   $tap_y
 
 proc miller {island_x top_y bottom_y} {
-    global cc cc_model cc_w cc_l cc_pw cc_pe cc_tw cc_y
+    global cc_model cc_w cc_l cc_pw cc_pe cc_tw cc_y
     set cx [expr {$island_x + 0.31 + 1.25 + $cc_pw}]
-    device $cc_model [dict create w $cc_w l $cc_l] [expr {$cx + [dict get $cc shift]}] $cc_y
+    mim_unit $cc_model $cc_w $cc_l $cx $cc_y
     set island_x [snapped $island_x]
     via2 $island_x $top_y
     stack $island_x $top_y 3 4
@@ -818,6 +835,11 @@ proc hold_pair {left row_y dir plan} {
 # main strip and resistors
 # ------------------------------------------------------------------
 
+# extra-high-po resistor centred on x y, turned to lie along x
+proc xres_resistor {model l x y} {
+    device $model [dict create l $l guard 0] $x $y 90
+}
+
 # main switches, reference loop and hold pair over the main pair
 set strip_left [expr {$pair_left - 1.0}]
 lassign [switch_group $strip_left $strip_y -1 \
@@ -835,15 +857,22 @@ set res_left  [expr {$main_end + 1.3}]
 set lanes     [list $lane [expr {$lane + 1.67}] [expr {$lane + 2 * 1.67}]]
 lassign $lanes hold_lane mg_lane ag_lane
 
-set hold_vss [expr {$res_left + 2 * $hold_end}]
-device $hold_r_model [dict create l $hold_r_l guard 0] [expr {$res_left + $hold_end}] $hold_lane 90
-set mg_x     [expr {$res_left + 0.3}]
-set mg_vss   [expr {$mg_x + 2 * $rg_end}]
-device $rg_model [dict create l $rg_l guard 0] [expr {$mg_x + $rg_end}] $mg_lane 90
-set ag_x     [expr {$hold_vss - 2.3}]
-set ag_vss   [expr {$ag_x - 2 * $rg_end}]
-device $rg_model [dict create l $rg_l guard 0] [expr {$ag_x - $rg_end}] $ag_lane 90
+set hold_vss  [expr {$res_left + 2 * $hold_end}]
+set mg_x      [expr {$res_left + 0.3}]
+set mg_vss    [expr {$mg_x + 2 * $rg_end}]
+set ag_x      [expr {$hold_vss - 2.3}]
+set ag_vss    [expr {$ag_x - 2 * $rg_end}]
 set res_right [expr {$hold_vss + 1.28}]
+
+# resistors, lying along their lanes: model, l, centre
+set resistors [list \
+    [list $hold_r_model $hold_r_l [expr {$res_left + $hold_end}] $hold_lane] \
+    [list $rg_model     $rg_l     [expr {$mg_x + $rg_end}]       $mg_lane] \
+    [list $rg_model     $rg_l     [expr {$ag_x - $rg_end}]       $ag_lane]]
+foreach entry $resistors {
+    lassign $entry model l x y
+    xres_resistor $model $l $x $y
+}
 
 # mhs from the hold pair down to the hold resistor's left end
 via1 $res_left $hold_lane
@@ -1005,9 +1034,30 @@ set column_tap  [expr {$column_left + 0.205}]
 set main_w      [dict get [fet_geometry $mrep_w $mrep_l $mrep_count] width]
 set main_x      [expr {$column_left + 0.81 + $main_w / 2.0}]
 set main_y      [expr {$vbm_track - [dict get [mos_geometry $mrep_w $mrep_l $mrep_count] gate]}]
-set main_rep    [replica $mrep_model $mrep_w $mrep_l $mrep_count $main_x $main_y]
-set main_sy     [dict get $main_rep sy]
-set main_dy     [dict get $main_rep dy]
+set dm_x        [expr {[lindex [lindex [mos_columns $mrep_w $mrep_l $mrep_count $main_x] 0] end] + 0.55}]
+
+# aux replica under the tap row, past the main one's dm riser
+set aux_gap   0.5
+set aux_w     [dict get [fet_geometry $arep_w $arep_l $arep_count] width]
+set aux_first [expr {$dm_x + 1.5}]
+set aux_x     [expr {$aux_first - 0.145 + $aux_w / 2.0}]
+set aux_y     [expr {$strip_yt - 0.205 - $aux_gap - [dict get [mos_geometry $arep_w $arep_l $arep_count] gate] - 0.115}]
+
+# replicas: name, model, w, l, fingers, centre
+set replicas [list \
+    [list main $mrep_model $mrep_w $mrep_l $mrep_count $main_x $main_y] \
+    [list aux  $arep_model $arep_w $arep_l $arep_count $aux_x  $aux_y]]
+set drawn [dict create]
+foreach entry $replicas {
+    lassign $entry name model w l nf x y
+    dict set drawn $name [replica $model $w $l $nf $x $y]
+}
+set main_rep [dict get $drawn main]
+set main_sy  [dict get $main_rep sy]
+set main_dy  [dict get $main_rep dy]
+set aux_rep  [dict get $drawn aux]
+set aux_sy   [dict get $aux_rep sy]
+set aux_dy   [dict get $aux_rep dy]
 
 # The column tap stops short of the tap row and joins it on met1: where
 # the two overlapped, their contact arrays broke the mcon spacing.
@@ -1020,7 +1070,6 @@ via1 $column_tap $main_sy
 rect m2 [expr {$column_tap - 0.13}] [expr {$main_sy - 0.13}] [lindex [dict get $main_rep sources] 0] [expr {$main_sy + 0.13}]
 
 # drains up to the dm track
-set dm_x [expr {[lindex [dict get $main_rep columns] end] + 0.55}]
 rect m2 [lindex [dict get $main_rep drains] end] [expr {$main_dy - 0.13}] [expr {$dm_x + 0.13}] [expr {$main_dy + 0.13}]
 rect m2 [expr {$dm_x - 0.14}] [expr {$main_dy - 0.13}] [expr {$dm_x + 0.14}] $dm_track
 track_via $dm_x $dm_track
@@ -1036,17 +1085,7 @@ foreach {net y x} [list dm $dm_track $dm_x vbm $vbm_track $vbm_x] {
     rect m4 [expr {[dict get $riser_x $net] - 0.16}] [expr {$y - $far_half}] [expr {$x + 0.16}] [expr {$y + $far_half}]
 }
 
-# aux replica under the tap row, a diode onto the vba line
-set aux_gap   0.5
-set aux_w     [dict get [fet_geometry $arep_w $arep_l $arep_count] width]
-set aux_first [expr {$dm_x + 1.5}]
-set aux_x     [expr {$aux_first - 0.145 + $aux_w / 2.0}]
-set aux_y     [expr {$strip_yt - 0.205 - $aux_gap - [dict get [mos_geometry $arep_w $arep_l $arep_count] gate] - 0.115}]
-set aux_rep   [replica $arep_model $arep_w $arep_l $arep_count $aux_x $aux_y]
-set aux_sy    [dict get $aux_rep sy]
-set aux_dy    [dict get $aux_rep dy]
-
-# gate to drains, drains to the vba line
+# aux replica as a diode: gate to drains, drains to the vba line
 lassign [nfet_gate $aux_rep -1] gx0 gy0 gx1 gy1
 set gx [expr {$gx0 + 0.2}]
 set gy [expr {($gy0 + $gy1) / 2.0}]
@@ -1085,16 +1124,20 @@ foreach {x y} [list $hold_vss $hold_lane $mg_vss $mg_lane $ag_vss $ag_lane] {
 # Miller capacitors over the pairs
 # ------------------------------------------------------------------
 
-# the main one left of the main risers, the aux one past the aux risers
-set main_cc_end [miller [expr {$main_left + 1.0}] [line_y $y_up 1 $main_row_plan mg] \
-                                                [line_y $y_up 1 $main_row_plan iref]]
-if {$main_cc_end > $mg_x - 0.3} {
-    error "ds_bias: the main Miller capacitor reaches $main_cc_end um, past the main risers"
-}
-set aux_cc_end [miller [expr {$aux_risers + 1.8}] [line_y $y_up 1 $aux_row_plan ag] \
-                                                [line_y $y_up 1 $aux_row_plan iptat]]
-if {$aux_cc_end > $aux_right} {
-    error "ds_bias: the aux Miller capacitor reaches $aux_cc_end um, past its pair at $aux_right um"
+# The main one lies left of the main risers, the aux one past the aux
+# risers. Each entry: DAC, island x, gate and reference line heights, and
+# the x that the capacitor must end before, with what lies there.
+set millers [list \
+    [list main [expr {$main_left + 1.0}] [line_y $y_up 1 $main_row_plan mg] \
+          [line_y $y_up 1 $main_row_plan iref] [expr {$mg_x - 0.3}] "the main risers"] \
+    [list aux [expr {$aux_risers + 1.8}] [line_y $y_up 1 $aux_row_plan ag] \
+          [line_y $y_up 1 $aux_row_plan iptat] $aux_right "its pair at $aux_right um"]]
+foreach entry $millers {
+    lassign $entry dac x top_y bottom_y limit beyond
+    set end [miller $x $top_y $bottom_y]
+    if {$end > $limit} {
+        error "ds_bias: the $dac Miller capacitor reaches $end um, past $beyond"
+    }
 }
 
 # ------------------------------------------------------------------
@@ -1114,6 +1157,17 @@ dict for {net span} $far_lines {
     lassign $span x0 x1 y
     rect m4 $x0 [expr {$y - $far_half}] $x1 [expr {$y + $far_half}]
 }
+
+# vss sense: the main replica's source strap, where it meets the column
+# tap, up to met5 and along the top edge to the left end, where the block
+# takes it to the stage (sense_w and sense_depth in procs.tcl)
+stack $column_tap $main_sy 2 4
+via4_pad $column_tap $main_sy
+set sense_lo [expr {$top - $sense_depth}]
+set sense_hi [expr {$sense_lo + $sense_w}]
+rect m5 [expr {$column_tap - $sense_w / 2.0}] [expr {$main_sy - 0.71}] \
+        [expr {$column_tap + $sense_w / 2.0}] $sense_hi
+rect m5 $sense_start $sense_lo [expr {$column_tap + $sense_w / 2.0}] $sense_hi
 
 # ------------------------------------------------------------------
 # ports

@@ -133,20 +133,37 @@ rect m1 [expr {$vba_x - 0.1}] $vba_y [expr {$vba_x + 0.1}] [expr {$sy0 + 0.1}]
 # vss
 # ------------------------------------------------------------------
 
-# met2 from the generator's substrate tap, whose pin runs along it, up
-# to the corner of the stage's guard ring, where the stage's vss pin sits
+# met2 as wide as the stage's vss pad from the generator's substrate tap,
+# whose pin runs along it, up onto the pad, with a row of via1 along the
+# tap; the block's vss pin lies on this strap, at the foot of the stage's
+# vss bus
 lassign [placed ds_stage vss] - sx0 sy0 sx1 sy1
 lassign [placed ds_bias vss] - x0 y0 x1 y1
-set vss_x [expr {($sx0 + $sx1) / 2.0}]
-if {$vss_x < $x0 + 0.3 || $vss_x > $x1 - 0.3} {
-    error "ds_preamp: the stage's vss pin is not over the generator's substrate tap"
+set pad_x  [expr {($sx0 + $sx1) / 2.0}]
+set sx0    [expr {$pad_x - $vss_pad_w / 2.0}]
+set sx1    [expr {$pad_x + $vss_pad_w / 2.0}]
+if {$sx0 < $x0 + 0.3 || $sx1 > $x1 - 0.3} {
+    error "ds_preamp: the stage's vss pad is not over the generator's substrate tap"
 }
-set tap_y [expr {($y0 + $y1) / 2.0}]
-set ring_y [expr {($sy0 + $sy1) / 2.0}]
-via1 $vss_x $tap_y
-via1 $vss_x $ring_y
-rect m2 [expr {$vss_x - 0.2}] $tap_y [expr {$vss_x + 0.2}] $ring_y
-set vss_pin [list m2 [expr {$vss_x - 0.2}] [expr {$tap_y + 1.0}] [expr {$vss_x + 0.2}] [expr {$tap_y + 2.0}]]
+# The via row sits 0.14 um above the tap's pin line, so that the strap's
+# lower edge keeps the 0.28 um of a wide met2 from the generator's met2
+# below the tap.
+set tap_y [expr {($y0 + $y1) / 2.0 + 0.14}]
+rect m2 $sx0 [expr {$tap_y - 0.13}] $sx1 [expr {($sy0 + $sy1) / 2.0}]
+for {set x [expr {$sx0 + 0.25}]} {$x <= $sx1 - 0.25} {set x [expr {$x + 0.6}]} {
+    via1 $x $tap_y
+}
+set vss_pin [list m2 $sx0 [expr {$tap_y + 1.0}] $sx1 [expr {$tap_y + 2.0}]]
+
+# the replica's sense line: met5 from the generator's top edge up to the
+# stage's met5 pad over its vss pin
+set sense_x  $pad_x
+set sense_lo [expr {$bias_y1 + $dy - $sense_depth}]
+if {$sense_x - $sense_w / 2.0 < $bias_x0 + $dx + $sense_start} {
+    error "ds_preamp: the stage's vss pin is left of the generator's sense line"
+}
+rect m5 [expr {$sense_x - $sense_w / 2.0}] $sense_lo \
+        [expr {$sense_x + $sense_w / 2.0}] [expr {($sy0 + $sy1) / 2.0 + $sense_rise + 0.71}]
 
 # ------------------------------------------------------------------
 # ports

@@ -87,6 +87,143 @@ proc res_box {x y w l} {
 }
 
 # ------------------------------------------------------------------
+# device procedures
+# ------------------------------------------------------------------
+
+# One row of generated mosfets side by side with its gate bars, joined
+# right of the row, and its straps. A strap is a met2 bar over via1
+# columns on every other diffusion column (parity 0 takes the drains),
+# with a via1 row at each x in ties where it crosses a met1 wire below.
+proc mos_row {row} {
+    dict with row {}
+    set geometry [mos_geometry $w $l $nf]
+    set width    [dict get $geometry width]
+    set pitch    [dict get $geometry pitch]
+
+    # devices
+    foreach x $centres {
+        device $model [dict create w $w l $l nf $nf guard 0] $x $y
+    }
+
+    # gate bars
+    rect m1 $left [expr {$y + $gate - 0.115}] [expr {$right + 0.75}] [expr {$y + $gate + 0.385}]
+    rect m1 $left [expr {$y - $gate - 0.385}] [expr {$right + 0.75}] [expr {$y - $gate + 0.115}]
+    rect m1 [expr {$right + 0.35}] [expr {$y - $gate - 0.385}] [expr {$right + 0.75}] [expr {$y + $gate + 0.385}]
+
+    # straps
+    foreach strap $straps {
+        lassign $strap - - parity x0 y0 x1 y1 ties
+        foreach x $centres {
+            set first [expr {$x - $width / 2.0 + 0.145}]
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                set sx [expr {$first + $k * $pitch}]
+                setbox [expr {$sx - 0.13}] [expr {$y0 + 0.1}] [expr {$sx + 0.13}] [expr {$y1 - 0.1}]
+                sky130::via1_draw
+            }
+        }
+        rect m2 $x0 $y0 $x1 $y1
+        foreach x $ties {
+            setbox [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+            sky130::via1_draw
+        }
+    }
+}
+
+# centres of a row's devices
+proc row_centres {w l nf count left gap} {
+    set width [dict get [mos_geometry $w $l $nf] width]
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [expr {$left + $i * ($width + $gap) + $width / 2.0}]
+    }
+    return $centres
+}
+
+# A p+ tap ring on vss, its centre line through the given sides, drawn
+# by the kit's procedure. Full-length vias would crowd the corners, so
+# the four met1 sides are drawn here.
+proc guard_ring {left bottom right top} {
+    place [expr {($left + $right) / 2.0}] [expr {($top + $bottom) / 2.0}]
+    sky130::guard_ring [expr {$right - $left}] [expr {$top - $bottom}] \
+        [dict merge $sky130::ruleset [dict create \
+            plus_diff_type psd plus_contact_type psc sub_type psub \
+            viagb 90 viagt 90 viagl 90 viagr 90]]
+
+    rect m1 [expr {$left - 0.115}]  [expr {$bottom - 0.115}] [expr {$right + 0.115}] [expr {$bottom + 0.115}]
+    rect m1 [expr {$left - 0.115}]  [expr {$top - 0.115}]    [expr {$right + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {$left - 0.115}]  [expr {$bottom - 0.115}] [expr {$left + 0.115}]  [expr {$top + 0.115}]
+    rect m1 [expr {$right - 0.115}] [expr {$bottom - 0.115}] [expr {$right + 0.115}] [expr {$top + 0.115}]
+}
+
+# High-po resistor of one or more units side by side, centred on x y.
+proc hpo_resistor {model l units x y} {
+    set params [dict create l $l]
+    if {$units > 1} {
+        dict set params nx $units
+    }
+    dict set params guard 0
+    device $model $params $x $y
+}
+
+# High-po resistor outline over all its units; the generator puts the
+# units 0.48 um apart.
+proc hpo_box {w l units x y} {
+    set row   [expr {$units * ($w + 0.48) - 0.48}]
+    set first [res_box [expr {$x - $row / 2.0 + $w / 2.0}] $y $w $l]
+    set last  [res_box [expr {$x + $row / 2.0 - $w / 2.0}] $y $w $l]
+    return [lreplace $first 2 2 [lindex $last 2]]
+}
+
+# Stacked vbm decoupling: a capm MIM with a capm2 MIM over it, whose
+# bottom plate is the first MIM's top plate (met4, vbm) and whose top
+# plate (met5) is vss. A capm2 may not cross the first MIM's contacts,
+# so the first MIM is drawn here with its contacts in one strip along
+# its top edge, and the capm2 lies below that strip, reaching down past
+# the first MIM over a met4 widening of vbm. A met5 strap takes its top
+# plate over to a stack down to the first MIM's bottom plate.
+proc stacked_mim {part} {
+    dict with part {}
+    set geometry [mim_geometry $w $l]
+    set top_w    [dict get $geometry top_w]
+    set top_h    [dict get $geometry top_h]
+    set plate_h  [dict get $geometry plate_h]
+    set x0       [expr {$x - $w / 2.0}]
+    set x1       [expr {$x + $w / 2.0}]
+    set y0       [expr {$y - $l / 2.0}]
+    set y1       [expr {$y + $l / 2.0}]
+    lassign $stack sx0 sy0 sx1 sy1
+    lassign $via vx vy
+
+    # first MIM
+    rect m3     [expr {$x - [dict get $geometry plate_w]}] [expr {$y - $plate_h}] \
+                [expr {$x + [dict get $geometry plate_e]}] [expr {$y + $plate_h}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect m4     [expr {$x - $top_w}] [expr {$y - $top_h}] [expr {$x + $top_w}] [expr {$y + $top_h}]
+    rect mimcc  [expr {$x0 + 0.3}] [expr {$y1 - 1.5}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+
+    # capm2 over the met4 widening
+    rect m4             [expr {$x - $top_w}] [expr {$sy0 - 0.2}] [expr {$x + $top_w}] $y
+    rect mimcap2        $sx0 $sy0 $sx1 $sy1
+    rect mimcap2contact [expr {$sx0 + 0.3}] [expr {$sy0 + 0.3}] [expr {$sx1 - 0.3}] [expr {$sy1 - 0.3}]
+
+    # met5 down to the bottom plate
+    stack $vx $vy 3 4
+    via4_pad $vx $vy
+    rect m5   $sx0 $sy0 [expr {$vx + 0.71}] [expr {$vy + 0.71}]
+}
+
+# A wire that claims its outline (see part outlines).
+proc wire {name layer net room x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+}
+
+# An array of via1 or via2 cuts over the box, with the kit's enclosures.
+proc cuts {level x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    sky130::via${level}_draw
+}
+
+# ------------------------------------------------------------------
 # capacitor array plan
 # ------------------------------------------------------------------
 
@@ -254,15 +391,9 @@ if {$decap_bot < $ring_top + 0.5} {
     error "ds_stage: the vbm decoupling plate reaches down to the guard ring"
 }
 
-# Stacked vbm decoupling: a second MIM (capm2) over the first, whose top
-# plate (met4, vbm) is its bottom plate; its top plate (met5) is vss. A
-# capm2 may not cross the first MIM's contacts, so the first MIM is drawn
-# here with its contacts in one strip along its top edge, and the capm2
-# lies below that strip, reaching down past the first MIM over a met4
-# widening of vbm. Its right edge keeps 1.34 um from the met4 of the vss
+# Stacked capm2 plate, below the first MIM's contact strip (see
+# stacked_mim). Its right edge keeps 1.34 um from the met4 of the vss
 # stack that takes met5 down to the first MIM's bottom plate.
-set decap_x0    [expr {$decap_x - $decap_w / 2.0}]
-set decap_x1    [expr {$decap_x + $decap_w / 2.0}]
 set decap_y0    [expr {$decap_y - $decap_l / 2.0}]
 set decap_y1    [expr {$decap_y + $decap_l / 2.0}]
 set stack_x0    [expr {$decap_x - [dict get $decap top_w] + 0.3}]
@@ -280,6 +411,229 @@ if {$stack_x1 > $decap_x + [dict get $decap top_w] - 0.14} {
 if {$stack_y0 < $vbm_y + 0.16 + 0.8} {
     error "ds_stage: the stacked decoupling plate comes within 0.8 um of the vbm via3"
 }
+
+# ------------------------------------------------------------------
+# transistor rows
+# ------------------------------------------------------------------
+
+# Straps of a row, one a line: name, net, via1 column parity, met2 bar
+# x0 y0 x1 y1 and the x of its via1 rows onto met1. The sources tie onto
+# the ring's right side.
+set main_straps [list \
+    [list "the main drain strap"  out 0 $row1_l [lindex $out1 0] $row1_r                  [lindex $out1 1] {}] \
+    [list "the main source strap" vss 1 $row1_l [lindex $vss1 0] [expr {$ring_right + 0.2}] [lindex $vss1 1] $ring_right]]
+set aux_straps [list \
+    [list "the aux drain strap"  out 0 [expr {$damp_x + 1.0}] [lindex $out2 0] $row2_r                  [lindex $out2 1] {}] \
+    [list "the aux source strap" vss 1 $row2_l               [lindex $vss2 0] [expr {$ring_right + 0.2}] [lindex $vss2 1] $ring_right]]
+
+set rows [list \
+    [dict create name "the main device" model $main_model w $main_w l $main_l nf $main_nf \
+        y $y1 gate $gate1 left $row1_l right $row1_r straps $main_straps \
+        centres [row_centres $main_w $main_l $main_nf $main_rows $row1_l $row_gap]] \
+    [dict create name "the aux device" model $aux_model w $aux_w l $aux_l nf $aux_nf \
+        y $y2 gate $gate2 left $row2_l right $row2_r straps $aux_straps \
+        centres [row_centres $aux_w $aux_l $aux_nf $aux_rows $row2_l $row_gap]]]
+set x1s [dict get [lindex $rows 0] centres]
+
+# ------------------------------------------------------------------
+# guard ring, resistors and capacitors
+# ------------------------------------------------------------------
+
+# guard ring centre line: left bottom right top
+set rings [list [list $ring_left $ring_bot $ring_right $ring_top]]
+
+# resistors: name, model, w, l, units, centre
+set resistors [list \
+    [list "the termination"        $term_model   $term_w   $term_l   $term_units \
+                                   [expr {($term_l_x + $term_r) / 2.0}] $term_y] \
+    [list "the main bias resistor" $rbm_model    $rbm_w    $rbm_l    1 $rbm_x  $rbm_y] \
+    [list "the aux bias resistor"  $rba_model    $rba_w    $rba_l    1 $rba_x  $rba_y] \
+    [list "the damping resistor"   $damp_r_model $damp_r_w $damp_r_l 1 $damp_x $damp_r_y]]
+
+# MIM units: name, model, w, l, capacitor centre, bottom plate net
+set mims {}
+dict for {key net} $caps {
+    lassign [split $key ,] c r
+    lappend mims [list "coupling unit $c,$r" $cap_model $cap_w $cap_l \
+                      [expr {$c * $cap_px}] [expr {$r * $cap_py}] in]
+}
+lappend mims [list "the damping capacitor" $damp_c_model $damp_c_w $damp_c_l $damp_x $damp_y vss]
+
+# stacked vbm decoupling, with its capm2 plate and the via down from met5
+set decaps [list [dict create name "the vbm decoupling capacitor" \
+    x $decap_x y $decap_y w $decap_w l $decap_l \
+    stack [list $stack_x0 $stack_y0 $stack_x1 $stack_y1] via [list $stack_via_x $stack_via_y]]]
+
+# ------------------------------------------------------------------
+# routes
+# ------------------------------------------------------------------
+
+# Wiring, drawn in this order: rect and stack draw as in procs.tcl, and
+# wire draws a rect that also claims its outline.
+set routes {}
+
+# bottom plates joined into one input sheet
+dict for {key net} $caps {
+    lassign [split $key ,] c r
+    set cx [expr {$c * $cap_px}]
+    set cy [expr {$r * $cap_py}]
+    if {[dict exists $caps [expr {$c + 1}],$r]} {
+        lappend routes [list rect m3 [expr {$cx + $cap_plate_e - 0.1}] [expr {$cy - $cap_plate_h}] \
+                                     [expr {$cx + $cap_px - $cap_plate_w + 0.1}] [expr {$cy + $cap_plate_h}]]
+    }
+    if {[dict exists $caps $c,[expr {$r + 1}]]} {
+        lappend routes [list rect m3 [expr {$cx - $cap_plate_w}] [expr {$cy + $cap_plate_h - 0.1}] \
+                                     [expr {$cx + $cap_plate_e}] [expr {$cy + $cap_py - $cap_plate_h + 0.1}]]
+    }
+}
+
+# Top plates join on met4 within a column. Along a row each unit's
+# bottom-plate contact runs up its right side on met4, so rows join on
+# met5.
+dict for {key net} $caps {
+    lassign [split $key ,] c r
+    if {$r == 0 && $net eq "gm"} {
+        set cx [expr {$c * $cap_px}]
+        lappend routes [list rect m4 [expr {$cx - 2.0}] [expr {$cap_top_h - 0.5}] \
+                                     [expr {$cx + 2.0}] [expr {$cap_py - $cap_top_h + 0.5}]]
+    }
+}
+foreach {row net} {1 gm 0 ga} {
+    set members {}
+    dict for {key owner} $caps {
+        lassign [split $key ,] c r
+        if {$r == $row && $owner eq $net} {lappend members $c}
+    }
+    if {[llength $members] < 2} {continue}
+    set members [lsort -integer $members]
+    set cy [expr {$row * $cap_py}]
+    set x0 [expr {[lindex $members 0] * $cap_px - 0.9}]
+    set x1 [expr {[lindex $members end] * $cap_px + 0.9}]
+    lappend routes [list rect m5 $x0 [expr {$cy - 0.9}] $x1 [expr {$cy + 0.9}]]
+    foreach c $members {
+        set cx [expr {$c * $cap_px}]
+        lappend routes [list rect via4 [expr {$cx - 0.59}] [expr {$cy - 0.59}] [expr {$cx + 0.59}] [expr {$cy + 0.59}]]
+    }
+}
+
+# out: aux drains up to the main drains, left of the aux device
+lappend routes [list wire "the out riser" m2 out 0.14 \
+    [expr {$out_x - 0.5}] [lindex $out2 0] [expr {$out_x + 0.5}] [lindex $out1 1]]
+
+# main bias resistor: gate end on the lower gate bar, vbm end out over
+# the ring
+lappend routes \
+    [list rect m1 [expr {$rbm_x - 0.2}] [expr {$y1 - $gate1 - 0.385}] $row1_l [expr {$y1 - $gate1 + 0.115}]] \
+    [list stack $rbm_x $vbm_y 1 2] \
+    [list wire "the vbm line" m2 vbm 0.14 \
+        $block_left [expr {$vbm_y - 0.25}] [expr {$rbm_x + 0.25}] [expr {$vbm_y + 0.25}]]
+
+# termination: top ends onto the ring, bottom ends to the input sheet
+for {set i 0} {$i < $term_units} {incr i} {
+    set tx [expr {$term_l_x + $i * $term_pitch + $term_w / 2.0}]
+    lappend routes [list rect m1 [expr {$tx - 0.5}] [expr {$term_y + $term_end}] [expr {$tx + 0.5}] [expr {$ring_bot + 0.1}]]
+}
+lappend routes \
+    [list rect m1 [expr {$term_l_x + 0.2}] $in_lo [expr {$term_r - 0.2}] $in_hi] \
+    [list rect via1 [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi] \
+    [list wire "the input pad" m2 in 0.14 \
+        [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.1}] [expr {$term_r - 0.4}] [expr {$via_hi + 0.1}]] \
+    [list rect via2 [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi] \
+    [list wire "the input sheet" m3 in 0.3 [expr {$term_l_x + 0.4}] $sheet_lo [expr {$plate_left + 1.0}] $sheet_hi]
+
+# Where the ring is deep enough to put the sheet below the array, a riser
+# turns it up into the aux unit's bottom plate. Otherwise the riser lies
+# within the sheet.
+lappend routes [list wire "the input riser" m3 in 0.3 $plate_left $sheet_lo [expr {$plate_left + 1.0}] $riser_hi]
+
+# damp: upper resistor end down to the damping capacitor's top plate
+set damp_stack [expr {$damp_r_y + $damp_r_end - 0.5}]
+lappend routes \
+    [list stack $damp_x $damp_stack 1 4] \
+    [list rect m4 [expr {$damp_x - 0.5}] [expr {$damp_y + $damp_c_l / 2.0 - 0.7}] \
+                  [expr {$damp_x + 0.5}] [expr {$damp_stack + 0.31}]]
+
+# out: lower damping resistor end onto the aux drain strap
+lappend routes \
+    [list stack $damp_out_x $damp_out_y 1 2] \
+    [list wire "the damping resistor's out riser" m2 out 0.14 \
+        [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
+        [expr {$damp_out_x + 0.5}] [expr {max($damp_out_y, [lindex $out2 1])}]]
+
+# vss: damping capacitor's bottom plate to the ring's left side
+lappend routes \
+    [list stack $ring_left $damp_vss_y 1 3] \
+    [list wire "the damping vss strap" m3 vss 0.3 \
+        [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]]
+
+# vbm: decoupling top plate down on met4 to a stack on the bias
+# resistor's vbm end. A narrower plate ends short of the resistor, so the
+# strip then steps left along the vbm line.
+set decap_vbm_x [expr {min($rbm_x, $decap_top_e - 0.5)}]
+lappend routes \
+    [list stack $rbm_x $vbm_y 2 4] \
+    [list rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] [expr {$rbm_x + 0.31}] [expr {$vbm_y + 0.31}]] \
+    [list rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] \
+                  [expr {$decap_vbm_x + 0.5}] [expr {$decap_y - $decap_l / 2.0 + 0.7}]]
+
+# vss: decoupling bottom plate down on met3 to a stack on the ring's top
+lappend routes \
+    [list stack $decap_vss_x $ring_top 1 3] \
+    [list wire "the decoupling vss strip" m3 vss 0.3 \
+        [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]]
+
+# vss return: a met3 bus from the main source strap straight down past
+# the ring to a met2 pad near the cell's lower edge, where the block's vss
+# strap lands and the stage's vss pin lies. The aux source strap runs left
+# on met2 onto the bus, a met1 strap ties the ring's lower side to the
+# pad, and the bus rises to met5 above the pad for the replica's sense
+# line (procs.tcl). Without the bus the source current ran round the
+# ring's 0.23 um met1 to its corner: on the RC extraction about 18 ohm in
+# common with the sources, which took 5 dB of gain and most of the
+# cancellation.
+set bus_r  [expr {$term_l_x - 1.2}]
+set bus_l  [expr {$bus_r - $vss_pad_w}]
+if {$bus_l < $row1_l + 1.0} {
+    error "ds_stage: the vss bus comes within 1 um of the main device's left end"
+}
+set pad_lo  [expr {$vba_y - 0.5}]
+set pad_hi  [expr {$pad_lo + 1.5}]
+set pad_x   [expr {($bus_l + $bus_r) / 2.0}]
+set pad_y   [expr {$pad_lo + 0.3}]
+set sense_y [expr {$pad_y + $sense_rise}]
+lappend routes \
+    [list wire "the vss bus" m3 vss 0.3 $bus_l $pad_lo $bus_r [expr {[lindex $vss1 1] - 0.1}]] \
+    [list cuts 2 [expr {$bus_l + 0.1}] [expr {[lindex $vss1 0] + 0.1}] \
+                 [expr {$bus_r - 0.1}] [expr {[lindex $vss1 1] - 0.1}]] \
+    [list wire "the aux source strap's way to the bus" m2 vss 0.14 \
+        $bus_l [lindex $vss2 0] $row2_l [lindex $vss2 1]] \
+    [list cuts 2 [expr {$bus_l + 0.1}] [expr {[lindex $vss2 0] + 0.1}] \
+                 [expr {$bus_r - 0.1}] [expr {[lindex $vss2 1] - 0.1}]] \
+    [list rect m1 $bus_l $pad_lo $bus_r [expr {$ring_bot + 0.115}]] \
+    [list wire "the vss pad" m2 vss 0.14 $bus_l $pad_lo $bus_r $pad_hi] \
+    [list cuts 1 [expr {$bus_l + 0.1}] [expr {$pad_lo + 0.6}] [expr {$bus_r - 0.1}] [expr {$pad_hi - 0.1}]] \
+    [list cuts 2 [expr {$bus_l + 0.1}] [expr {$pad_lo + 0.6}] [expr {$bus_r - 0.1}] [expr {$pad_hi - 0.1}]] \
+    [list stack $pad_x $sense_y 3 4] \
+    [list via4_pad $pad_x $sense_y [expr {$sense_w / 2.0}]]
+
+# gm: one stack per main device on the upper gate bar, met4 to the unit
+# above
+set gm_y [expr {$y1 + $gate1 + 0.135}]
+foreach x $x1s {
+    set sx [expr {min(max($x, -$cap_top_w + 0.5), $cap_top_w - 0.5)}]
+    lappend routes \
+        [list stack $x $gm_y 1 4] \
+        [list rect m4 [expr {$sx - 0.4}] [expr {$gm_y - 0.31}] [expr {$sx + 0.4}] [expr {$cap_py - $cap_top_h + 0.5}]]
+}
+lappend routes [list rect m4 [expr {[lindex $x1s 0] - 0.31}] [expr {$gm_y - 0.31}] \
+                             [expr {[lindex $x1s end] + 0.31}] [expr {$gm_y + 0.31}]]
+
+# ga: aux gate and bias resistor, met4 stubs into the aux unit
+lappend routes \
+    [list stack $ga_x $ga_y 1 4] \
+    [list rect m4 $ga_x [expr {$ga_y - 0.31}] [expr {$aux_left + 0.5}] [expr {$ga_y + 0.31}]] \
+    [list stack $rba_x $rba_stack 1 4] \
+    [list rect m4 $rba_x [expr {$rba_stack - 0.31}] [expr {$aux_left + 0.5}] [expr {$rba_stack + 0.31}]]
 
 # ------------------------------------------------------------------
 # part outlines
@@ -310,73 +664,74 @@ proc claim {name layer net room x0 y0 x1 y1} {
     lappend claims [list $name $layer $net $room $x0 $y0 $x1 $y1]
 }
 
-# transistor rows to the outer edges of their gate bars and the join
-# right of them; the generated cells reach 0.125 um past the rows' width
-foreach {name row_y row_gate row_l row_r} [list "the main device" $y1 $gate1 $row1_l $row1_r \
-                                                 "the aux device"  $y2 $gate2 $row2_l $row2_r] {
-    claim $name {device outlines} {} 0 \
-        [expr {$row_l - 0.125}] [expr {$row_y - $row_gate - 0.385}] \
-        [expr {$row_r + 0.75}]  [expr {$row_y + $row_gate + 0.385}]
+# Transistor rows reach to the outer edges of their gate bars and to the
+# join right of them. The generated cells reach 0.125 um past the rows'
+# width.
+proc row_box {row} {
+    dict with row {}
+    return [list [expr {$left - 0.125}] [expr {$y - $gate - 0.385}] \
+                 [expr {$right + 0.75}] [expr {$y + $gate + 0.385}]]
+}
+foreach row $rows {
+    claim [dict get $row name] {device outlines} {} 0 {*}[row_box $row]
 }
 
 # guard ring sides to the edge of their implant
 set band 0.21
-foreach {side lo_x lo_y hi_x hi_y} [list bottom       $ring_left  $ring_bot $ring_right $ring_bot \
-                                         top          $ring_left  $ring_top $ring_right $ring_top \
-                                         "left side"  $ring_left  $ring_bot $ring_left  $ring_top \
-                                         "right side" $ring_right $ring_bot $ring_right $ring_top] {
-    claim "the guard ring's $side" {device outlines} vss 0 \
-        [expr {$lo_x - $band}] [expr {$lo_y - $band}] [expr {$hi_x + $band}] [expr {$hi_y + $band}]
+foreach ring $rings {
+    lassign $ring left bottom right top
+    foreach {side lo_x lo_y hi_x hi_y} [list bottom       $left  $bottom $right $bottom \
+                                             top          $left  $top    $right $top \
+                                             "left side"  $left  $bottom $left  $top \
+                                             "right side" $right $bottom $right $top] {
+        claim "the guard ring's $side" {device outlines} vss 0 \
+            [expr {$lo_x - $band}] [expr {$lo_y - $band}] [expr {$hi_x + $band}] [expr {$hi_y + $band}]
+    }
 }
 
 # resistors
-set term_box [lreplace [res_box [expr {$term_l_x + $term_w / 2.0}] $term_y $term_w $term_l] 2 2 \
-                  [lindex [res_box [expr {$term_r - $term_w / 2.0}] $term_y $term_w $term_l] 2]]
-claim "the termination"        {device outlines} {} 0 {*}$term_box
-claim "the main bias resistor" {device outlines} {} 0 {*}[res_box $rbm_x $rbm_y $rbm_w $rbm_l]
-claim "the aux bias resistor"  {device outlines} {} 0 {*}[res_box $rba_x $rba_y $rba_w $rba_l]
-claim "the damping resistor"   {device outlines} {} 0 {*}[res_box $damp_x $damp_r_y $damp_r_w $damp_r_l]
+foreach resistor $resistors {
+    lassign $resistor name model w l units x y
+    claim $name {device outlines} {} 0 {*}[hpo_box $w $l $units $x $y]
+}
 
 # capacitors, as devices and as met3 plates
-set damp_box  [mim_box [mim_geometry $damp_c_w $damp_c_l] $damp_x $damp_y]
-set decap_box [mim_box $decap $decap_x $decap_y]
-dict for {key net} $caps {
-    lassign [split $key ,] c r
-    set plate [mim_box $cap [expr {$c * $cap_px}] [expr {$r * $cap_py}]]
-    claim "coupling unit $c,$r"                {device outlines} {} 0 {*}$plate
-    claim "coupling unit $c,$r's bottom plate" met3 in 1.2 {*}$plate
+foreach mim $mims {
+    lassign $mim name model w l x y net
+    set plate [mim_box [mim_geometry $w $l] $x $y]
+    claim $name                  {device outlines} {} 0 {*}$plate
+    claim "$name's bottom plate" met3 $net 1.2 {*}$plate
 }
-claim "the damping capacitor"                       {device outlines} {} 0 {*}$damp_box
-claim "the damping capacitor's bottom plate"        met3 vss 1.2 {*}$damp_box
-claim "the vbm decoupling capacitor"                {device outlines} {} 0 {*}$decap_box
-claim "the vbm decoupling capacitor's bottom plate" met3 vss 1.2 {*}$decap_box
-claim "the stacked decoupling plate's met4"       met4 vbm 1.34 \
-    [expr {$decap_x - [dict get $decap top_w]}] [expr {$stack_y0 - 0.2}] \
-    [expr {$decap_x + [dict get $decap top_w]}] $stack_y1
+foreach part $decaps {
+    set name     [dict get $part name]
+    set x        [dict get $part x]
+    set geometry [mim_geometry [dict get $part w] [dict get $part l]]
+    set plate    [mim_box $geometry $x [dict get $part y]]
+    lassign [dict get $part stack] - stack_lo - stack_hi
+    claim $name                  {device outlines} {} 0 {*}$plate
+    claim "$name's bottom plate" met3 vss 1.2 {*}$plate
+    claim "the stacked decoupling plate's met4" met4 vbm 1.34 \
+        [expr {$x - [dict get $geometry top_w]}] [expr {$stack_lo - 0.2}] \
+        [expr {$x + [dict get $geometry top_w]}] $stack_hi
+}
 
-# met2 straps and lines
-claim "the main drain strap"  met2 out 0.14 $row1_l [lindex $out1 0] $row1_r [lindex $out1 1]
-claim "the main source strap" met2 vss 0.14 $row1_l [lindex $vss1 0] [expr {$ring_right + 0.2}] [lindex $vss1 1]
-claim "the aux drain strap"   met2 out 0.14 [expr {$damp_x + 1.0}] [lindex $out2 0] $row2_r [lindex $out2 1]
-claim "the aux source strap"  met2 vss 0.14 $row2_l [lindex $vss2 0] [expr {$ring_right + 0.2}] [lindex $vss2 1]
-claim "the out riser"         met2 out 0.14 [expr {$out_x - 0.5}] [lindex $out2 0] [expr {$out_x + 0.5}] [lindex $out1 1]
-claim "the damping resistor's out riser" met2 out 0.14 \
-    [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
-    [expr {$damp_out_x + 0.5}] [expr {max($damp_out_y, [lindex $out2 1])}]
-claim "the vbm line"  met2 vbm 0.14 $block_left [expr {$vbm_y - 0.25}] [expr {$rbm_x + 0.25}] [expr {$vbm_y + 0.25}]
-claim "the input pad" met2 in 0.14 [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.1}] \
-                                   [expr {$term_r - 0.4}] [expr {$via_hi + 0.1}]
+# straps and wires
+foreach row $rows {
+    foreach strap [dict get $row straps] {
+        lassign $strap name net - x0 y0 x1 y1
+        claim $name met2 $net 0.14 $x0 $y0 $x1 $y1
+    }
+}
+foreach route $routes {
+    if {[lindex $route 0] eq "wire"} {
+        claim {*}[lrange $route 1 end]
+    }
+}
 
-# met3 sheets and straps, and the room of the block's vba via stack
-claim "the input sheet" met3 in 0.3 [expr {$term_l_x + 0.4}] $sheet_lo [expr {$plate_left + 1.0}] $sheet_hi
-claim "the input riser" met3 in 0.3 $plate_left $sheet_lo [expr {$plate_left + 1.0}] $riser_hi
+# The block's vba riser ends in a via stack under the aux bias resistor.
 claim "the block's vba via stack" met3 vba 0.3 \
     [expr {$rba_x - 0.31}] [expr {$vba_y - $vba_drop - 0.31}] \
     [expr {$rba_x + 0.31}] [expr {$vba_y - $vba_drop + 0.31}]
-claim "the damping vss strap" met3 vss 0.3 \
-    [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]
-claim "the decoupling vss strip" met3 vss 0.3 \
-    [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
 
 # ------------------------------------------------------------------
 # cell
@@ -388,225 +743,29 @@ load ds_stage
 select top cell
 erase *
 
-# ------------------------------------------------------------------
-# capacitor array
-# ------------------------------------------------------------------
-
-dict for {key net} $caps {
-    lassign [split $key ,] c r
-    set cx [expr {$c * $cap_px}]
-    set cy [expr {$r * $cap_py}]
-    device $cap_model [dict create w $cap_w l $cap_l] [expr {$cx + $cap_shift}] $cy
+# devices
+foreach mim $mims {
+    lassign $mim - model w l x y
+    mim_unit $model $w $l $x $y
+}
+foreach ring $rings {
+    guard_ring {*}$ring
+}
+foreach row $rows {
+    mos_row $row
+}
+foreach resistor $resistors {
+    lassign $resistor - model - l units x y
+    hpo_resistor $model $l $units $x $y
+}
+foreach part $decaps {
+    stacked_mim $part
 }
 
-# bottom plates joined into one input sheet
-dict for {key net} $caps {
-    lassign [split $key ,] c r
-    set cx [expr {$c * $cap_px}]
-    set cy [expr {$r * $cap_py}]
-    if {[dict exists $caps [expr {$c + 1}],$r]} {
-        rect m3 [expr {$cx + $cap_plate_e - 0.1}] [expr {$cy - $cap_plate_h}] \
-                [expr {$cx + $cap_px - $cap_plate_w + 0.1}] [expr {$cy + $cap_plate_h}]
-    }
-    if {[dict exists $caps $c,[expr {$r + 1}]]} {
-        rect m3 [expr {$cx - $cap_plate_w}] [expr {$cy + $cap_plate_h - 0.1}] \
-                [expr {$cx + $cap_plate_e}] [expr {$cy + $cap_py - $cap_plate_h + 0.1}]
-    }
+# wiring
+foreach route $routes {
+    {*}$route
 }
-
-# top plates: met4 bridges within a column; along a row each unit's
-# bottom-plate contact runs up its right side on met4, so rows use met5
-dict for {key net} $caps {
-    lassign [split $key ,] c r
-    if {$r == 0 && $net eq "gm"} {
-        set cx [expr {$c * $cap_px}]
-        rect m4 [expr {$cx - 2.0}] [expr {$cap_top_h - 0.5}] \
-                [expr {$cx + 2.0}] [expr {$cap_py - $cap_top_h + 0.5}]
-    }
-}
-
-foreach {row net} {1 gm 0 ga} {
-    set members {}
-    dict for {key owner} $caps {
-        lassign [split $key ,] c r
-        if {$r == $row && $owner eq $net} {lappend members $c}
-    }
-    if {[llength $members] < 2} {continue}
-    set members [lsort -integer $members]
-    set cy [expr {$row * $cap_py}]
-    set x0 [expr {[lindex $members 0] * $cap_px - 0.9}]
-    set x1 [expr {[lindex $members end] * $cap_px + 0.9}]
-    rect m5 $x0 [expr {$cy - 0.9}] $x1 [expr {$cy + 0.9}]
-    foreach c $members {
-        set cx [expr {$c * $cap_px}]
-        rect via4 [expr {$cx - 0.59}] [expr {$cy - 0.59}] [expr {$cx + 0.59}] [expr {$cy + 0.59}]
-    }
-}
-
-# ------------------------------------------------------------------
-# guard ring
-# ------------------------------------------------------------------
-
-place [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bot) / 2.0}]
-sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bot}] \
-    [dict merge $sky130::ruleset [dict create \
-        plus_diff_type psd plus_contact_type psc sub_type psub \
-        viagb 90 viagt 90 viagl 90 viagr 90]]
-
-# Full-length vias would crowd the corners, so the met1 ring is drawn here.
-rect m1 [expr {$ring_left - 0.115}] [expr {$ring_bot - 0.115}] [expr {$ring_right + 0.115}] [expr {$ring_bot + 0.115}]
-rect m1 [expr {$ring_left - 0.115}] [expr {$ring_top - 0.115}] [expr {$ring_right + 0.115}] [expr {$ring_top + 0.115}]
-rect m1 [expr {$ring_left - 0.115}] [expr {$ring_bot - 0.115}] [expr {$ring_left + 0.115}] [expr {$ring_top + 0.115}]
-rect m1 [expr {$ring_right - 0.115}] [expr {$ring_bot - 0.115}] [expr {$ring_right + 0.115}] [expr {$ring_top + 0.115}]
-
-# ------------------------------------------------------------------
-# transistors
-# ------------------------------------------------------------------
-
-set x1s [transistor_row $main_model $main_w $main_l $main_nf $main_rows $row1_l $y1 $row_gap]
-set x2s [transistor_row $aux_model $aux_w $aux_l $aux_nf $aux_rows $row2_l $y2 $row_gap]
-
-# gate bars, joined at the right end
-foreach {y gate left right} [list $y1 $gate1 $row1_l $row1_r $y2 $gate2 $row2_l $row2_r] {
-    rect m1 $left [expr {$y + $gate - 0.115}] [expr {$right + 0.75}] [expr {$y + $gate + 0.385}]
-    rect m1 $left [expr {$y - $gate - 0.385}] [expr {$right + 0.75}] [expr {$y - $gate + 0.115}]
-    rect m1 [expr {$right + 0.35}] [expr {$y - $gate - 0.385}] [expr {$right + 0.75}] [expr {$y + $gate + 0.385}]
-}
-
-# drain and source straps on met2
-strap_columns $x1s $width1 $pitch1 $main_nf [expr {[lindex $out1 0] + 0.1}] [expr {[lindex $out1 1] - 0.1}] 0
-strap_columns $x1s $width1 $pitch1 $main_nf [expr {[lindex $vss1 0] + 0.1}] [expr {[lindex $vss1 1] - 0.1}] 1
-strap_columns $x2s $width2 $pitch2 $aux_nf [expr {[lindex $out2 0] + 0.1}] [expr {[lindex $out2 1] - 0.1}] 0
-strap_columns $x2s $width2 $pitch2 $aux_nf [expr {[lindex $vss2 0] + 0.1}] [expr {[lindex $vss2 1] - 0.1}] 1
-
-rect m2 $row1_l [lindex $out1 0] $row1_r [lindex $out1 1]
-rect m2 $row1_l [lindex $vss1 0] [expr {$ring_right + 0.2}] [lindex $vss1 1]
-rect m2 [expr {$damp_x + 1.0}] [lindex $out2 0] $row2_r [lindex $out2 1]
-rect m2 $row2_l [lindex $vss2 0] [expr {$ring_right + 0.2}] [lindex $vss2 1]
-
-# out: aux drains up to the main drains, left of the aux device
-rect m2 [expr {$out_x - 0.5}] [lindex $out2 0] [expr {$out_x + 0.5}] [lindex $out1 1]
-
-# vss: sources onto the ring's right side
-foreach strap [list $vss1 $vss2] {
-    setbox [expr {$ring_right - 0.13}] [expr {[lindex $strap 0] + 0.1}] \
-           [expr {$ring_right + 0.13}] [expr {[lindex $strap 1] - 0.1}]
-    sky130::via1_draw
-}
-
-# ------------------------------------------------------------------
-# resistors
-# ------------------------------------------------------------------
-
-device $rbm_model [dict create l $rbm_l guard 0] $rbm_x $rbm_y
-device $rba_model [dict create l $rba_l guard 0] $rba_x $rba_y
-device $term_model [dict create l $term_l nx $term_units guard 0] [expr {($term_l_x + $term_r) / 2.0}] $term_y
-
-# main bias: gate end on the lower gate bar, vbm end out over the ring
-rect m1 [expr {$rbm_x - 0.2}] [expr {$y1 - $gate1 - 0.385}] $row1_l [expr {$y1 - $gate1 + 0.115}]
-stack $rbm_x $vbm_y 1 2
-rect m2 $block_left [expr {$vbm_y - 0.25}] [expr {$rbm_x + 0.25}] [expr {$vbm_y + 0.25}]
-
-# termination: top ends onto the ring, bottom ends to the input sheet
-for {set i 0} {$i < $term_units} {incr i} {
-    set tx [expr {$term_l_x + $i * $term_pitch + $term_w / 2.0}]
-    rect m1 [expr {$tx - 0.5}] [expr {$term_y + $term_end}] [expr {$tx + 0.5}] [expr {$ring_bot + 0.1}]
-}
-rect m1 [expr {$term_l_x + 0.2}] $in_lo [expr {$term_r - 0.2}] $in_hi
-setbox [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi
-paint via1
-rect m2 [expr {$term_l_x + 0.4}] [expr {$via_lo - 0.1}] [expr {$term_r - 0.4}] [expr {$via_hi + 0.1}]
-setbox [expr {$term_l_x + 0.5}] $via_lo [expr {$term_r - 0.5}] $via_hi
-paint via2
-rect m3 [expr {$term_l_x + 0.4}] $sheet_lo [expr {$plate_left + 1.0}] $sheet_hi
-
-# Where the ring is deep enough to put the sheet below the array, a riser
-# turns it up into the aux unit's bottom plate; otherwise the riser lies
-# within the sheet.
-rect m3 $plate_left $sheet_lo [expr {$plate_left + 1.0}] $riser_hi
-
-# ------------------------------------------------------------------
-# drain damping
-# ------------------------------------------------------------------
-
-device $damp_c_model [dict create w $damp_c_w l $damp_c_l] [expr {$damp_x + $cap_shift}] $damp_y
-device $damp_r_model [dict create l $damp_r_l guard 0] $damp_x $damp_r_y
-
-# damp: upper resistor end down to the top plate on met4
-set damp_stack [expr {$damp_r_y + $damp_r_end - 0.5}]
-stack $damp_x $damp_stack 1 4
-rect m4 [expr {$damp_x - 0.5}] [expr {$damp_y + $damp_c_l / 2.0 - 0.7}] \
-        [expr {$damp_x + 0.5}] [expr {$damp_stack + 0.31}]
-
-# out: lower resistor end onto the aux drain strap
-stack $damp_out_x $damp_out_y 1 2
-rect m2 [expr {$damp_out_x - 0.5}] [expr {min($damp_out_y, [lindex $out2 0])}] \
-        [expr {$damp_out_x + 0.5}] [expr {max($damp_out_y, [lindex $out2 1])}]
-
-# vss: bottom plate to the ring's left side on met3
-stack $ring_left $damp_vss_y 1 3
-rect m3 [expr {$damp_right - 0.5}] [expr {$damp_vss_y - 0.4}] [expr {$ring_left + 0.31}] [expr {$damp_vss_y + 0.4}]
-
-# ------------------------------------------------------------------
-# vbm decoupling
-# ------------------------------------------------------------------
-
-# first MIM, as the kit's generator draws it but with its top-plate
-# contacts in one strip along the top edge
-rect m3 [expr {$decap_x - [dict get $decap plate_w]}] [expr {$decap_y - [dict get $decap plate_h]}] \
-        $decap_right [expr {$decap_y + [dict get $decap plate_h]}]
-rect mimcap $decap_x0 $decap_y0 $decap_x1 $decap_y1
-rect m4 [expr {$decap_x - [dict get $decap top_w]}] [expr {$decap_y - [dict get $decap top_h]}] \
-        [expr {$decap_x + [dict get $decap top_w]}] [expr {$decap_y + [dict get $decap top_h]}]
-rect mimcc [expr {$decap_x0 + 0.3}] [expr {$decap_y1 - 1.5}] [expr {$decap_x1 - 0.3}] [expr {$decap_y1 - 0.3}]
-
-# vbm: top plate down on met4 to a stack on the bias resistor's vbm end.
-# A narrower plate ends short of the resistor, so the strip then steps
-# left along the vbm line.
-set decap_vbm_x [expr {min($rbm_x, $decap_top_e - 0.5)}]
-stack $rbm_x $vbm_y 2 4
-rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] [expr {$rbm_x + 0.31}] [expr {$vbm_y + 0.31}]
-rect m4 [expr {$decap_vbm_x - 0.5}] [expr {$vbm_y - 0.31}] \
-        [expr {$decap_vbm_x + 0.5}] [expr {$decap_y - $decap_l / 2.0 + 0.7}]
-
-# vss: bottom plate down on met3 to a stack on the ring's top side
-stack $decap_vss_x $ring_top 1 3
-rect m3 [expr {$decap_vss_x - 0.5}] [expr {$ring_top - 0.31}] \
-        [expr {$decap_vss_x + 0.5}] [expr {$decap_bot + 0.1}]
-
-# stacked MIM: met4 widening of vbm under its lower part, the capm2 plate
-# and its contacts, and met5 over to a stack down to the first MIM's
-# bottom plate (vss)
-rect m4 [expr {$decap_x - [dict get $decap top_w]}] [expr {$stack_y0 - 0.2}] \
-        [expr {$decap_x + [dict get $decap top_w]}] [expr {$decap_y}]
-rect mimcap2 $stack_x0 $stack_y0 $stack_x1 $stack_y1
-rect mimcap2contact [expr {$stack_x0 + 0.3}] [expr {$stack_y0 + 0.3}] \
-                    [expr {$stack_x1 - 0.3}] [expr {$stack_y1 - 0.3}]
-stack $stack_via_x $stack_via_y 3 4
-rect m4 [expr {$stack_via_x - 0.64}] [expr {$stack_via_y - 0.64}] \
-        [expr {$stack_via_x + 0.64}] [expr {$stack_via_y + 0.64}]
-rect via4 [expr {$stack_via_x - 0.59}] [expr {$stack_via_y - 0.59}] \
-          [expr {$stack_via_x + 0.59}] [expr {$stack_via_y + 0.59}]
-rect m5 $stack_x0 $stack_y0 [expr {$stack_via_x + 0.71}] [expr {$stack_via_y + 0.71}]
-
-# ------------------------------------------------------------------
-# gate nets up to the top plates
-# ------------------------------------------------------------------
-
-# gm: one stack per main device on the upper gate bar, met4 to the unit above
-set gm_y [expr {$y1 + $gate1 + 0.135}]
-foreach x $x1s {
-    stack $x $gm_y 1 4
-    set sx [expr {min(max($x, -$cap_top_w + 0.5), $cap_top_w - 0.5)}]
-    rect m4 [expr {$sx - 0.4}] [expr {$gm_y - 0.31}] [expr {$sx + 0.4}] [expr {$cap_py - $cap_top_h + 0.5}]
-}
-rect m4 [expr {[lindex $x1s 0] - 0.31}] [expr {$gm_y - 0.31}] [expr {[lindex $x1s end] + 0.31}] [expr {$gm_y + 0.31}]
-
-# ga: aux gate and bias resistor, met4 stubs into the aux unit
-stack $ga_x $ga_y 1 4
-rect m4 $ga_x [expr {$ga_y - 0.31}] [expr {$aux_left + 0.5}] [expr {$ga_y + 0.31}]
-stack $rba_x $rba_stack 1 4
-rect m4 $rba_x [expr {$rba_stack - 0.31}] [expr {$aux_left + 0.5}] [expr {$rba_stack + 0.31}]
 
 # ------------------------------------------------------------------
 # ports
@@ -618,9 +777,11 @@ pin out m2 [expr {$damp_x + 1.0}] [lindex $out2 0] [expr {$damp_x + 2.0}] [linde
 pin vbm m2 $block_left [expr {$vbm_y - 0.25}] [expr {$block_left + 1.0}] [expr {$vbm_y + 0.25}] 3
 pin vba m1 [expr {$rba_x - 0.1}] [expr {$vba_y}] [expr {$rba_x + 0.1}] [expr {$vba_y + 0.5}] 4
 
-# vss at the ring's lower left corner, where the block joins the
-# generator's ground below the stage
-pin vss m1 [expr {$ring_left - 0.1}] [expr {$ring_bot - 0.1}] [expr {$ring_left + 0.1}] [expr {$ring_bot + 0.3}] 5
+# vss on the pad at the foot of the vss bus, where the block joins the
+# generator's ground below the stage. The label is small and centred
+# across the pad, so that the block reads its centre as the pad's, and
+# lies below the cuts: over a via2 cut Magic would put it on met3.
+pin vss m2 [expr {$pad_x - 0.2}] [expr {$pad_y - 0.15}] [expr {$pad_x + 0.2}] [expr {$pad_y + 0.15}] 5
 
 # ------------------------------------------------------------------
 # output

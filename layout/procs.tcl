@@ -6,6 +6,34 @@
 # drawing helpers, all in um
 # ------------------------------------------------------------------
 
+# Width of the stage's vss pad and of the block's vss strap that lands on
+# it. The stage draws the pad; the block reads only its pin's centre,
+# since a label read back from GDS keeps no box.
+set vss_pad_w 7.0
+
+# The main replica's source reaches the stage's vss bus on met5, a sense
+# line that carries only a small current, so that the replica sits at the
+# stage's ground and not on the generator's tap strip, whose own current
+# lifted it 6 mV above the stage's sources on the RC extraction (8 % more
+# stage current). The generator runs the line along its top edge, from
+# sense_depth to sense_depth - sense_w under it; the stage lifts its bus to
+# met5 sense_rise above the centre of its vss pin; the block joins the two
+# at the pin's x, sense_w wide.
+# The generator's line starts sense_start from its left edge.
+set sense_w     2.0
+set sense_depth 2.4
+set sense_rise  1.5
+set sense_start 2.0
+
+# via4 with its met4 and met5 pads, centred on x y; the met5 pad reaches
+# m5_half each way, at least the kit's 0.71
+proc via4_pad {x y {m5_half 0.71}} {
+    rect m4   [expr {$x - 0.64}] [expr {$y - 0.64}] [expr {$x + 0.64}] [expr {$y + 0.64}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    set h [expr {max($m5_half, 0.71)}]
+    rect m5   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 proc snapped {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -103,32 +131,10 @@ proc mim_geometry {w l} {
                         shift   [expr {($plate_e - $plate_w) / 2.0}]]
 }
 
-# ------------------------------------------------------------------
-# transistor rows
-# ------------------------------------------------------------------
-
-# one device per row of fingers, side by side
-proc transistor_row {model w l nf count left y gap} {
-    set width [dict get [mos_geometry $w $l $nf] width]
-    set centres {}
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$left + $i * ($width + $gap) + $width / 2.0}]
-        device $model [dict create w $w l $l nf $nf guard 0] $x $y
-        lappend centres $x
-    }
-    return $centres
-}
-
-# via1 on every other diffusion column; even columns are drains
-proc strap_columns {centres width pitch nf y0 y1 parity} {
-    foreach x $centres {
-        set first [expr {$x - $width / 2.0 + 0.145}]
-        for {set k $parity} {$k <= $nf} {incr k 2} {
-            set sx [expr {$first + $k * $pitch}]
-            setbox [expr {$sx - 0.13}] $y0 [expr {$sx + 0.13}] $y1
-            sky130::via1_draw
-        }
-    }
+# MIM unit placed by its capacitor centre
+proc mim_unit {model w l x y} {
+    set shift [dict get [mim_geometry $w $l] shift]
+    device $model [dict create w $w l $l] [expr {$x + $shift}] $y
 }
 
 # ------------------------------------------------------------------
@@ -141,6 +147,18 @@ proc strap_columns {centres width pitch nf y0 y1 parity} {
 # lies 0.045 um further out than an nfet's.
 proc mos {model w l nf x y} {
     device $model [dict create w $w l $l nf $nf guard 0] $x $y
+    lassign [mos_columns $w $l $nf $x] columns fingers
+    set inner [expr {[string match *pfet* $model] ? 0.205 : 0.16}]
+    return [dict create x $x y $y w $w columns $columns fingers $fingers \
+        pad_in    [expr {$w / 2.0 + $inner}] \
+        pad_out   [expr {$w / 2.0 + $inner + 0.23}] \
+        pad_half  [expr {max($l, 0.33) / 2.0 - 0.02}] \
+        alternate [expr {$l < 0.33 && $nf > 1}]]
+}
+
+# Diffusion columns and finger centres of a mosfet centred on x, so that
+# a device can be placed by its columns before it is drawn.
+proc mos_columns {w l nf x} {
     set geometry [fet_geometry $w $l $nf]
     set pitch    [dict get $geometry pitch]
     set first    [expr {$x - [dict get $geometry width] / 2.0 + 0.145}]
@@ -150,12 +168,7 @@ proc mos {model w l nf x y} {
         lappend columns [expr {$first + $k * $pitch}]
         if {$k < $nf} {lappend fingers [expr {$first + ($k + 0.5) * $pitch}]}
     }
-    set inner [expr {[string match *pfet* $model] ? 0.205 : 0.16}]
-    return [dict create x $x y $y w $w columns $columns fingers $fingers \
-        pad_in    [expr {$w / 2.0 + $inner}] \
-        pad_out   [expr {$w / 2.0 + $inner + 0.23}] \
-        pad_half  [expr {max($l, 0.33) / 2.0 - 0.02}] \
-        alternate [expr {$l < 0.33 && $nf > 1}]]
+    return [list $columns $fingers]
 }
 
 # gate pad of finger k on side 1 (top) or -1 (bottom): x0 y0 x1 y1

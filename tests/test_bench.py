@@ -261,6 +261,18 @@ def test_block_deck_sets_auxen_and_codes():
     assert "* head\n\nxdut" in deck
 
 
+def test_block_deck_shunts_every_node_for_klu():
+    # KLU finds the RC extraction's matrix singular without a shunt a node;
+    # the shunt must stay far above any resistor of the extraction (7e12)
+    from darsize import design, runs
+    data = design.load_sized()
+    deck = runs.block_deck(data, [None], data["twotone"]["full"], "", "test")
+    options = [l for l in deck.splitlines() if l.startswith(".options")]
+    assert len(options) == 1 and "klu" in options[0].split()
+    shunt = [w for w in options[0].split() if w.startswith("rshunt=")]
+    assert shunt and float(shunt[0].split("=")[1]) >= 1e15
+
+
 @pytest.mark.parametrize("cases", [[], [16], [-1], [True], [2.0]],
                          ids=["none", "above", "below", "bool", "float"])
 def test_block_deck_rejects_bad_cases(cases):

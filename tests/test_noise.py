@@ -256,6 +256,25 @@ def test_netlist_groups_by_device_kind():
     assert groups["bias generator"] == ["xdut.x11", "xdut.x12", "xdut.x13"]
 
 
+# On the RC extraction the devices sit on pieces of their nets, NET__PIECE;
+# the main replica's gate piece of vbm stays in the generator, and a piece
+# of a net whose name only starts like gm is no gate of the main device.
+EXTRACTED_RC = """.subckt ds_preamp in out vdd vss iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen
+X2 out__label10xt37 xstage_gm__a_n3985_799t15 vss__label11xt104 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X27 out__label10xt42 xstage_ga__a_704_n646t12 vss__label11xt114 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X231 xbias_dm__a_n7248_n8720t21 vbm__a_1_2t3 vss__label11xt25 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X40 out xstage_gmx__a_1_2t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+.ends
+"""
+
+
+def test_netlist_groups_read_the_pieces_of_an_rc_extraction():
+    groups = noise.netlist_groups(EXTRACTED_RC)
+    assert groups["main device"] == ["xdut.x2"]
+    assert groups["aux device"] == ["xdut.x27"]
+    assert groups["bias generator"] == ["xdut.x231", "xdut.x40"]
+
+
 def test_netlist_groups_without_main_device_fails():
     with pytest.raises(noise.NoiseError):
         noise.netlist_groups(EXTRACTED.replace("xstage_gm out", "xstage_gx out"))
