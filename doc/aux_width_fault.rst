@@ -662,6 +662,10 @@ at one corner that the plan asks for. At ff it reads 12.2 dB under the fault
 run: there the doubled null lies between codes 0 and 1 of the extracted
 block, and the schematic stage with its wiring allowance at the real DAC's
 gate voltages places it differently; that difference was not studied.
+On the layout with the stage's vss bus and the main replica's sense line
+the fault run gives 17.2, 31.2 and 23.3 dB at tt, ss and ff (codes 0, 1
+and 0; Run records, section 11), and the prediction reads 5.2 dB under it
+at ff.
 
 Attempt 1 no longer holds a design: its range starts at 43.8 uA, and sf at
 -40 C and 0.84 V puts its null at 41.7 uA on the stand-in bias, below that

@@ -77,8 +77,8 @@ fix, covering test or run, and status.
        prediction with a case just past the 3 dB margin.
      - Not met, listed. The fault aux_width_doubled runs in CI on every
        landing on the whole block, driven through the real aux DAC, and it
-       does not fail spec:im3: 17.1, 30.7 and 30.3 dB at tt, ss and ff
-       (run records, section 7). With the crossings at the ends of the temperature and
+       does not fail spec:im3: 17.2, 31.2 and 23.3 dB at tt, ss and ff
+       (run records, section 11). With the crossings at the ends of the temperature and
        supply ranges, the trim range must reach down to the null of sf at
        -40 C, and the doubled null of every sign-off corner lies at or near
        its first code. darsize size now predicts the fault by running the

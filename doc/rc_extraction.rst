@@ -9,12 +9,14 @@ resistance of the wiring, the contacts and the wells. signoff/ds_preamp.toml
 takes the choice from its variable ``extraction``, "c" unless a run says
 ``-D extraction=rc``. CI signs off on "c". This document records the first
 runs of the whole block on "rc", what they found in the layout, the change
-that followed, and the rows at tt on both extractions.
+that followed, the rows at tt, ss and ff on both extractions, three
+crossings on "rc", and the parts of the aux null's shift.
 
 All runs below were made outside CI, on the tree of the commit that added
 this document, with the design, sizing record and layout of that tree,
-unless a section names another. The decks of sections 2 and 3 that change
-a netlist or a solver option were written by scripts outside the
+unless a section names another. The decks of sections 2, 3 and 6 that
+change a netlist or a solver option, and the scripts of sections 3 and 6
+that compute resistances from a netlist, were written outside the
 repository and are not committed.
 
 
@@ -142,12 +144,18 @@ The stage now has a vss return (layout writer, stage routes):
 
 The area is unchanged (14,286 um2). ``signoff run signoff/ds_preamp.toml
 --only drc,lvs`` passed and ``make guard-ring`` passed (53/53 gates inside).
-From the new RC netlist the same computation gives 0.92 ohm to the main
-sources and 11.0 ohm to the aux sources. Of the aux figure most is in the
-aux device's own contacts and local interconnect: ranked by the power
-they take with 1 A in the aux sources, the first resistors are of 28 to
-33 ohm between pieces of the aux device's source terminals, not the
-straps.
+From the new RC netlist the same computation gives 0.91 ohm to the main
+device's 35 source terminals and 3.5 ohm to the aux device's 18. A first
+version of this section gave 0.92 and 11.0 ohm: its script picked the
+devices by size, and so took the generator's replicas, devices of the
+same size far along the generator's ground, as more source terminals (the
+aux replica's 10 among the aux's 28). The figures of the layout before the
+bus above (18.4 and 20.2 ohm) came from that script too and were not
+computed again. Ranked by the power they take with 1 A in the aux
+sources, the first resistor is the aux source strap's way to the bus, 1.3
+ohm of met2; the next are resistors of 35 to 107 ohm, one from the
+strap's piece to each of the aux device's source terminals, which hold
+the device's contacts (section 6).
 
 After the change, coarse runs at tt:
 
@@ -209,9 +217,8 @@ then gave 2.8615 mA, and the copy of the deck 2.8581 mA.
 
 With the sense line the twotone runs at tt (``darsize tonepair`` on the
 new netlists) place the RC null at code 11.98 and the "c" null at code 5.0
-(section 4). What is left of the shift, seven codes, was not separated
-into its parts by a run; the aux device's own source resistance (11 ohm
-above) is the part that the runs of section 3 point to.
+(section 4). Section 6 separates what is left of the shift, seven codes,
+into its parts.
 
 
 4 The rows at tt on both extractions
@@ -337,9 +344,8 @@ parts it comes from:
   60.40 dB by the sign-off bench and 60.42 dB by ``darsize tonepair`` on
   the layout with the bus and without the sense line, and 56.07 dB with
   it. The trim keeps 3 codes above the RC null at tt, where the plan asks
-  at least one LSB inside each end. At ss the "c" null lies at code 9.4;
-  were the shift there as large as at tt, the RC null would lie past code
-  15. The RC run at ss was not made.
+  at least one LSB inside each end. At ss and ff the RC null lies above
+  code 15 (section 5).
 - s11 moves by 3.4 dB, far inside its margin: the input's termination and
   its sheet now carry their wiring resistance.
 - idd moves by 0.008 mA at tt. At ff the RC figure is 2.8615 mA and at ss
@@ -369,15 +375,252 @@ the RC figure lies 0.34 dB above the "c" one, with the other parts'
 noise changed too (the code is 12, not 5).
 
 
-5 What was not run
+5 The rows at ss and ff on both extractions
+===========================================
+
+"c" is the sign-off in the CI of the commit that added this document
+(Run records, section 11). "rc" is ``signoff sim signoff/ds_preamp.toml op
+sp dac startup --corner ss,ff --samples 0 -D extraction=rc``, noise with
+the copy of the configuration whose ``patience`` is 4, and im3 ``darsize
+tonepair --f1 190e6 --f2 200e6 --corner ss`` (and ``ff``) on the RC
+netlist. The "c" im3 is the sign-off bench's; at tt the two procedures
+gave the same figure within 0.02 dB (section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, c
+     - ss, rc
+     - ff, c
+     - ff, rc
+   * - idd
+     - at most 3.0 mA
+     - 2.6855
+     - 2.6954
+     - 2.8603
+     - 2.8615
+   * - s21
+     - at least 0 dB
+     - 1.597
+     - 1.499
+     - 2.899
+     - 2.839
+   * - s11
+     - at most -10 dB
+     - -19.28
+     - -17.21
+     - -22.48
+     - -26.58
+   * - k
+     - at least 1
+     - 3.650
+     - 4.436
+     - 3.922
+     - 4.698
+   * - mu
+     - at least 1
+     - 1.0537
+     - 1.0524
+     - 1.0782
+     - 1.0756
+   * - im3
+     - at least 12 dB
+     - 37.44 (code 10)
+     - 23.44 (code 15)
+     - 32.39 (code 5)
+     - 21.60 (code 15)
+   * - dac_main_monotonic, dac_aux_monotonic
+     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - dac_main_dnl
+     - at most 0.5 LSB
+     - 0.0419
+     - 0.0495
+     - 0.0127
+     - 0.0170
+   * - dac_aux_dnl
+     - at most 0.5 LSB
+     - 0.0670
+     - 0.0342
+     - 0.0692
+     - 0.0351
+   * - dac_main_lsb
+     - 0.75 to 1.25
+     - 1.0277
+     - 1.0321
+     - 1.0127
+     - 1.0160
+   * - dac_aux_lsb
+     - 0.75 to 1.25
+     - 1.0670
+     - 1.0342
+     - 1.0692
+     - 1.0351
+   * - startup
+     - at most 10 us
+     - 3.044
+     - 3.148
+     - 2.611
+     - 2.638
+   * - nf_stretch (stretch)
+     - at most 8 dB
+     - 8.647
+     - 8.985
+     - 8.625
+     - 9.013
+
+Every row that "c" meets at ss and ff, "rc" meets too, and no row moves by
+more than its margin. im3 moves most: by 14.0 dB at ss, of a 25.4 dB
+margin, and by 10.8 dB at ff, of 20.4 dB. On "rc" the aux null lies above
+the trim range at both: the best code is the top one, 15, and the in-phase
+part there keeps the sense of the aux-off IM3L, so more aux current would
+cancel more (full IM3L -122.95 and -124.01 dBm at codes 14 and 15 at ss,
+-122.40 and -122.52 dBm at ff). On "c" the nulls lie at codes 10 and 5;
+the shift is more than 5 codes at ss and more than 9 at ff, where it is 7
+at tt. The figures at the top code hold 11.4 and 9.6 dB above the row's 12
+dB at ss and ff. The nulls of the crossings at the temperature and supply ends lie up
+to code 14.06 on "c" (Run records, section 8, on the tree of 3ec8d35), so
+three of the crossings with the highest nulls there were run on the RC
+netlist too, with the same command and ``--corner`` set to each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - c: suppression, crossing (Run records, section 8)
+     - rc: suppression at code 15
+     - rc: full IM3L at codes 14 and 15
+   * - fs_hot_low (fs, 85 C, 0.76 V)
+     - 32.5 dB, code 14.06
+     - 15.46 dB
+     - -117.30, -117.66 dBm
+   * - ff_hot_low (ff, 85 C, 0.76 V)
+     - 45.0 dB, code 9.61
+     - 16.74 dB
+     - -118.99, -119.13 dBm
+   * - ss_hot_lowrc (ss, 85 C, 0.76 V, low R and C)
+     - 42.2 dB, code 11.06
+     - 19.82 dB
+     - -123.09, -123.75 dBm
+
+At each the best code is 15 and the in-phase part keeps the sense of the
+aux-off IM3L: the null lies above the trim range. fs_hot_low holds 3.5 dB
+above the 12 dB that the im3 row asks at the sign-off corners. The "c"
+column is of an earlier layout (before the stacked vbm decoupling and the
+vss bus) and was not run again on this one.
+
+The other moves are small against their margins: k rises by 0.79 and
+0.78, and S11 by 2.1 dB at ss (at ff it falls by 4.1 dB), as at tt, with the input's termination and
+its sheet carrying their wiring resistance; the noise figure rises by 0.34
+and 0.39 dB, as at tt, with the extracted wiring resistors' own noise.
+
+
+6 The parts of the shift at tt
+==============================
+
+Four copies of the RC netlist, each with one class of the ``vss``
+resistors set to 1 milliohm, placed the null at tt by ``darsize tonepair
+--f1 190e6 --f2 200e6 --corner tt --netlist FILE``. The resistances beside
+them come from the same netlists, with 1 A into one device's source
+terminals, shared equally, and out at the block's ``vss`` pin: a device's
+own is the mean voltage at its source terminals, the common one the mean
+voltage at the aux device's when the 1 A flows into the main's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Main, own (ohm)
+     - Aux, own (ohm)
+     - Common (ohm)
+     - Null (code)
+     - Move against "rc"
+   * - rc
+     - 0.91
+     - 3.51
+     - 0.22
+     - 11.98
+     -
+   * - the resistors to the main device's source terminals at 1 milliohm
+     - 0.18
+     - 3.47
+     - 0.17
+     - 14.89
+     - +2.91
+   * - the resistors to the aux device's source terminals at 1 milliohm
+     - 0.82
+     - 0.18
+     - 0.18
+     - 7.17
+     - -4.81
+   * - every other ``vss`` resistor (the wiring) at 1 milliohm
+     - 0.46
+     - 2.30
+     - 0.00
+     - 8.48
+     - -3.50
+   * - c
+     - 0
+     - 0
+     - 0
+     - 5.0
+     - -7.0
+
+Read against "c": the aux device's contacts move the null up by 4.8
+codes, the wiring by 3.5, and the main device's contacts down by 2.9; the
+parts add to 5.4 of the 7.0 codes, and the rest, 1.6 codes, lies in the
+other nets' resistors or in the parts' interplay, which these runs do not
+separate. The resistors to the device terminals are 17 ohm on each of the
+main device's and 35 to 107 ohm on each of the aux device's; they lie
+between the strap's piece and the device's terminal and take in the
+device's contacts. Two readings follow.
+
+- The DC bias does not explain the shift. An operating point of the RC
+  netlist at tt with aux code 12 (a copy of the op bench's deck) puts the
+  aux replica's sources at 2.5 to 2.8 mV, the stage's aux sources at 1.0
+  to 1.4 mV, ``vba`` at 562.39 mV and the stage's aux gate at 563.49 mV:
+  the stage's aux device has about 2.6 mV more gate-source voltage than
+  its replica, which gives it more current than the plan, and would move
+  the null down, not up.
+- The source resistance weakens the aux device's third-order term. The
+  sizing sets the aux width where its g3 peak reaches 1.3 of the main's
+  third-order term at ss (Run records, section 3.3), so the null lies near
+  that peak, where the curve is flat and a small loss of g3 needs a large
+  step of bias to make up. The main device's own source resistance
+  weakens its third-order term too, which needs less aux: the two act in
+  opposite senses, as the runs show.
+
+The kit's model card of sky130_fd_pr__nfet_01v8_lvt at tt carries rdsw =
+103.65 ohm um (and rdsmod = 0): the model already holds a source and drain
+resistance of about 0.58 ohm on each side of the aux device (90 um wide)
+and 0.15 ohm on each side of the main device (350 um). Whether the data
+that the model was fitted to took in the contacts, so that the contact
+resistance of Magic's extraction counts a part twice, was not found in
+what was read here; the contact part of the shift (+4.8 and -2.9 codes)
+stands as extracted.
+
+What this asks of the design was not built: a source-resistance allowance
+in the sizing's netlist, as the wiring allowance stands for the wiring
+capacitance, so that the trim plan is made with the contacts and the
+wiring that the RC extraction sees; or a wider aux device, whose null lies
+lower on its g3 curve. Either moves the trim plan away from the "c" nulls
+on which CI signs off, so it waits for a sign-off on "rc".
+
+7 What was not run
 ==================
 
-- The rows at ss and ff on "rc", but for op, and the 40 mismatch samples
-  on "rc". A coarse twotone case takes ten times as long on "rc" (section
-  2), and a sign-off of every corner and sample would take hours, so CI
-  signs off on "c" and the pending row darsize:layout:extracted_table
+- The 40 mismatch samples on "rc", and the crossings on "rc" but the three
+  of section 5. A coarse twotone case takes ten times as long on "rc"
+  (section 2), and a sign-off of every corner and sample would take hours,
+  so CI signs off on "c" and the pending row darsize:layout:extracted_table
   stays listed.
 - The planted faults on "rc".
 - The Magic reading of the guard ring on the layout with the vss bus.
-- A run that separates the parts of the remaining seven-code shift of the
-  RC null.
+- A run that separates the last 1.6 codes of the shift at tt (section 6),
+  and any run of the shift's parts at ss and ff.
+- The source-resistance allowance and the wider aux device of section 6.

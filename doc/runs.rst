@@ -803,3 +803,29 @@ aux_width_doubled gave 17.23, 31.17 and 31.15 dB at tt, ss and ff (codes 0,
 1 and 0), so it is still not caught; the prediction of darsize size (18.4,
 30.1 and 18.1 dB) lies within 3 dB of it at tt and ss and 13.1 dB under it at
 ff.
+
+
+11 Sign-off with the stage's vss bus and the replica's sense line
+=================================================================
+
+.ci/run ran on a clean clone of commit ab6f579 (the layout drawn from data,
+the stage's vss bus and the main replica's sense line, the table on the RC
+extraction) with an empty HOME and all eight cores. It passed with SIGNOFF
+OPEN in 1,912 s: pytest 247 s, darsize size 292 s, signoff run 1,352 s
+(spec 761 s, faults 591 s). That is less than half the time of section 10
+on the same count of cores, on a machine of the same kind; the runs were
+not timed side by side, so the part of the machine in it is not known.
+
+* The spec check passed 25 of 28 items; the three model rows are listed.
+* im3: 56.05, 37.44 and 32.39 dB at tt, ss and ff (codes 5, 10 and 5).
+* idd: 2.686 to 2.860 mA (ff the highest); idd_mc 2.928 mA at sample 20.
+* S21 1.597 dB, S11 -19.28 dB, K 3.650 and mu 1.0537, each the worst of the
+  three corners, at ss.
+* startup 2.19 to 3.04 us; area 14,286 um2.
+* The noise figure misses the 8 dB stretch row: 8.63 to 8.71 dB.
+* guard_ring_removed, gate_short, cut_spacing and lsb_half_width (aux LSB
+  weight 0.550 to 0.554) were caught. aux_width_doubled gave 17.20, 31.24
+  and 23.34 dB at tt, ss and ff (codes 0, 1 and 0) and is still not caught.
+  Against section 10 the ff figure fell from 31.15 dB. Between the two
+  runs the design changed only in the vss bus and the sense line; what in
+  them moves the doubled null at ff was not studied.

@@ -89,7 +89,7 @@ resistance extraction. `signoff sim signoff/ds_preamp.toml BENCH --corner
 tt -D extraction=rc` runs a bench on the RC netlist, and `signoff extract
 signoff/ds_preamp.toml ds_preamp -D extraction=rc` writes it for `darsize
 tonepair --netlist`. A twotone run takes about ten times as long on it.
-doc/rc_extraction.rst compares the rows at tt on both extractions.
+doc/rc_extraction.rst compares the rows at tt, ss and ff on both extractions.
 
 `darsize bias` sizes the bias generator; `darsize size` runs it after the
 stage (`--stage-only` leaves it out). It takes the least unit pfet area
