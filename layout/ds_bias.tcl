@@ -1047,17 +1047,12 @@ set aux_y     [expr {$strip_yt - 0.205 - $aux_gap - [dict get [mos_geometry $are
 set replicas [list \
     [list main $mrep_model $mrep_w $mrep_l $mrep_count $main_x $main_y] \
     [list aux  $arep_model $arep_w $arep_l $arep_count $aux_x  $aux_y]]
-set drawn [dict create]
 foreach entry $replicas {
     lassign $entry name model w l nf x y
-    dict set drawn $name [replica $model $w $l $nf $x $y]
+    set ${name}_rep [replica $model $w $l $nf $x $y]
+    set ${name}_sy  [dict get [set ${name}_rep] sy]
+    set ${name}_dy  [dict get [set ${name}_rep] dy]
 }
-set main_rep [dict get $drawn main]
-set main_sy  [dict get $main_rep sy]
-set main_dy  [dict get $main_rep dy]
-set aux_rep  [dict get $drawn aux]
-set aux_sy   [dict get $aux_rep sy]
-set aux_dy   [dict get $aux_rep dy]
 
 # The column tap stops short of the tap row and joins it on met1: where
 # the two overlapped, their contact arrays broke the mcon spacing.

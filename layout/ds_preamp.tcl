@@ -140,20 +140,20 @@ rect m1 [expr {$vba_x - 0.1}] $vba_y [expr {$vba_x + 0.1}] [expr {$sy0 + 0.1}]
 lassign [placed ds_stage vss] - sx0 sy0 sx1 sy1
 lassign [placed ds_bias vss] - x0 y0 x1 y1
 set pad_x  [expr {($sx0 + $sx1) / 2.0}]
-set sx0    [expr {$pad_x - $vss_pad_w / 2.0}]
-set sx1    [expr {$pad_x + $vss_pad_w / 2.0}]
-if {$sx0 < $x0 + 0.3 || $sx1 > $x1 - 0.3} {
+set pad_x0 [expr {$pad_x - $vss_pad_w / 2.0}]
+set pad_x1 [expr {$pad_x + $vss_pad_w / 2.0}]
+if {$pad_x0 < $x0 + 0.3 || $pad_x1 > $x1 - 0.3} {
     error "ds_preamp: the stage's vss pad is not over the generator's substrate tap"
 }
 # The via row sits 0.14 um above the tap's pin line, so that the strap's
 # lower edge keeps the 0.28 um of a wide met2 from the generator's met2
 # below the tap.
 set tap_y [expr {($y0 + $y1) / 2.0 + 0.14}]
-rect m2 $sx0 [expr {$tap_y - 0.13}] $sx1 [expr {($sy0 + $sy1) / 2.0}]
-for {set x [expr {$sx0 + 0.25}]} {$x <= $sx1 - 0.25} {set x [expr {$x + 0.6}]} {
+rect m2 $pad_x0 [expr {$tap_y - 0.13}] $pad_x1 [expr {($sy0 + $sy1) / 2.0}]
+for {set x [expr {$pad_x0 + 0.25}]} {$x <= $pad_x1 - 0.25} {set x [expr {$x + 0.6}]} {
     via1 $x $tap_y
 }
-set vss_pin [list m2 $sx0 [expr {$tap_y + 1.0}] $sx1 [expr {$tap_y + 2.0}]]
+set vss_pin [list m2 $pad_x0 [expr {$tap_y + 1.0}] $pad_x1 [expr {$tap_y + 2.0}]]
 
 # the replica's sense line: met5 from the generator's top edge up to the
 # stage's met5 pad over its vss pin
