@@ -27,8 +27,9 @@ views: $(VENV)/.installed
 # whole sign-off
 check: test rebuild guard-ring signoff
 
+# one pytest worker a core; the slowest cases are printed for the budget
 test: $(VENV)/.installed
-	@start=$$(date +%s); pytest -q; status=$$?; \
+	@start=$$(date +%s); pytest -q -n auto --durations=15; status=$$?; \
 	echo "time: pytest $$(( $$(date +%s) - start )) s"; exit $$status
 
 rebuild: $(VENV)/.installed

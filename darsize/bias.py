@@ -243,10 +243,15 @@ def outside(codes, margin=1.0):
                   if not margin <= code <= CODES - 1 - margin)
 
 
-def stage_nulls(data, record, corners, seeds, runs, folder):
+def stage_nulls(data, record, corners, seeds, runs, folder, stage_runs=None):
     """Aux gate bias of the two-tone null at each corner and at each mismatch
     sample at tt: the loaded characterisation's g3 null moved by the
-    two-tone offset of the sizing record (a crossing takes its kin's)."""
+    two-tone offset of the sizing record (a crossing takes its kin's).
+
+    stage_runs, the stage sizing's own runs when it ran in the same command,
+    already holds the characterisation of the pick at every corner and
+    sample, so its figures are taken rather than simulated again.
+    """
     entries = record.get("corner", {})
     offsets = {name: entry["two_tone_offset_mv"] * 1e-3 for name, entry in entries.items()
                if "two_tone_offset_mv" in entry}
@@ -254,7 +259,7 @@ def stage_nulls(data, record, corners, seeds, runs, folder):
         if name not in offsets:
             raise BiasError(f"the sizing record has no two-tone offset at {name}")
     typical = next(c for c in corners if c["name"] == "tt")
-    simulations = sizing.Runs(data, Path(folder), runs.jobs)
+    simulations = stage_runs or sizing.Runs(data, Path(folder), runs.jobs)
     calls = ([(simulations.characterise, (data, corner)) for corner in corners]
              + [(simulations.characterise, (data, typical, seed)) for seed in seeds])
     figures = simulations.many(calls)
@@ -544,7 +549,7 @@ def judge_unit(cand, typical, samples, runs, folder, sampled=True):
     return verdict
 
 
-def size(data, record, runs, samples, log=print):
+def size(data, record, runs, samples, log=print, stage_runs=None):
     """Unit, pedestals and aux reference of the generator, confirmed by simulation."""
     check(data)
     gen = data["generator"]
@@ -611,7 +616,7 @@ def size(data, record, runs, samples, log=print):
                 break
             if nulls is None:
                 nulls, maps = stage_nulls(data, record, design.corners(), verdict["seeds"], runs,
-                                          runs.root / "nulls")
+                                          runs.root / "nulls", stage_runs)
             codes = {key: null_code(verdict["vba"][key], value) for key, value in nulls.items()
                      if key in verdict["vba"]}
             near = outside(codes)

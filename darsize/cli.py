@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import bias, design, layout, replicas, runs, sizing, spice, tonepair, twotone
+from darsize import bias, design, layout, ranking, replicas, runs, sizing, spice, tonepair, twotone
 
 BENCHES = ("op", "sp", "dac", "startup")
 
@@ -91,6 +91,9 @@ def size(args):
     passed, final = sizing.confirm(data, simulations, cand, found)
     if not passed:
         raise sizing.SizingError(f"the pick fails with mismatch: {final['reason']}")
+    misses = sizing.acceptance(final, data["search"])
+    if misses:
+        raise sizing.SizingError("the pick fails its acceptance: " + "; ".join(misses))
 
     text = sizing.record_text(data, cand, final, str(design.DESIGN))
     spice.write(args.out, text)
@@ -99,23 +102,24 @@ def size(args):
         return 0
 
     # the generator, and the aux trim planned on its real DAC
-    return generator(args.design, args.out, args.bias_folder, args.jobs)
+    return generator(args.design, args.out, args.bias_folder, args.jobs, simulations)
 
 
-def generator(design_path, sizing_path, folder, jobs):
+def generator(design_path, sizing_path, folder, jobs, stage_runs=None):
     """Unit, pedestals and aux reference of the bias generator, into the sizing record."""
     start = time.monotonic()
     data = design.load_sized(design_path, sizing_path)
     record = design.read_toml(sizing_path, "no sizing record (run darsize size)")
     simulations = bias.Runs(folder, jobs)
-    found = bias.size(data, record, simulations, data["generator"]["search"]["samples"])
+    found = bias.size(data, record, simulations, data["generator"]["search"]["samples"],
+                      stage_runs=stage_runs)
     bias.write_record(sizing_path, bias.record_text(found))
 
     # The plan asks the doubled aux width to fall below the im3 row by the
     # margin at one sign-off corner or more. It is printed, not imposed: the
     # design is never changed only so that a fault gets caught.
     doubled = {name: value for name, (value, _) in found["doubled"].items()}
-    limit = sizing.limits_of()["im3"][0]
+    limit = design.limits_of()["im3"][0]
     margin = data["search"]["fault_margin_db"]
     caught = sizing.fault_caught(doubled, limit, margin)
     print("darsize size: predicted suppression with the stage's aux doubled: "
@@ -161,8 +165,22 @@ def block_head(corner_name, netlist):
     return runs.corner_head(corner_of(corner_name), netlist.read_text())
 
 
+def sample_head(header, netlist):
+    """A model header that signoff wrote for one corner or mismatch sample
+    (header.spice of a run folder), and the extracted whole block."""
+    header, netlist = Path(header), Path(netlist)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RuntimeError(f"{path}: no such file")
+    text = header.read_text()
+    if ".param vdd=" not in text or ".temp" not in text:
+        raise RuntimeError(f"{header}: not a model header of one corner (no .temp or vdd)")
+    return text + "\n" + netlist.read_text()
+
+
 def tone_pair(data, args):
-    head = block_head(args.corner, args.netlist)
+    head = (sample_head(args.header, args.netlist) if args.header
+            else block_head(args.corner, args.netlist))
     pair = (args.f1, args.f2)
     folder = args.out or f"build/tonepair/{args.corner}"
     result = tonepair.run_pairs(data, head, [pair], folder, args.jobs, args.all_codes)[pair]
@@ -245,6 +263,9 @@ def main(argv=None):
     command.add_argument("--netlist", default="build/extracted/ds_preamp.spice")
     command.add_argument("--all-codes", action="store_true",
                          help="full runs of all 16 codes, not only the two next to the crossing")
+    command.add_argument("--header", default=None,
+                         help="a sign-off run's model header (a mismatch sample) in place of "
+                              "the corner's models")
     command.add_argument("--jobs", type=int, default=None, help="simulations side by side")
     command.add_argument("--out", default=None, help="run folders")
 
@@ -305,7 +326,7 @@ def main(argv=None):
                     tcl = Path(args.out) / "layout" / f"{cell}.tcl"
                     written.append(layout.build_gds(tcl, Path(args.gds_dir) / f"{cell}.gds"))
     except (design.DesignError, twotone.TwoToneError, sizing.SizingError, bias.BiasError,
-            tonepair.TonePairError, RuntimeError, OSError,
+            tonepair.TonePairError, ranking.RankingError, RuntimeError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"darsize: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,7 @@ CROSSINGS = Path("signoff/ds_preamp.crossings.toml")
 # required tables and keys
 DEVICE_KEYS   = ("model", "w_um", "l_um", "fingers", "rows")
 PASSIVE_KEYS  = ("model", "w_um", "l_um")
+TRAN_KEYS     = ("reltol", "step_s", "start_s", "stop_s", "fine_from_s")
 REQUIRED      = {
     "main":             DEVICE_KEYS,
     "aux":              DEVICE_KEYS,
@@ -28,6 +29,10 @@ REQUIRED      = {
     "bias.decap_stack": PASSIVE_KEYS,
     "drive":            ("main_ma", "aux_ua"),
     "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
+    "search":           ("null_offset_max_mv", "im3_error_max_db"),
+    "twotone":          TRAN_KEYS,
+    "twotone.coarse":   TRAN_KEYS,
+    "twotone.full":     TRAN_KEYS,
     "generator":               ("iref_ua", "iptat_ua", "bits", "nominal_code"),
     "generator.main":          ("reference", "replica", "pullup", "feed"),
     "generator.main.input":    PASSIVE_KEYS,
@@ -116,6 +121,11 @@ def check(data):
     if data["generator"]["bits"] != [2, 4, 8, 16]:
         raise DesignError("[generator] bits must be [2, 4, 8, 16]: two fingers in the LSB, "
                           "then 4, 8 and 16")
+    for dotted in ("twotone", "twotone.coarse", "twotone.full"):
+        run = table_of(data, dotted)
+        if not (run["step_s"] > 0.0 and 0.0 <= run["fine_from_s"] < run["start_s"] < run["stop_s"]):
+            raise DesignError(f"[{dotted}] needs 0 <= fine_from_s < start_s < stop_s and a "
+                              "positive step_s")
     if data["sp"]["fstart_hz"] >= data["sp"]["fstop_hz"]:
         raise DesignError("[sp] fstart_hz must lie below fstop_hz")
     return data
@@ -145,6 +155,13 @@ def load(path=DESIGN):
     data["aux_replica"] = {"model": aux["model"], "w_um": aux["w_um"], "l_um": aux["l_um"],
                            "fingers": data["generator"]["aux"]["replica"]}
     return data
+
+
+def limits_of(path=LIMITS):
+    """min and max of each binding row, by row name."""
+    with Path(path).open("rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
 # ------------------------------------------------------------------

@@ -4,12 +4,11 @@
 
 import copy
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from darsize import char, design, post, spice
+from darsize import char, design, post, ranking, spice
 from darsize import runs as twotone_runs
 
 KELVIN     = 273.15
@@ -23,15 +22,8 @@ class SizingError(RuntimeError):
 
 
 # ------------------------------------------------------------------
-# limits and candidates
+# candidates
 # ------------------------------------------------------------------
-
-def limits_of(path=design.LIMITS):
-    """min and max of each binding row, by row name."""
-    with Path(path).open("rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
-
 
 def main_rows(fingers, most=12, largest=6):
     """Fewest generator devices with at most `most` fingers each, or None."""
@@ -319,12 +311,24 @@ class Runs:
             levels = [float(np.interp(v, figures["vba"], figures["code_ua"])) for v in vba]
             folder = self._folder("offset", f"m{key[1]}_a{key[2]}", corner["name"])
             accuracy = cand["twotone"]["full"]
-            deck = twotone_runs.twotone_deck(cand, levels, accuracy, head, "darsize size")
+
+            # aux off first, for the IM3 prediction, then the sweep
+            deck = twotone_runs.twotone_deck(cand, [0.0] + levels, accuracy, head, "darsize size")
             spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
-            phasors = [twotone_runs.analyse(cand, folder, k, accuracy)["im3l_phasor"]
-                       for k in range(len(levels))]
-            self.cache[key] = transient_null(vba, phasors) - figures["null_v"]
+            cases = [twotone_runs.analyse(cand, folder, k, accuracy) for k in range(len(levels) + 1)]
+            off = cases[0]
+            self.cache[("im3_error",) + key[1:]] = im3_error_db(figures["g3_off"], off["gate_v"],
+                                                                off["im3l_dbm"])
+            self.cache[key] = (transient_null(vba, [c["im3l_phasor"] for c in cases[1:]])
+                               - figures["null_v"])
             self.count += 1
+        return self.cache[key]
+
+    def im3_error(self, cand, corner):
+        """Aux-off IM3L of the offset run less 3/4 a3 A^3, in dB."""
+        key = ("im3_error", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"])
+        if key not in self.cache:
+            raise SizingError(f"{corner['name']}: no two-tone offset run to read the aux-off IM3L from")
         return self.cache[key]
 
     def doubled(self, cand, corner, levels_ua):
@@ -335,10 +339,7 @@ class Runs:
         levels: coarse runs of aux off and the bench's fit codes place the
         crossing, full runs repeat the two codes next to it.
         """
-        # bench imports this module, so it is imported here
-        from darsize import bench
-
-        if len(levels_ua) != bench.CODES:
+        if len(levels_ua) != ranking.CODES:
             raise SizingError(f"{len(levels_ua)} aux levels, not one a code")
         key = ("doubled", cand["main"]["fingers"], cand["aux"]["fingers"], corner["name"],
                tuple(levels_ua))
@@ -352,12 +353,12 @@ class Runs:
             coarse = stage_two_tone(fault, folder, head, [0.0] + [levels_ua[c] for c in codes],
                                     tones["coarse"], "coarse")
             im3l_of(coarse, len(codes) + 1, f"{corner['name']} doubled coarse")
-            kept, _ = bench.bracket({c: f["im3l_phasor"] for c, f in zip(codes, coarse[1:])},
-                                    reference=coarse[0]["im3l_phasor"])
+            kept, _ = ranking.bracket({c: f["im3l_phasor"] for c, f in zip(codes, coarse[1:])},
+                                      reference=coarse[0]["im3l_phasor"])
             full = stage_two_tone(fault, folder, head, [levels_ua[c] for c in kept],
                                   tones["full"], "full")
             full_dbm = im3l_of(full, len(kept), f"{corner['name']} doubled full")
-            value, best = bench.suppression(coarse[0]["im3l_dbm"], dict(zip(kept, full_dbm)))
+            value, best = ranking.suppression(coarse[0]["im3l_dbm"], dict(zip(kept, full_dbm)))
             self.cache[key] = (min(CEILING_DB, value), best)
             self.count += 2
         return self.cache[key]
@@ -416,6 +417,7 @@ def check(runs, cand, sets, limits, spread_ua=0.0, samples=(), two_tone=True):
                                                        if c["name"] == f["corner"]), f))
                              for f in signoff])
         found["offset_v"] = {f["corner"]: o for f, o in zip(signoff, offsets)}
+        found["im3_error_db"] = {c["name"]: runs.im3_error(cand, c) for c in sets["signoff"]}
         kin = lambda f: found["offset_v"][f["corner"] if f["seed"] is None and f["corner"] in
                                           found["offset_v"] else
                                           OFFSET_FROM.get(f["corner"], "tt")]
@@ -491,7 +493,7 @@ def least_passing(items, passes):
 
 def search(data, runs, only=None, spread_ua=0.0, log=print):
     """Least gate area that meets every constraint at the chosen corners."""
-    limits = limits_of()
+    limits = design.limits_of()
     sets = corner_sets(data, only)
     mains, auxes = candidates(data)
     hand_aux = data["aux"]["fingers"] if data["aux"]["fingers"] in auxes else auxes[0]
@@ -507,14 +509,20 @@ def search(data, runs, only=None, spread_ua=0.0, log=print):
         raise SizingError(f"no main width up to {mains[-1]} fingers meets S21")
 
     # aux width from the g3 peak and the nulls
+    # The ratio corner alone turns a width away when its g3 peak is short,
+    # so the other corners run only for a width that could pass.
     def strong_enough(aux):
         cand = sized(data, main, aux)
+        ratio = runs.characterise(cand, sets["ratio"])["g3_ratio"]
+        if ratio < data["search"]["aux_g3_ratio"]:
+            log(f"  aux {aux:3d} fingers: g3 peak {ratio:.2f} of the main's, under "
+                f"{data['search']['aux_g3_ratio']:g}")
+            return False
         figures = runs.many([(runs.characterise, (cand, c)) for c in sets["char"]])
-        ratio = next(f for f in figures if f["corner"] == sets["ratio"]["name"])["g3_ratio"]
         nulls = all(f["null_ua"] is not None for f in figures)
         log(f"  aux {aux:3d} fingers: g3 peak {ratio:.2f} of the main's, "
             f"{'nulls at every corner' if nulls else 'a corner without null'}")
-        return ratio >= data["search"]["aux_g3_ratio"] and nulls
+        return nulls
     aux = least_passing(auxes, strong_enough)
     if aux is None:
         raise SizingError(f"no aux width up to {auxes[-1]} fingers meets the g3 peak ratio")
@@ -536,7 +544,7 @@ def search(data, runs, only=None, spread_ua=0.0, log=print):
 
 def grid(data, runs, only, spread_ua, log=print):
     """Every candidate at the chosen corners; the least passing gate area."""
-    limits = limits_of()
+    limits = design.limits_of()
     sets = corner_sets(data, only)
     mains, auxes = candidates(data)
     best = None
@@ -554,13 +562,47 @@ def grid(data, runs, only, spread_ua, log=print):
 
 def confirm(data, runs, cand, found, log=print):
     """The pick again with the mismatch samples in its trim plan."""
-    limits = limits_of()
+    limits = design.limits_of()
     sets = corner_sets(data)
     samples = range(1, data["search"]["samples"] + 1)
     passed, final = check(runs, cand, sets, limits, samples=samples)
     log(f"  main {cand['main']['fingers']:3d}, aux {cand['aux']['fingers']:3d} with "
         f"{len(samples)} mismatch samples: {'passes' if passed else 'fails, ' + final['reason']}")
     return passed, final
+
+
+# ------------------------------------------------------------------
+# acceptance of the pick
+# ------------------------------------------------------------------
+
+def im3_error_db(a3, gate_v, im3l_dbm, ohms=50.0):
+    """IM3L of an aux-off two-tone run less 3/4 a3 A^3 into the load, in dB,
+    where a3 is the loaded coefficient and A the simulated gate amplitude."""
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (a3, gate_v, im3l_dbm)):
+        raise SizingError("aux-off IM3 prediction needs a finite a3, gate amplitude and IM3L")
+    if a3 == 0.0 or gate_v <= 0.0:
+        raise SizingError(f"aux-off IM3 prediction needs a nonzero a3 and a positive gate "
+                          f"amplitude, not {a3:g} A/V^3 and {gate_v:g} V")
+    current = 0.75 * abs(a3) * gate_v ** 3
+    predicted_dbm = 10.0 * math.log10(current ** 2 * ohms / 2.0 / 1e-3)
+    return im3l_dbm - predicted_dbm
+
+
+def acceptance(found, search, corners=("tt", "ss", "ff")):
+    """The two acceptance checks of the pick at the sign-off corners: the
+    two-tone null within null_offset_max_mv of the predicted one, and the
+    aux-off IM3L within im3_error_max_db of 3/4 a3 A^3. Returns the misses."""
+    misses = []
+    for name in corners:
+        offsets, errors = found.get("offset_v", {}), found.get("im3_error_db", {})
+        if name not in offsets or name not in errors:
+            raise SizingError(f"{name}: no two-tone offset or aux-off IM3 figure for the acceptance")
+        offset_mv = offsets[name] * 1e3
+        if not math.isfinite(offset_mv) or abs(offset_mv) > search["null_offset_max_mv"]:
+            misses.append(f"{name}: two-tone null {offset_mv:+.1f} mV from the predicted one")
+        if not math.isfinite(errors[name]) or abs(errors[name]) > search["im3_error_max_db"]:
+            misses.append(f"{name}: aux-off IM3L {errors[name]:+.2f} dB from 3/4 a3 A^3")
+    return misses
 
 
 # ------------------------------------------------------------------
@@ -618,12 +660,15 @@ def record_text(data, cand, found, source):
     # predictions at each corner
     parts.append("# predicted at each corner from the loaded coefficients, moved in aux bias by\n"
                  "# the two-tone offset of the null (a crossing takes its kin's); suppression\n"
-                 f"# at the best code, capped at {CEILING_DB:g} dB")
+                 f"# at the best code, capped at {CEILING_DB:g} dB; at a sign-off corner the\n"
+                 "# aux-off IM3L of the offset run less 3/4 a3 A^3")
     for corner in sets["char"]:
         name = corner["name"]
         rows = [("null_ua", round(found["nulls_ua"][name], 2))]
         if name in found["offset_v"]:
             rows.append(("two_tone_offset_mv", round(found["offset_v"][name] * 1e3, 1)))
+        if name in found.get("im3_error_db", {}):
+            rows.append(("aux_off_im3_error_db", round(found["im3_error_db"][name], 2)))
         if name in found["suppression_db"]:
             rows.append(("suppression_db", round(found["suppression_db"][name], 1)))
         parts.append(toml_table(f"corner.{name}", rows))

@@ -14,6 +14,7 @@ COMBINED  = "sky130A/libs.tech/combined"
 FATAL     = ("Timestep too small", "simulation(s) aborted", "Error: ", "ERROR: ",
              "doAnalyses:", "no such vector", "Fatal error")
 RESCAP    = {"typical": "typical", "nom": "typical", "low": "low", "high": "high"}
+PAUSE     = "doAnalyses: pause requested"
 
 
 def render(template, **context):
@@ -61,9 +62,11 @@ def run_ngspice(deck, folder, timeout_s=1800):
         raise RuntimeError(f"ngspice failed on {deck_path} (exit {result.returncode}), "
                            f"see {folder / 'ngspice.log'}")
 
-    # ngspice can abort an analysis and still exit 0
+    # ngspice can abort an analysis and still exit 0; the pause of a
+    # settled run's planned stop is no failure
+    scan = "\n".join(line for line in log.splitlines() if line.strip() != PAUSE)
     for marker in FATAL:
-        if marker in log:
+        if marker in scan:
             raise RuntimeError(f"ngspice failed on {deck_path} ({marker.strip()}), "
                                f"see {folder / 'ngspice.log'}")
     return log

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import bench, runs, spice
+from darsize import ranking, runs, spice
 
 CODES = 16
 
@@ -105,7 +105,7 @@ def figures_of(off, full):
     if not full:
         raise TonePairError("no full run of a code")
     im3l = {code: f["im3l_dbm"] for code, f in full.items()}
-    value, best = bench.suppression(off["im3l_dbm"], im3l)
+    value, best = ranking.suppression(off["im3l_dbm"], im3l)
     in_phase, quadrature = parts(off["im3l_phasor"], full[best]["im3l_phasor"])
     result = {"suppression_db": value, "best_code": best,
               "off_im3l_dbm": off["im3l_dbm"], "best_im3l_dbm": im3l[best],
@@ -190,8 +190,8 @@ def run_pairs(data, head, pairs, folder, jobs=None, all_codes=False):
             continue
         off = coarse[(pair, None)]["im3l_phasor"]
         codes = list(data["twotone"]["coarse"]["codes"])
-        found_codes, _ = bench.bracket({c: coarse[(pair, c)]["im3l_phasor"] for c in codes},
-                                       reference=off)
+        found_codes, _ = ranking.bracket({c: coarse[(pair, c)]["im3l_phasor"] for c in codes},
+                                         reference=off)
         kept[pair] = sorted(found_codes)
 
     calls, keys = [], []

@@ -35,17 +35,22 @@ def read_wave(path, column=1):
 
 
 def window(time, value, start, stop, step):
-    """The samples of [start, stop) on a uniform grid of step; fail otherwise."""
+    """The samples of one window of (stop - start) / step uniform steps,
+    from the first sample at or after start; fail otherwise.
+
+    The runs write ngspice's own time points, which hold the fixed step
+    through the window but start it up to one step after start. Any step
+    that the truncation error shortened inside the window fails the
+    window, because the spectrum of unevenly spaced samples is not the
+    circuit's.
+    """
     count = int(round((stop - start) / step))
     if count < 2 or abs(count * step - (stop - start)) > 1e-6 * step:
         raise TwoToneError("window is not a whole number of steps")
 
-    # the run may start the grid at start or one step later
-    first = np.flatnonzero(np.abs(time - start) <= 1e-3 * step)
+    first = np.flatnonzero((time >= start - 1e-3 * step) & (time <= start + step + 1e-3 * step))
     if first.size == 0:
-        first = np.flatnonzero(np.abs(time - start - step) <= 1e-3 * step)
-        if first.size == 0:
-            raise TwoToneError(f"no sample at the window start {start:g} s")
+        raise TwoToneError(f"no sample at the window start {start:g} s or one step after it")
     i = int(first[0])
     if i + count > time.size:
         raise TwoToneError("the run ends before the window does")

@@ -266,7 +266,5 @@ needs more codes or a narrower range, and the range is set by the corners
 and crossings. The misses of the second term need the gate networks of
 section 4, which were not made.
 
-The misses are not in signoff/pending: ``signoff lock`` refuses a pending
-row that is not on the locked list unless its reason starts with 'tool:',
-and the locked list holds no row for this study. They are listed here, and
-in the closing note of the landing.
+The misses stand in signoff/pending under darsize:study:tone_pairs, with
+the figures of the table above.

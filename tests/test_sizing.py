@@ -8,7 +8,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from darsize import bench, design, sizing
+from darsize import design, sizing
+from darsize.ranking import RankingError
 from darsize.sizing import SizingError
 
 G3_OFF  = -0.08
@@ -172,7 +173,7 @@ def test_doubled_capped_at_ceiling(fault_runs, least, want):
 ], ids=["coarse_level_missing", "coarse_nan", "full_nan", "full_level_missing"])
 def test_doubled_garbled_runs_fail(fault_runs, coarse, full):
     runs, _ = fault_runs(coarse=coarse, full=full)
-    with pytest.raises((SizingError, bench.BenchError)):
+    with pytest.raises((SizingError, RankingError)):
         runs.doubled(design.load(), TT, LEVELS)
 
 
@@ -215,6 +216,9 @@ class CheckRuns:
 
     def offset(self, cand, corner, found):
         return 0.0
+
+    def im3_error(self, cand, corner):
+        return 0.5
 
     def sp(self, cand, corner, top_ua):
         return {"s21_db": 1.0, "s11_db": -15.0, "k_min": 2.0, "mu_min": 2.0}

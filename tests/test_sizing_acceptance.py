@@ -1,75 +1,77 @@
 # ------------------------------------------------------------------
-# test_sizing_acceptance.py  null and IM3 predictions against transients
+# test_sizing_acceptance.py  acceptance checks of the sizing pick
 # ------------------------------------------------------------------
 
 import math
 
-import numpy as np
 import pytest
 
-from darsize import design, runs, sizing, spice
+from darsize import design, sizing
+from darsize.sizing import SizingError
 
-DATA    = design.load_sized()
-CORNERS = {c["name"]: c for c in design.corners()}
-OFFSETS = (-0.030, -0.015, 0.0, 0.015, 0.030)
-NULL_MV = 30.0
-IM3_DB  = 3.0
-NETLIST = spice.render("ds_stage.spice.j2", source="test", **DATA)
+SEARCH = {"null_offset_max_mv": 30.0, "im3_error_max_db": 3.0}
 
 
-@pytest.fixture(scope="module")
-def simulations(tmp_path_factory):
-    return sizing.Runs(DATA, tmp_path_factory.mktemp("acceptance"))
-
-
-def transient(simulations, corner, iaux_ua, tag):
-    folder = simulations.root / "twotone" / f"{corner['name']}_{tag}"
-    figures, _ = runs.run_twotone(DATA, corner, iaux_ua, NETLIST, folder)
-    return figures
+def found(offsets_mv=(10.0, 10.0, 10.0), errors_db=(0.5, 0.5, 0.5)):
+    names = ("tt", "ss", "ff")
+    return {"offset_v": {n: v * 1e-3 for n, v in zip(names, offsets_mv)},
+            "im3_error_db": dict(zip(names, errors_db))}
 
 
 # ------------------------------------------------------------------
-# null within 30 mV of the transient IM3L minimum
+# aux-off IM3L against 3/4 a3 A^3
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_null_prediction(simulations, name):
-    corner = CORNERS[name]
-    figures = simulations.characterise(DATA, corner)
-    predicted = figures["null_v"]
-    assert predicted is not None
+def test_im3_error_by_hand():
+    # a3 1 A/V^3 and 20 mV at the gate: 6 uA of IM3 current, 0.9 nW in
+    # 50 ohm, -60.458 dBm
+    assert sizing.im3_error_db(1.0, 0.02, -60.458) == pytest.approx(0.0, abs=1e-3)
+    assert sizing.im3_error_db(-1.0, 0.02, -57.458) == pytest.approx(3.0, abs=1e-3)
 
-    vba = [predicted + offset for offset in OFFSETS]
-    levels = [float(np.interp(v, figures["vba"], figures["code_ua"])) for v in vba]
-    results = simulations.many([(transient, (simulations, corner, level, f"null_{k}"))
-                                for k, level in enumerate(levels)])
-    found = sizing.transient_null(vba, [r["im3l_phasor"] for r in results])
 
-    error_mv = (found - predicted) * 1e3
-    print(f"\n{name}: predicted null {predicted:.4f} V, transient minimum {found:.4f} V, "
-          f"error {error_mv:+.1f} mV; IM3L dBc over the sweep "
-          + ", ".join(f"{r['im3l_dbc']:.1f}" for r in results))
-    assert abs(error_mv) <= NULL_MV
+def test_im3_error_grows_as_the_cube_of_the_gate_amplitude():
+    # twice the gate amplitude predicts 18.06 dB more IM3L
+    low = sizing.im3_error_db(0.077, 0.01, -100.0)
+    high = sizing.im3_error_db(0.077, 0.02, -100.0)
+    assert low - high == pytest.approx(60.0 * math.log10(2.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("a3, gate_v, im3l", [(0.0, 0.01, -100.0), (0.08, 0.0, -100.0),
+                                              (0.08, -0.01, -100.0), (math.nan, 0.01, -100.0),
+                                              (0.08, 0.01, math.inf), (0.08, 0.01, "-100")])
+def test_im3_error_refuses_a_garbled_input(a3, gate_v, im3l):
+    with pytest.raises(SizingError):
+        sizing.im3_error_db(a3, gate_v, im3l)
 
 
 # ------------------------------------------------------------------
-# aux-off IM3L within 3 dB of 3/4 a3 A^3
+# acceptance
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_im3_prediction(simulations, name):
-    corner = CORNERS[name]
-    figures = simulations.characterise(DATA, corner)
-    result = transient(simulations, corner, 0.0, "off")
+def test_acceptance_passes_within_both_limits():
+    assert sizing.acceptance(found((29.9, -29.9, 0.0), (2.99, -2.99, 0.0)), SEARCH) == []
 
-    # IM3L current into the 50 ohm load, from the loaded coefficient
-    a3 = figures["g3_off"]
-    amplitude = result["gate_v"]
-    current = 0.75 * abs(a3) * amplitude ** 3
-    predicted_dbm = 10.0 * math.log10(current ** 2 * 50.0 / 2.0 / 1e-3)
 
-    error_db = result["im3l_dbm"] - predicted_dbm
-    print(f"\n{name}: a3 {a3:.4f} A/V^3, gate amplitude {amplitude * 1e3:.2f} mV, "
-          f"predicted IM3L {predicted_dbm:.2f} dBm, transient {result['im3l_dbm']:.2f} dBm, "
-          f"error {error_db:+.2f} dB")
-    assert abs(error_db) <= IM3_DB
+@pytest.mark.parametrize("offsets_mv, errors_db, corner", [
+    ((30.1, 10.0, 10.0), (0.5, 0.5, 0.5), "tt"),
+    ((10.0, -30.1, 10.0), (0.5, 0.5, 0.5), "ss"),
+    ((10.0, 10.0, 10.0), (0.5, 0.5, 3.01), "ff"),
+    ((10.0, 10.0, 10.0), (-3.01, 0.5, 0.5), "tt"),
+    ((math.nan, 10.0, 10.0), (0.5, 0.5, 0.5), "tt"),
+])
+def test_acceptance_names_the_corner_just_past_a_limit(offsets_mv, errors_db, corner):
+    misses = sizing.acceptance(found(offsets_mv, errors_db), SEARCH)
+    assert len(misses) == 1 and misses[0].startswith(corner + ":")
+
+
+def test_acceptance_needs_every_sign_off_corner():
+    partial = found()
+    del partial["im3_error_db"]["ss"]
+    with pytest.raises(SizingError, match="ss"):
+        sizing.acceptance(partial, SEARCH)
+
+
+def test_design_file_holds_the_acceptance_limits():
+    search = design.load()["search"]
+    assert search["null_offset_max_mv"] == 30.0
+    assert search["im3_error_max_db"] == 3.0

@@ -235,3 +235,30 @@ def test_collect_of_a_garbled_run_folder_fails(tmp_path):
     write_run(tmp_path / "190_200" / "full_codeX", 1e-6)
     with pytest.raises(TonePairError, match="not a run folder"):
         tonepair.collect_pairs(fake_data(), [(190e6, 200e6)], tmp_path)
+
+
+# ------------------------------------------------------------------
+# a sign-off run's model header in place of a corner's models
+# ------------------------------------------------------------------
+
+def test_sample_header_and_netlist_make_the_head(tmp_path):
+    from darsize import cli
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=7\n.temp 27\n.param vdd=0.8\n")
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt ds_preamp in out\n.ends\n")
+    head = cli.sample_head(header, netlist)
+    assert head.index(".option seed=7") < head.index(".subckt ds_preamp")
+
+
+@pytest.mark.parametrize("text, message", [(None, "no such file"),
+                                           ("* tt\n.param vdd=0.8\n", "not a model header")])
+def test_sample_header_missing_or_garbled_fails(tmp_path, text, message):
+    from darsize import cli
+    header = tmp_path / "header.spice"
+    if text is not None:
+        header.write_text(text)
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt ds_preamp in out\n.ends\n")
+    with pytest.raises(RuntimeError, match=message):
+        cli.sample_head(header, netlist)

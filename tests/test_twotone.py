@@ -105,6 +105,24 @@ def test_window_grid_may_start_one_step_late(lead):
     assert samples[0]   == pytest.approx((START + lead * STEP) * 1e9, rel=1e-12)
 
 
+# ngspice's own time points hold the step but start the grid part of a
+# step after the window start
+@pytest.mark.parametrize("offset", [0.4, 0.999])
+def test_window_takes_a_grid_offset_by_part_of_a_step(offset):
+    time    = START + (offset + np.arange(COUNT + 2)) * STEP
+    samples = twotone.window(time, np.arange(time.size, dtype=float), START, STOP, STEP)
+    assert samples.size == COUNT
+    assert samples[0] == 0.0
+
+
+def test_window_with_a_shortened_step_inside_fails():
+    # the truncation error cut one step in the middle of the window
+    time = START + np.arange(COUNT + 2) * STEP
+    time[COUNT // 2:] -= 0.3 * STEP
+    with pytest.raises(TwoToneError, match="not uniform"):
+        twotone.window(time, time, START, STOP, STEP)
+
+
 def test_window_skips_earlier_samples():
     time    = np.arange(60000 + COUNT) * STEP
     samples = twotone.window(time, np.arange(time.size, dtype=float), START, STOP, STEP)

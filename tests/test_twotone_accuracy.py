@@ -29,8 +29,8 @@ def im3l_dbm(tmp_path, level, accuracy, name):
     return runs.analyse(DATA, folder, 0, accuracy)["im3l_dbm"]
 
 
-# The full runs of the twotone bench take a 20 ps step against the settled
-# run's 10 ps; both keep the 500 ns pre-roll.
+# The full runs of the twotone bench take a 25 ps step against the settled
+# run's 10 ps; both hold the fixed step over the whole 500 ns pre-roll.
 @pytest.mark.parametrize("where", ["aux_off", "null_code"])
 def test_full_step_matches_settled(tmp_path, null_code, where):
     level = 0.0 if where == "aux_off" else null_code
