@@ -14,7 +14,7 @@ COMBINED  = "sky130A/libs.tech/combined"
 FATAL     = ("Timestep too small", "simulation(s) aborted", "Error: ", "ERROR: ",
              "doAnalyses:", "no such vector", "Fatal error")
 RESCAP    = {"typical": "typical", "nom": "typical", "low": "low", "high": "high"}
-PAUSE     = "doAnalyses: pause requested"
+STOPPED   = "condition met: stop"
 
 
 def render(template, **context):
@@ -62,9 +62,14 @@ def run_ngspice(deck, folder, timeout_s=1800):
         raise RuntimeError(f"ngspice failed on {deck_path} (exit {result.returncode}), "
                            f"see {folder / 'ngspice.log'}")
 
-    # ngspice can abort an analysis and still exit 0; the pause of a
-    # settled run's planned stop is no failure
-    scan = "\n".join(line for line in log.splitlines() if line.strip() != PAUSE)
+    # ngspice can abort an analysis and still exit 0. At the planned stop of
+    # a settled run it reports the pause on the next line, as "pause
+    # requested" or as the last message it kept, often one of a dynamic
+    # gmin stepping that did converge; that line is no failure.
+    lines = log.splitlines()
+    scan = "\n".join(line for k, line in enumerate(lines)
+                     if not (line.startswith("doAnalyses:") and k > 0
+                             and STOPPED in lines[k - 1]))
     for marker in FATAL:
         if marker in scan:
             raise RuntimeError(f"ngspice failed on {deck_path} ({marker.strip()}), "

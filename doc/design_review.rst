@@ -55,11 +55,13 @@ fix, covering test or run, and status.
        transient two-tone of the same stage, aux off.
      - Covered for the stage. darsize char characterises the whole stage
        on the load line and takes g1, g2 and g3 by finite difference and by
-       polynomial fit, and stops where they disagree. The sizing acceptance
-       tests put the predicted null within 8.8, 9.5 and 12.3 mV of the
-       transient IM3L minimum and the aux-off IM3L within 0.65, 0.35 and
-       1.33 dB of 3/4 a3 A^3 at tt, ss and ff (run records, section 3). The
-       model fit comes with use case 5.
+       polynomial fit, and stops where they disagree. darsize size holds
+       both acceptance checks on its pick and stops when one fails: its
+       two-tone offset runs put the null 10.7, 11.7 and 15.0 mV from the
+       predicted one and their aux-off IM3L 0.76, 0.42 and 1.56 dB from
+       3/4 a3 A^3 at tt, ss and ff (sizing record). The former pytest cases
+       gave 8.8, 9.5 and 12.3 mV and 0.65, 0.35 and 1.33 dB on other runs
+       (run records, sections 3 and 12). The model fit comes with use case 5.
    * - R2
      - The doubled aux width fault is trimmed away. If the replica doubles
        with the device, the aux current per code is unchanged and suppression
@@ -156,22 +158,23 @@ fix, covering test or run, and status.
      - CI time printed by the CI job. Test that the short form gives the
        settled null within 1 dB.
      - Covered, with the ranking cut down for the whole block. Every
-       twotone run now carries the bias generator, and on the extracted
-       block a coarse run takes about 13 s and a full run about 68 s, against
-       3.3 and 8.5 s for the stage with stand-in bias. The bench therefore
-       runs aux off and codes 0, 5, 10 and 15 coarse (100 ps step, reltol
-       1e-4), places the crossing of the IM3L phasor's in-phase part, and
-       repeats the two codes next to it with full runs (20 ps step, reltol
-       1e-6); a mismatch sample runs two coarse codes, 3 and 8, and one full
-       code. The aux-off IM3L comes from the coarse run, which a test holds
-       within 0.25 dB of the full run on the block (0.05 dB at tt). The
-       figure still comes only from full runs, so it never exceeds a full
-       run of every code, which a test checks. The 500 ns pre-roll is kept:
-       a coarse run of 1.5 us on the block read the IM3L at code 5, tt,
-       1.5 dB deeper than settled after 400 ns and 0.5 dB deeper after
-       500 ns (Bias generator, section 6), so no shorter pre-roll is used. The noise bench takes its
-       code from the same ranking. CI prints the time of each stage and each
-       check; the two-core budget is in the run records (section 9).
+       twotone run carries the bias generator. The bench runs aux off and
+       codes 0, 5, 10 and 15 coarse (100 ps step, reltol 1e-4, free steps
+       up to 300 ns), places the crossing of the IM3L phasor's in-phase part,
+       and repeats the two codes next to it with full runs (25 ps step,
+       reltol 1e-6, the fixed step over the whole 500 ns pre-roll). A
+       mismatch sample runs aux off and code 5 coarse, then code 0 or 10 on
+       the null's side, and one full code. The aux-off IM3L comes from the
+       coarse run, which a test holds within 0.25 dB of the full run on the
+       block. The figure comes only from full runs, so it never exceeds a
+       full run of every code, which a test checks. The full runs' windows
+       are read from ngspice's own time points and fail unless every step in
+       them is the fixed step. No shorter pre-roll is used. Full runs of
+       the null code at tt read -158.4 dBm after 500 ns and -143 dBm after
+       0.7 to 1.5 us, so the null figure at tt is not settled after 500 ns
+       (run records, section 12). The noise bench takes its code from the
+       same ranking. CI prints the time of each stage and each check and
+       the budget (section 3, R12 and R13).
    * - R6
      - The half-width LSB mirror fault does not fail DNL. A pfet of half the
        width falls in another model bin and gives 0.60 to 0.77 of the unit
@@ -293,3 +296,63 @@ The case is listed in the following table.
        crossings, with bench sinks of nfet_01v8 mirrors that lose current
        below about 0.2 V (doc/replicas.rst). The rule of 0.2 V is kept. The
        dac and startup benches use the same sinks.
+
+
+3 Review of the changes for the RC view and the CI budget
+==========================================================
+
+The plan's changes for the source resistance, the signed aux reference, the
+sign-off on the RC extraction and the CI budget were reviewed by one reviewer
+who had only the requirements and the plan. Its five findings R10 to R14 are
+recorded in the design review of the darsize plan. Each is listed in the
+following table with its covering test or run and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Finding
+     - Covering test or run
+     - Status
+   * - R10
+     - The signed aux reference a iptat - b iref collapses at the cold,
+       low-supply end (58 to 70 % under the ideal sum at ss and sf, -40 C,
+       0.76 V).
+     - The reference study with the built sum at every corner and crossing,
+       and the dac and twotone benches at ss_cold and sf_cold_low.
+     - Not built. The aux DAC keeps the PTAT reference alone.
+   * - R11
+     - A reference pin that feeds a plain pfet diode sits at 22 to 135 mV
+       at the cold, low-supply end.
+     - The replica comparison's pin voltages with compliant sinks at every
+       corner and crossing.
+     - Covered for the generator as built, whose pins are held by loops
+       (section 2 and doc/replicas.rst). The signed sum of R10 is not built,
+       so its branches were not run.
+   * - R12
+     - A core-minute budget does not bound the wall time on 2 cores, because
+       the stages of the CI job run one after another.
+     - The two-core CI run named in the run records at each issue's
+       acceptance, and the budget that the CI job prints from its own log
+       and run folders (``python3 -m darsize.budget``).
+     - Measured: the CI job prints the wall time of each stage and the
+       budget table at its end. The two-core run and the eight-core run of
+       the landing are in the run records, section 12. The wall time on two
+       cores is over the budget; darsize:ci:two_core_budget stays in
+       signoff/pending with the measured time.
+   * - R13
+     - The two-tone run count cannot fit the budget.
+     - The budget table with counts and costs, and the same case before and
+       after each cut.
+     - Cuts made and measured (run records, section 12): the coarse runs'
+       pre-roll on free steps, the full runs at 25 ps, the acceptance checks
+       inside darsize size, the generator on the stage's characterisation,
+       the aux width search turned away at the ratio corner, pytest on every
+       core. The mismatch sample's ranking takes a second coarse code, which
+       adds a coarse run a sample, because the one-code line picked the
+       wrong code on the three lowest samples. The budget is not met.
+   * - R14
+     - A reduced RC netlist compared once then signs off every later layout.
+     - The stand-in against the full RC netlist in every CI run.
+     - Not built: CI signs off on the capacitance-only extraction.

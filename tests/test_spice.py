@@ -22,15 +22,21 @@ def deck(tmp_path):
     return path
 
 
-def test_planned_pause_is_no_failure(deck, monkeypatch):
-    log = "1 : condition met: stop  when time > 3e-07\ndoAnalyses: pause requested\n"
+@pytest.mark.parametrize("report", ["pause requested", "Too many iterations without convergence"])
+def test_planned_pause_is_no_failure(deck, monkeypatch, report):
+    # the pause is reported on the line after the stop, with the last
+    # message ngspice kept
+    log = f"1 : condition met: stop  when time > 3e-07\ndoAnalyses: {report}\n"
     monkeypatch.setattr(subprocess, "run", fake_run(log))
     assert spice.run_ngspice(deck, deck.parent / "a") == log
 
 
 @pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small\n",
-                                 "doAnalyses: pause requested, then more\n",
-                                 "Error: no such vector v(x)\n"])
+                                 "doAnalyses: pause requested\n",
+                                 "1 : condition met: stop  when time > 3e-07\n\n"
+                                 "doAnalyses: Too many iterations without convergence\n",
+                                 "Error: no such vector v(x)\n"],
+                         ids=["timestep", "pause_without_stop", "not_next_line", "vector"])
 def test_other_failures_still_fail(deck, monkeypatch, log):
     monkeypatch.setattr(subprocess, "run", fake_run(log))
     with pytest.raises(RuntimeError, match="ngspice failed"):

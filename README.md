@@ -22,7 +22,8 @@ folder that holds sky130A (default /opt/pdk).
 
 The two commands below do all the set-up on a fresh clone. Each one creates
 the virtual environment .venv with the Python packages of pyproject.toml
-(numpy, jinja2, matplotlib and pytest) on its first run. scipy and spicelib,
+(numpy, jinja2, matplotlib, pytest and pytest-xdist, which runs the tests on
+every core) on its first run. scipy and spicelib,
 named there before, were dropped: no module of the project imports them.
 
 | Command | Does |
@@ -33,7 +34,12 @@ named there before, were dropped: no module of the project imports them.
 
 `bash .ci/run` is the CI job. It checks that the tools are present, calls
 `make check`, and prints the time of each stage and each signoff check, the
-noise breakdown, signoff/pending and its own elapsed time. Every ngspice
+noise breakdown, signoff/pending and its own elapsed time. It keeps its log
+in build/ci.log and ends with the CI budget that `python3 -m darsize.budget
+--log build/ci.log` reads from that log and the run folders: the count and
+core-seconds of each kind of run and the wall time on two cores (doc/runs.rst,
+section 12). A log or run folder that the budget cannot read fails the job.
+Every ngspice
 run is one thread in its own run folder. ngspice starts two threads unless
 its start-up lines say `set num_threads=1`, which the sign-off
 configuration and darsize's own runs give; OMP_NUM_THREADS=1 alone does not
@@ -72,7 +78,7 @@ window that holds whole cycles of both tones and whole steps, after the
 settled 500 ns pre-roll, and fails with the shortest such window when it is
 longer than the design file's longest_window_s (2 us). Coarse runs of aux
 off and codes 0, 5, 10 and 15 place the null as the bench does; full runs
-(20 ps step, reltol 1e-6) of aux off and the two codes next to it (every
+(25 ps step, reltol 1e-6) of aux off and the two codes next to it (every
 code with `--all-codes`) give the suppression, the best code and the parts
 of IM3L at it in phase with and in quadrature to the aux-off IM3L, and the
 quadrature floor: the suppression that the quadrature part at the null
@@ -80,7 +86,10 @@ leaves, which no aux current raises. `darsize tonestudy` runs the study
 points of the design file the same way and writes doc/tone_study_table.rst
 and doc/tone_study.png (matplotlib), each naming its command and commit;
 `--collect` reads the figures from the full runs already made in its run
-folders. doc/tone_study.rst records the study.
+folders. doc/tone_study.rst records the study. `--header FILE` takes the
+model header that a sign-off run wrote for one mismatch sample
+(build/signoff/ds_preamp/spec/twotone/tt_sample_N/header.spice) in place of
+the corner's models, so that `--all-codes` gives every code of that sample.
 
 signoff/ds_preamp.toml takes the extraction of every cell from its
 variable `extraction`: "c" (wiring capacitance only), on which CI signs
