@@ -104,6 +104,10 @@ def twotone_bench(data):
              + (f"{found:.2f}" if found is not None else "none: the null lies past an end"),
              "* full IM3L of the kept codes: " + ", ".join(f"{c} {v:.2f}"
                                                            for c, v in full_dbm.items())]
+    shortened = {code: f["shortened_steps"] for code, f in zip(kept, full) if f["shortened_steps"]}
+    if shortened:
+        lines.append("* full runs resampled onto the window grid where ngspice shortened steps: "
+                     + ", ".join(f"code {c} {n} steps" for c, n in shortened.items()))
     return lines
 
 

@@ -44,10 +44,12 @@ def analyse(data, folder, index, accuracy, gate=True):
     tones = data["twotone"]
     wave = Path(folder) / f"twotone_{index}.txt"
     window = (accuracy["start_s"], accuracy["stop_s"], accuracy["step_s"])
-    load = twotone.window(*twotone.read_wave(wave, 1), *window)
+    time, value = twotone.read_wave(wave, 1)
+    load = twotone.window(time, value, *window, resample=True)
     figures = twotone.im3(load, accuracy["step_s"], tones["f1_hz"], tones["f2_hz"])
+    figures["shortened_steps"] = twotone.shortened(time, *window)
     if gate:
-        wave_gate = twotone.window(*twotone.read_wave(wave, 2), *window)
+        wave_gate = twotone.window(*twotone.read_wave(wave, 2), *window, resample=True)
         figures["gate_v"] = twotone.tone(wave_gate, accuracy["step_s"], tones["f1_hz"])[0]
 
     # IM3L as a phasor against the fundamentals, for the null search

@@ -34,15 +34,16 @@ def read_wave(path, column=1):
     return data[:, 0], data[:, column]
 
 
-def window(time, value, start, stop, step):
+def window(time, value, start, stop, step, resample=False):
     """The samples of one window of (stop - start) / step uniform steps,
     from the first sample at or after start; fail otherwise.
 
     The runs write ngspice's own time points, which hold the fixed step
-    through the window but start it up to one step after start. Any step
-    that the truncation error shortened inside the window fails the
-    window, because the spectrum of unevenly spaced samples is not the
-    circuit's.
+    through the window but start it up to one step after start. Where
+    ngspice shortened steps inside the window (a step it cut for
+    convergence and grew back), the window fails, or with resample the
+    samples are interpolated onto the grid of the first sample, as
+    ngspice's interp option does for every point.
     """
     count = int(round((stop - start) / step))
     if count < 2 or abs(count * step - (stop - start)) > 1e-6 * step:
@@ -55,10 +56,26 @@ def window(time, value, start, stop, step):
     if i + count > time.size:
         raise TwoToneError("the run ends before the window does")
 
-    part = time[i:i + count]
-    if np.max(np.abs(np.diff(part) - step)) > 1e-3 * step:
+    if shortened(time, start, stop, step) == 0:
+        return value[i:i + count]
+    if not resample:
         raise TwoToneError("samples in the window are not uniform")
-    return value[i:i + count]
+    grid = time[i] + np.arange(count) * step
+    if time[-1] < grid[-1] - 1e-3 * step:
+        raise TwoToneError("the run ends before the window does")
+    return np.interp(grid, time, value)
+
+
+def shortened(time, start, stop, step):
+    """Steps inside the window that are not the fixed step."""
+    count = int(round((stop - start) / step))
+    first = np.flatnonzero(time >= start - 1e-3 * step)
+    if first.size == 0:
+        raise TwoToneError(f"no sample at the window start {start:g} s or one step after it")
+    i = int(first[0])
+    end = np.flatnonzero(time <= time[i] + (count - 1) * step + 1e-3 * step)[-1]
+    steps = np.diff(time[i:end + 1])
+    return int(np.count_nonzero(np.abs(steps - step) > 1e-3 * step))
 
 
 # ------------------------------------------------------------------

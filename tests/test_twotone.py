@@ -123,6 +123,32 @@ def test_window_with_a_shortened_step_inside_fails():
         twotone.window(time, time, START, STOP, STEP)
 
 
+def cut_and_regrown(count=COUNT + 4, at=COUNT // 3):
+    # ngspice cut one step by 8 for convergence and doubled it back: three
+    # short steps of 1/8, 1/4 and 1/2, then the fixed step again
+    steps = np.full(count, 1.0)
+    steps[at:at + 3] = (0.125, 0.25, 0.5)
+    return START + np.concatenate(([0.0], np.cumsum(steps))) * STEP
+
+
+def test_shortened_steps_by_hand():
+    assert twotone.shortened(cut_and_regrown(), START, STOP, STEP) == 3
+    assert twotone.shortened(grid(0, COUNT + 2), START, STOP, STEP) == 0
+
+
+def test_resampled_window_holds_a_ramp_on_the_grid():
+    time = cut_and_regrown()
+    samples = twotone.window(time, 2.0 * time, START, STOP, STEP, resample=True)
+    assert samples.size == COUNT
+    assert samples == pytest.approx(2.0 * (START + np.arange(COUNT) * STEP), rel=1e-12)
+
+
+def test_resampled_window_of_a_short_run_fails():
+    time = cut_and_regrown(count=COUNT - 2)
+    with pytest.raises(TwoToneError, match="ends before"):
+        twotone.window(time, time, START, STOP, STEP, resample=True)
+
+
 def test_window_skips_earlier_samples():
     time    = np.arange(60000 + COUNT) * STEP
     samples = twotone.window(time, np.arange(time.size, dtype=float), START, STOP, STEP)
