@@ -50,15 +50,17 @@ def ranked_codes(data, folder, head, sample=False, off=True):
     if sample:
         # The aux g3 does not grow in step with the DAC fingers, so a line
         # from aux off through one code put nulls near code 10 at code 7; a
-        # second code on the null's side brackets it instead.
+        # second code on the null's side and a quadratic through aux off
+        # place it instead.
         code = coarse["sample_code"]
         figures = two_tone(data, folder, head, [None, code], coarse, "coarse")
         reference = figures[0]["im3l_phasor"]
         second = ranking.second_code(reference, figures[1]["im3l_phasor"],
                                      *coarse["sample_second"])
         more = two_tone(data, folder, head, [second], coarse, "coarse_second")[0]
-        kept, found = ranking.bracket({code: figures[1]["im3l_phasor"],
-                                       second: more["im3l_phasor"]}, reference=reference)
+        kept, found = ranking.sample_bracket(reference, {code: figures[1]["im3l_phasor"],
+                                                         second: more["im3l_phasor"]},
+                                             data["generator"]["aux"]["pedestal"])
         return figures[0], {code: figures[1]["im3l_dbm"], second: more["im3l_dbm"]}, kept, found
     codes = list(coarse["codes"])
     cases = ([None] if off else []) + codes

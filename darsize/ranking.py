@@ -88,6 +88,35 @@ def second_code(off, phasor, below, above):
     return above if part > 0.0 else below
 
 
+def sample_bracket(off, phasors, pedestal, lsb=2, codes=CODES):
+    """The two trim codes next to the null of a mismatch sample, the nearer
+    first, and the null's fractional code, from aux off and two coarse codes.
+
+    The in-phase part along the aux-off IM3L, over its size, is 1 at aux
+    off, where the aux DAC turns on no fingers (code -pedestal / lsb), and
+    bends as the aux g3 grows less than the fingers; the quadratic through
+    the three points places the null. Without a real root inside the codes
+    the straight line through the two codes does.
+    """
+    if len(phasors) != 2:
+        raise RankingError("a sample's null needs coarse runs at two codes")
+    if isinstance(pedestal, bool) or not isinstance(pedestal, int) or pedestal < 1:
+        raise RankingError(f"aux pedestal {pedestal!r} is not a whole number of fingers")
+    parts = in_phase(phasors, reference=off)
+    whole = abs(complex(off))
+    low, high = sorted(parts)
+    xs = [-pedestal / lsb, low, high]
+    ys = [1.0, parts[low] / whole, parts[high] / whole]
+    fit = np.polyfit(xs, ys, 2)
+    roots = [float(r.real) for r in np.roots(fit) if abs(r.imag) < 1e-12 and -1.0 < r.real < codes]
+    if not roots:
+        return bracket(phasors, codes, reference=off)
+    outside = lambda r: max(low - r, r - high, 0.0)
+    found = min(roots, key=lambda r: (outside(r), r))
+    first = min(max(int(np.floor(found)), 0), codes - 2)
+    return sorted([first, first + 1], key=lambda code: (abs(code - found), code)), found
+
+
 def suppression(off_dbm, full_dbm):
     """IM3L with aux off minus the least IM3L of the full runs, and its code.
 

@@ -164,7 +164,8 @@ fix, covering test or run, and status.
        and repeats the two codes next to it with full runs (25 ps step,
        reltol 1e-6, the fixed step over the whole 500 ns pre-roll). A
        mismatch sample runs aux off and code 5 coarse, then code 0 or 10 on
-       the null's side, and one full code. The aux-off IM3L comes from the
+       the null's side, places the null on a quadratic through aux off and
+       the two codes, and runs one full code. The aux-off IM3L comes from the
        coarse run, which a test holds within 0.25 dB of the full run on the
        block. The figure comes only from full runs, so it never exceeds a
        full run of every code, which a test checks. The full runs' windows

@@ -52,7 +52,7 @@ def test_kept_count_rejects(full, seed):
 # ranking of a mismatch sample
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("part5, second, kept", [(0.1534, 10, [10, 11]), (-0.2027, 0, [2, 3])],
+@pytest.mark.parametrize("part5, second, kept", [(0.1534, 10, [10, 11]), (-0.2027, 0, [2, 1])],
                          ids=["null_above", "null_below"])
 def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, second, kept):
     # parts of sample 40 and sample 39 of the CI of 484e870, over aux off
@@ -64,7 +64,8 @@ def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, seco
         return [{"im3l_phasor": parts[c] + 0j, "im3l_dbm": -100.0} for c in cases]
 
     monkeypatch.setattr(bench, "two_tone", two_tone)
-    data = {"twotone": {"coarse": {"sample_code": 5, "sample_second": [0, 10]}}}
+    data = {"twotone": {"coarse": {"sample_code": 5, "sample_second": [0, 10]}},
+            "generator": {"aux": {"pedestal": 14}}}
     _, coarse_dbm, got, _ = bench.ranked_codes(data, "run", "* head\n", sample=True)
     assert asked == [("coarse", [None, 5]), ("coarse_second", [second])]
     assert sorted(coarse_dbm) == sorted([5, second])

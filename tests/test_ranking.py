@@ -168,20 +168,58 @@ def test_second_code_rejects(off, phasor, below, above):
         ranking.second_code(off, phasor, below, above)
 
 
-# the three lowest mismatch samples of the CI of 484e870: full runs of every
-# code put the least IM3L at codes 10, 10 and 2, where the bench's line from
-# aux off through code 5 had put the null at 7.17, 7.23 and 2.95; the
+# Full runs of every code on five mismatch samples put the least IM3L at
+# codes 10, 10, 2, 2 and 4 (samples 40, 17 and 39, the lowest of the CI of
+# 484e870, and samples 3 and 36, the lowest of the CI of fafdb33); the
 # in-phase parts of codes 0, 5 and 10 along aux off, over the aux-off IM3L,
-# from those full runs
-@pytest.mark.parametrize("parts, best", [((0.3987, 0.1534, 0.0028), 10),
-                                         ((0.3958, 0.1560, -0.0033), 10),
-                                         ((0.1443, -0.2027, -0.4120), 2)],
-                         ids=["sample_40", "sample_17", "sample_39"])
-def test_two_codes_pick_the_best_code_of_the_lowest_samples(parts, best):
+# from those full runs. The straight line through the two codes took code 3
+# on sample 3 (2.56).
+SAMPLES = {"sample_40": ((0.3987, 0.1534, 0.0028), 10),
+           "sample_17": ((0.3958, 0.1560, -0.0033), 10),
+           "sample_39": ((0.1443, -0.2027, -0.4120), 2),
+           "sample_3":  ((0.1646, -0.1569, -0.3445), 2),
+           "sample_36": ((0.2628, -0.0335, -0.2192), 4)}
+
+
+@pytest.mark.parametrize("name", list(SAMPLES))
+def test_two_codes_pick_the_best_code_of_the_lowest_samples(name):
+    parts, best = SAMPLES[name]
     phasors = {code: part + 0j for code, part in zip((0, 5, 10), parts)}
     second = ranking.second_code(1.0 + 0j, phasors[5], 0, 10)
-    kept, _ = ranking.bracket({5: phasors[5], second: phasors[second]}, reference=1.0 + 0j)
+    kept, _ = ranking.sample_bracket(1.0 + 0j, {5: phasors[5], second: phasors[second]}, 14)
     assert kept[0] == best
+
+
+def test_sample_bracket_by_hand():
+    # parts (x - 6.3)(x - 30) / 492.1, 1 at aux off (x = -7 for a pedestal
+    # of 14 fingers): 89.1 / 492.1 at code 3 and -37.4 / 492.1 at code 8,
+    # root at code 6.3
+    kept, found = ranking.sample_bracket(2.0 + 0j, {3: 2.0 * 89.1 / 492.1 + 0j,
+                                                   8: -2.0 * 37.4 / 492.1 + 0j}, 14)
+    assert found == pytest.approx(6.3, abs=1e-9)
+    assert kept == [6, 7]
+
+
+def test_sample_bracket_in_both_orders_of_the_codes():
+    one = ranking.sample_bracket(1.0 + 0j, {5: 0.2 + 0j, 10: -0.1 + 0j}, 14)
+    two = ranking.sample_bracket(1.0 + 0j, {10: -0.1 + 0j, 5: 0.2 + 0j}, 14)
+    assert one == two
+
+
+def test_sample_bracket_without_a_root_takes_the_straight_line():
+    # parts that rise from aux off: no root inside the codes
+    kept, found = ranking.sample_bracket(1.0 + 0j, {5: 1.5 + 0j, 10: 2.0 + 0j}, 14)
+    assert (kept, found) == ranking.bracket({5: 1.5 + 0j, 10: 2.0 + 0j}, reference=1.0 + 0j)
+
+
+@pytest.mark.parametrize("phasors, pedestal", [({5: 0.2 + 0j}, 14),
+                                               ({5: 0.2 + 0j, 10: complex("nan")}, 14),
+                                               ({5: 0.2 + 0j, 10: -0.1 + 0j}, 0),
+                                               ({5: 0.2 + 0j, 10: -0.1 + 0j}, 14.0)],
+                         ids=["one_code", "nan", "no_pedestal", "pedestal_float"])
+def test_sample_bracket_rejects(phasors, pedestal):
+    with pytest.raises(RankingError):
+        ranking.sample_bracket(1.0 + 0j, phasors, pedestal)
 
 
 # ------------------------------------------------------------------
