@@ -829,3 +829,439 @@ not timed side by side, so the part of the machine in it is not known.
   Against section 10 the ff figure fell from 31.15 dB. Between the two
   runs the design changed only in the vss bus and the sense line; what in
   them moves the doubled null at ff was not studied.
+
+
+12 CI on two cores
+==================
+
+12.1 Runs
+---------
+
+Three runs of .ci/run on clean clones with an empty HOME give the figures of
+this section. The machine has eight cores. Eight simultaneous ngspice runs
+each ran about 2.5 times slower than a lone run, so the times of a run
+depend on what else ran beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - Beside it
+     - Total
+   * - before
+     - 484e870
+     - six (taskset -c 0-5)
+     - the study runs of this section on the other cores
+     - 4,688 s, make check exit 0
+   * - after, eight cores
+     - fafdb33
+     - eight
+     - nothing else after the first minutes
+     - 2,957 s, make check exit 0
+   * - after, two cores
+     - c534b7b
+     - two (taskset -c 0,1)
+     - nothing else
+     - 6,676 s (111 minutes), make check exit 0
+
+The times of the run before are not compared with the others, because the
+study runs shared the machine with it; its figures are the "before" of
+section 12.3. The run of fafdb33 holds every cut of section 12.3 but the
+resampled window and the quadratic of the mismatch sample's ranking
+(section 12.4), which c534b7b adds. A run of 484e870 held to two cores was
+stopped in its sign-off to make room for the study runs; it had taken 464 s
+for pytest and 1,005 s for darsize size, also with other runs beside it.
+
+12.2 Budget
+-----------
+
+The CI job prints, at its end, the budget that ``python3 -m darsize.budget
+--log build/ci.log`` reads from its own log and run folders. The table of
+the two-core run of c534b7b follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind of run
+     - Count
+     - Core-seconds
+     - Mean (s)
+   * - sizing: char at the corners
+     - 39
+     - 182.0
+     - 4.7
+   * - sizing: char over the samples
+     - 40
+     - 166.6
+     - 4.2
+   * - sizing: divider
+     - 39
+     - 22.2
+     - 0.6
+   * - sizing: offset
+     - 3
+     - 238.6
+     - 79.5
+   * - sizing: sp
+     - 24
+     - 30.3
+     - 1.3
+   * - sizing: generator gm/id
+     - 9
+     - 2.1
+     - 0.2
+   * - sizing: generator dac at the corners
+     - 38
+     - 272.1
+     - 7.2
+   * - sizing: generator dac over the samples
+     - 40
+     - 279.0
+     - 7.0
+   * - sizing: doubled prediction
+     - 6
+     - 115.4
+     - 19.2
+   * - op bench
+     - 43
+     - 312.7
+     - 7.3
+   * - sp bench
+     - 43
+     - 116.3
+     - 2.7
+   * - dac bench
+     - 43
+     - 602.3
+     - 14.0
+   * - startup bench
+     - 3
+     - 57.2
+     - 19.1
+   * - twotone at the corners: whole bench
+     - 3
+     - 806.7
+     - 268.9
+   * - twotone at the corners: coarse
+     - 3
+     - 272.5
+     - 90.8
+   * - twotone at the corners: full
+     - 3
+     - 533.0
+     - 177.7
+   * - twotone over the samples: whole bench
+     - 40
+     - 7,302.5
+     - 182.6
+   * - twotone over the samples: coarse
+     - 40
+     - 1,776.1
+     - 44.4
+   * - twotone over the samples: coarse, second code
+     - 40
+     - 966.0
+     - 24.2
+   * - twotone over the samples: full
+     - 40
+     - 4,542.2
+     - 113.6
+   * - noise at the corners: whole bench
+     - 3
+     - 393.9
+     - 131.3
+   * - noise at the corners: ranking
+     - 3
+     - 377.1
+     - 125.7
+   * - noise at the corners: noise run
+     - 3
+     - 15.3
+     - 5.1
+   * - fault aux_width_doubled
+     - 1
+     - 889.5
+     - 889.5
+   * - fault cut_spacing
+     - 1
+     - 49.3
+     - 49.3
+   * - fault gate_short
+     - 1
+     - 18.1
+     - 18.1
+   * - fault guard_ring_removed
+     - 1
+     - 7.0
+     - 7.0
+   * - fault lsb_half_width
+     - 1
+     - 56.1
+     - 56.1
+
+A whole bench row holds the coarse, full, ranking and noise runs of its command. A fault's row times one planted fault from its first logged command to its newest file, with every run of its copy.
+
+The wall time of each stage on two cores is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Measured on 2 cores (s)
+     - Core-seconds
+     - Wall time on 2 cores (s)
+   * - pytest
+     - 140
+     - 155
+     - 140
+   * - darsize size
+     - 749
+     - 1,308
+     - 749
+   * - signoff run
+     - 5,751
+     - 10,612
+     - 5,751
+   * - signoff lock
+     - 0
+     -
+     - 0
+   * - signoff drc
+     - 31
+     -
+     - 31
+   * - signoff lvs
+     - 19
+     -
+     - 19
+   * - signoff pex
+     - 18
+     -
+     - 18
+   * - signoff lef
+     - 0
+     -
+     - 0
+   * - signoff spec
+     - 4,855
+     - 9,592
+     - 4,855
+   * - signoff rebuilt
+     - 2
+     -
+     - 2
+   * - signoff goals
+     - 0
+     -
+     - 0
+   * - signoff faults
+     - 895
+     - 1,020
+     - 895
+   * - total (make check exit 0)
+     - 6,676
+     -
+     - 6,676
+
+A whole bench row holds the coarse, full, ranking and noise runs of its
+command, and a fault's row times the fault from its first logged command to
+its newest file. The wall time on two cores is 6,676 s (111 minutes),
+against the 40 minutes that leave room for the RC sign-off and the 50
+minutes of the plan, so darsize:ci:two_core_budget stays in signoff/pending
+with this time. The largest items are the twotone bench over the 40
+samples (7,303 core-seconds, 114 s a full run) and the aux width fault
+(890 s), whose copy of the sign-off runs its three twotone corners one
+after another on one core. A full run took 58 s in the CI of 484e870 from
+which the issue's estimate of 63 minutes came, and 114 s here at a step a
+quarter longer, so this machine ran each simulation about 2.4 times as long
+as that one did; the 111 minutes are this machine's.
+
+12.3 Cuts
+---------
+
+Each cut was measured on the same case before and after. The runs on the
+extracted block used the netlist of ``signoff extract`` and, for the
+samples, the model headers of the sign-off; each ran on one core with other
+runs beside it, so their times are given as ngspice's iteration counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Case
+     - Before
+     - After
+   * - coarse runs take free steps up to 300 ns and the fixed 100 ps step
+       from there
+     - aux off at tt, extracted block: IM3L and transient iterations of one
+       coarse run
+     - -102.24 dBm, 15,378
+     - -102.15 dBm, 11,056
+   * -
+     - aux off at tt, schematic block (pytest): coarse against full run,
+       limit 0.25 dB
+     - within 0.25 dB (not run again in this issue)
+     - -102.24 and -102.29 dBm
+   * - full runs at 25 ps on ngspice's own time points, the window held to
+       the fixed step
+     - code 5 at tt, extracted block: IM3L and transient iterations
+     - -158.31 dBm at 20 ps, 76,522; the 10 ps run also -158.31 dBm
+     - -158.42 dBm, 62,753
+   * -
+     - code 10 at ss and code 5 at ff, extracted block
+     - -138.87 dBm at ss
+     - -138.99 dBm at ss, -134.98 dBm at ff
+   * -
+     - stage at tt (pytest): 10 ps run against the full run, aux off and
+       the null code
+     - (20 ps) within 1 dB, figures not kept
+     - -102.21 and -102.20 dBm, -122.01 and -121.98 dBm
+   * -
+     - sign-off im3 at ff, ss and tt, best codes
+     - 32.39, 37.44, 56.05 dB at codes 5, 10, 5
+     - 32.29, 37.63, 56.27 dB at codes 5, 10, 5
+   * - acceptance checks inside darsize size, not in pytest
+     - null offset and aux-off IM3L error at tt, ss and ff, limits 30 mV
+       and 3 dB
+     - pytest: 8.8, 9.5, 12.3 mV and 0.65, 0.35, 1.33 dB; sizing record:
+       10.7, 11.7, 14.9 mV
+     - sizing record: 10.7, 11.7, 15.0 mV and 0.76, 0.42, 1.56 dB
+   * - the generator takes the stage's characterisation of the pick
+     - the generator's part of the sizing record
+     - 58 char and 18 divider runs of its own
+     - none of its own; the plan (reference 7, pedestal 14 fingers) and
+       every figure equal but the null codes, moved at most 0.04 code by
+       the 25 ps offset runs
+   * - the aux width search turns a width away at the ratio corner alone
+     - the stage search of darsize size
+     - 297 runs
+     - 144 runs, the same pick (main 35, aux 18 fingers)
+   * - pytest on every core (pytest-xdist), without the acceptance runs
+     - pytest
+     - 340 s on six cores beside other runs
+     - 67 s on eight cores, 140 s on two
+
+Every other figure of the sign-off (every row of the specification table at
+tt, ss, ff and over the 40 samples, and the noise figure) is equal to its
+printed digits in the runs before and after, so the noise bench took the
+same codes. The coarse runs' crossings moved by up to 0.31 code (ff 4.61 to
+4.91) and left every corner's best code in place. Steps of 31.25 and 40 ps
+were tried for the full runs and not taken: at 31.25 ps ngspice shortened a
+step inside the window at tt, and at 40 ps 38 steps, which read -121.85 dBm
+at the tt null.
+
+The sizing record changed where the 25 ps offset runs moved the nulls (ff
+offset 14.9 to 15.0 mV, nulls by up to 0.06 uA, the ss predicted
+suppression 47.3 to 48.0 dB), and gained the aux-off IM3 errors. The trim
+plan did not change.
+
+12.4 The samples' figures as a trim would find them
+---------------------------------------------------
+
+Over the 40 samples of the run before, the suppression lay from 21.36 to
+61.29 dB, with 14 samples under 30 dB. The bench then placed a sample's null
+on a straight line from aux off through code 5. Every code was run at full
+accuracy on the three lowest samples, with the command below and the
+sample's model header from that run, on the tree of fafdb33.
+
+::
+
+   darsize tonepair --f1 190e6 --f2 200e6 --all-codes --header build/samples/tt_sample_N.header.spice --netlist build/samples/cells.spice
+
+The results are listed in the following table. The suppression of every
+code is taken against the full aux-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Bench's pick before (crossing), suppression
+     - Best code of every code, suppression
+     - Pick after, suppression (run of c534b7b)
+   * - 40
+     - 7 (7.17), 21.36 dB
+     - 10, 44.82 dB
+     - 11 (10.72), 33.40 dB
+   * - 17
+     - 7 (7.23), 21.50 dB
+     - 10, 44.35 dB
+     - 10 (9.81), 44.39 dB
+   * - 39
+     - 3 (2.95), 21.67 dB
+     - 2, 38.45 dB
+     - 2 (1.86), 38.56 dB
+
+The pick was wrong on all three, by three codes on samples 40 and 17. The
+in-phase part of IM3L along the aux-off IM3L does not fall in step with the
+aux DAC's fingers: it bends as the aux g3 grows less than its current, so a
+line from aux off through code 5 put nulls near code 10 at code 7. The
+first mend (fafdb33) ran a second coarse code on the null's side (code 10
+when code 5 is still in phase with aux off, else code 0) and placed the
+null on the straight line between the two codes. It raised the least of
+the 40 samples to 26.84 dB and left 2 samples under 30 dB, but took
+sample 8 from 36.96 to 30.87 dB and sample 37 from 43.17 to 30.03 dB. Every
+code was run on its two lowest samples, 3 and 36, the same way: their best
+codes are 2 (34.88 dB) and 4 (35.07 dB), where the line had taken codes 3
+(26.84 dB) and 5 (29.60 dB), because the straight line between two codes
+crosses zero past the bent curve. The second mend (c534b7b) places the
+null on the quadratic through aux off (no fingers, code -7), code 5 and the
+second code. With the in-phase parts of the full runs it picks the best
+code on all five samples, and the straight line misses sample 3; a test
+holds these five cases. It costs no run beyond the first mend's second
+coarse code, which adds a coarse run and an ngspice start to a sample.
+
+Over the 40 samples of the two-core run of c534b7b the suppression lies
+from 30.87 dB (sample 8) to 63.87 dB (sample 6), and none lies under
+30 dB. Two picks are still known to miss. On sample 40 the coarse runs put
+the null at 10.72 and the bench ran code 11 (33.40 dB), where the full runs
+of every code put the best code at 10 (44.82 dB); the quadratic through the
+full runs' parts gives 10.16, so the coarse runs' own error moved it past
+the middle. On sample 8 the null lies at 5.52, about midway between two
+codes, and the bench went from code 5 (36.96 dB) to code 6 (30.87 dB).
+Both are misses of the pick, not of the trim step or of the quadrature
+part, and no further mend was made. The stretch row im3_mc_stretch holds
+(every sample over 12 dB) before and after.
+
+12.5 Settling of the null at tt
+-------------------------------
+
+The full runs read the IM3L after a pre-roll of 500 ns, ten gate bias time
+constants. At the tt null that reading is not settled. Full runs of code 5
+at tt on the extracted block, each with its window after a longer
+pre-roll, are listed in the following table (25 ps step, reltol 1e-6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Pre-roll
+     - IM3L
+   * - 500 to 600 ns
+     - fixed step
+     - -158.42 dBm
+   * - 700 to 800 ns
+     - fixed step
+     - -144.00 dBm
+   * - 1,000 to 1,100 ns
+     - fixed step
+     - -142.73 dBm
+   * - 1,000 to 1,100 ns
+     - free steps to 700 ns, then the fixed step
+     - -143.00 dBm
+   * - 1,500 to 1,600 ns
+     - free steps to 1,100 ns, then the fixed step
+     - -143.09 dBm
+
+After 700 ns the null reads about -143 dBm, against the aux-off IM3L of
+-102.15 dBm about 41 dB of suppression, where the bench's 500 ns reads
+56 dB. Codes 4 and 6 read -129.83 and -128.17 dBm after 1,000 ns, so code 5
+stays the best code. The deep null at 500 ns lies on a slow transient that
+crosses near zero there; what in the block or the bench sets it was not
+found. The im3 row (12 dB) and the stretch row (20 dB) hold either way.
+With the window after 1,000 ns, free steps before the last 400 ns cost
+about as much as today's 600 ns run (68,803 transient iterations against
+62,753) and read the settled figure within 0.3 dB. The figure's pre-roll
+was not changed in this issue: every two-tone figure would move, and the
+samples' and the faults' with it.
