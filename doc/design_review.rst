@@ -302,10 +302,9 @@ The case is listed in the following table.
 3 Review of the changes for the RC view and the CI budget
 ==========================================================
 
-The plan's changes for the source resistance, the signed aux reference, the
-sign-off on the RC extraction and the CI budget were reviewed by one reviewer
-who had only the requirements and the plan. Its five findings R10 to R14 are
-recorded in the design review of the darsize plan. Each is listed in the
+The design review of the darsize plan records five findings, R10 to R14,
+on the plan's changes for the source resistance, the signed aux reference,
+the sign-off on the RC extraction and the CI budget. Each is listed in the
 following table with its covering test or run and its status.
 
 .. list-table::
