@@ -31,14 +31,47 @@ def environment():
     return Path(folder), head
 
 
-def two_tone(data, folder, head, cases, accuracy, name):
+# ngspice runs of one bench side by side, at most: the sign-off runs a
+# planted fault's copy one bench at a time, and its twotone corners held
+# one core of two for most of the faults check
+SIDE_BY_SIDE = 2
+
+
+def case_groups(cases, jobs):
+    """The cases dealt in turn over jobs runs: (indices, cases) a run."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise BenchError(f"{jobs!r} runs side by side: a whole number from 1")
+    jobs = min(jobs, len(cases))
+    return [(list(range(k, len(cases), jobs)), list(cases[k::jobs])) for k in range(jobs)]
+
+
+def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
     """Settled runs of the block, one a case (None: aux off, else a trim
-    code), in one ngspice run; figures a case."""
+    code); figures a case, in the order of the cases. The cases go to one
+    ngspice run in folder/name, or dealt over up to jobs runs side by side
+    (the cores this process may use, at most SIDE_BY_SIDE), each in
+    folder/name/part_N. Each case starts from its own operating point, so
+    the figures do not depend on the split."""
     folder = Path(folder) / name
-    deck = runs.block_deck(data, cases, accuracy, head, "darsize bench")
-    spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)
-    return [runs.analyse(data, folder, index, accuracy, gate=False)
-            for index in range(len(cases))]
+    if not cases:
+        raise BenchError(f"{name}: no two-tone case to run")
+    groups = case_groups(cases, jobs or min(spice.cores(), SIDE_BY_SIDE))
+    where = ([folder] if len(groups) == 1
+             else [folder / f"part_{k + 1}" for k in range(len(groups))])
+
+    def run(path, group):
+        deck = runs.block_deck(data, group, accuracy, head, "darsize bench")
+        spice.run_ngspice(spice.write(path / "twotone.sp", deck), path)
+        return [runs.analyse(data, path, index, accuracy, gate=False)
+                for index in range(len(group))]
+
+    found = spice.side_by_side([(run, (path, group)) for path, (_, group) in zip(where, groups)],
+                               len(groups))
+    figures = [None] * len(cases)
+    for (indices, _), results in zip(groups, found):
+        for index, result in zip(indices, results):
+            figures[index] = result
+    return figures
 
 
 def ranked_codes(data, folder, head, sample=False, off=True):

@@ -34,6 +34,7 @@ CANDIDATE      = re.compile(r"m\d+_a\d+")
 UNIT           = re.compile(r"u\d+(\.\d+)?x\d+(\.\d+)?")
 DARSIZE_SAMPLE = re.compile(r".+_s\d+")
 SIGNOFF_SAMPLE = re.compile(r".+_sample_\d+")
+PART           = re.compile(r"part_\d+")
 
 SIZING = ("char at the corners", "char over the samples", "divider", "offset", "sp")
 KINDS  = (["sizing: " + name for name in SIZING]
@@ -266,7 +267,9 @@ def bench_kind(parts, command):
     if len(parts) == 2:
         return Kind((1, order, bench, where, 0), f"{bench} {WHERE[where]}: whole bench",
                     "signoff spec", True)
-    if len(parts) == 3 and not command and parts[2] in INNER.get(bench, {}):
+    # a bench's runs split side by side lie one level further down
+    split = len(parts) == 4 and PART.fullmatch(parts[3])
+    if (len(parts) == 3 or split) and not command and parts[2] in INNER.get(bench, {}):
         parts_of = list(INNER[bench])
         return Kind((1, order, bench, where, 1 + parts_of.index(parts[2])),
                     f"{bench} {WHERE[where]}: {INNER[bench][parts[2]]}", "signoff spec", False)

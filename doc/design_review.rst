@@ -162,7 +162,8 @@ fix, covering test or run, and status.
        codes 0, 5, 10 and 15 coarse (100 ps step, reltol 1e-4, free steps
        up to 300 ns), places the crossing of the IM3L phasor's in-phase part,
        and repeats the two codes next to it with full runs (25 ps step,
-       reltol 1e-6, the fixed step over the whole 500 ns pre-roll). A
+       reltol 1e-6, free steps to 550 ns, then the fixed step, the window
+       from 850 ns). A
        mismatch sample runs aux off and code 5 coarse, then code 0 or 10 on
        the null's side, places the null on a quadratic through aux off and
        the two codes, and runs one full code. The aux-off IM3L comes from the
@@ -170,10 +171,13 @@ fix, covering test or run, and status.
        block. The figure comes only from full runs, so it never exceeds a
        full run of every code, which a test checks. The full runs' windows
        are read from ngspice's own time points and fail unless every step in
-       them is the fixed step. No shorter pre-roll is used. Full runs of
-       the null code at tt read -158.4 dBm after 500 ns and -143 dBm after
-       0.7 to 1.5 us, so the null figure at tt is not settled after 500 ns
-       (run records, section 12). The noise bench takes its code from the
+       them is the fixed step. No shorter pre-roll is used. The whole
+       block's gate bias settles with a time constant near 105 ns, not the
+       50 ns of the plan, because of the bias generator's hold, so a window
+       from 500 ns read the nulls up to 15.7 dB too deep (tt, code 5). The
+       full runs now read from 850 ns, within 0.5 dB of a 1.5 us run at the
+       nulls of tt, ss and ff, at the cost of the earlier 600 ns runs (run
+       records, section 12.5). The noise bench takes its code from the
        same ranking. CI prints the time of each stage and each check and
        the budget (section 3, R12 and R13).
    * - R6

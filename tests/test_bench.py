@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_bench.py  sign-off environment, kept runs and block deck
+# test_bench.py  sign-off environment, kept runs, runs side by side and block deck
 # ------------------------------------------------------------------
 
 import pytest
@@ -59,7 +59,7 @@ def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, seco
     parts = {None: 1.0, 5: part5, 10: 0.0028, 0: 0.1443}
     asked = []
 
-    def two_tone(data, folder, head, cases, accuracy, name):
+    def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
         asked.append((name, list(cases)))
         return [{"im3l_phasor": parts[c] + 0j, "im3l_dbm": -100.0} for c in cases]
 
@@ -70,6 +70,52 @@ def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, seco
     assert asked == [("coarse", [None, 5]), ("coarse_second", [second])]
     assert sorted(coarse_dbm) == sorted([5, second])
     assert got == kept
+
+
+# ------------------------------------------------------------------
+# runs side by side
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("cases, jobs, groups", [
+    ([None, 0, 5, 10, 15], 2, [([0, 2, 4], [None, 5, 15]), ([1, 3], [0, 10])]),
+    ([6, 7], 2, [([0], [6]), ([1], [7])]),
+    ([7, 6], 2, [([0], [7]), ([1], [6])]),
+    ([None, 5], 1, [([0, 1], [None, 5])]),
+    ([11], 2, [([0], [11])])],
+    ids=["corner_coarse", "full_pair", "full_pair_swapped", "one_run", "one_case"])
+def test_case_groups(cases, jobs, groups):
+    assert bench.case_groups(cases, jobs) == groups
+
+
+@pytest.mark.parametrize("jobs", [0, -1, True, 1.5, "2"])
+def test_case_groups_rejects(jobs):
+    with pytest.raises(BenchError):
+        bench.case_groups([None, 5], jobs)
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3])
+def test_split_runs_keep_the_order_of_the_cases(tmp_path, monkeypatch, jobs):
+    # each fake run reads its cases back from its own deck
+    def block_deck(data, cases, accuracy, head, source):
+        return " ".join("off" if c is None else str(c) for c in cases) + "\n"
+
+    def analyse(data, folder, index, accuracy, gate=True):
+        words = (folder / "twotone.sp").read_text().split()
+        return {"case": None if words[index] == "off" else int(words[index]), "folder": folder.name}
+
+    monkeypatch.setattr(bench.runs, "block_deck", block_deck)
+    monkeypatch.setattr(bench.runs, "analyse", analyse)
+    monkeypatch.setattr(bench.spice, "run_ngspice", lambda deck, folder: "")
+    cases = [None, 0, 5, 10, 15]
+    found = bench.two_tone({}, tmp_path, "", cases, {}, "coarse", jobs=jobs)
+    assert [f["case"] for f in found] == cases
+    folders = {f["folder"] for f in found}
+    assert folders == ({"coarse"} if jobs == 1 else {f"part_{k + 1}" for k in range(jobs)})
+
+
+def test_two_tone_without_cases_fails(tmp_path):
+    with pytest.raises(BenchError, match="no two-tone case"):
+        bench.two_tone({}, tmp_path, "", [], {}, "full")
 
 
 # ------------------------------------------------------------------

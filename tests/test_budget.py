@@ -99,6 +99,28 @@ def test_counts_and_sums_by_kind(tmp_path):
         ("fault lsb_half_width", 1, pytest.approx(15.0))]
 
 
+def test_split_runs_count_each_part(tmp_path):
+    # a bench's cases dealt over two runs side by side, in a fault's copy too
+    command_run(tmp_path, f"{SPEC}/twotone/ss", 70.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/ss/coarse/part_1", 25.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/ss/coarse/part_2", 15.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/ss/full", 30.0)
+    touch(tmp_path / FAULTS / "aux_width_doubled/patch.log.cmd", START - 5_000_000_000)
+    deck_run(tmp_path, f"{FAULTS}/aux_width_doubled/run/spec/twotone/tt/full/part_2", 40.0)
+    assert budget.by_kind(budget.read_runs(tmp_path)) == [
+        ("twotone at the corners: whole bench", 1, pytest.approx(70.0)),
+        ("twotone at the corners: coarse", 2, pytest.approx(40.0)),
+        ("twotone at the corners: full", 1, pytest.approx(30.0)),
+        ("fault aux_width_doubled", 1, pytest.approx(45.0))]
+
+
+def test_split_run_of_unknown_name(tmp_path):
+    tiny_build(tmp_path)
+    deck_run(tmp_path, f"{SPEC}/twotone/tt/full/piece_1", 5.0)
+    with pytest.raises(BudgetError, match="full/piece_1: a run folder of unknown layout"):
+        budget.read_runs(tmp_path)
+
+
 def test_kinds_in_a_fixed_order(tmp_path):
     tiny_build(tmp_path / "forward")
     tiny_build(tmp_path / "reverse", reverse=True)

@@ -30,7 +30,9 @@ def im3l_dbm(tmp_path, level, accuracy, name):
 
 
 # The full runs of the twotone bench take a 25 ps step against the settled
-# run's 10 ps; both hold the fixed step over the whole 500 ns pre-roll.
+# run's 10 ps, and read their window from 850 ns after free steps to 550 ns;
+# the settled run holds the fixed step over its whole 500 ns pre-roll. The
+# stage alone, without the bias generator's hold, settles within both.
 @pytest.mark.parametrize("where", ["aux_off", "null_code"])
 def test_full_step_matches_settled(tmp_path, null_code, where):
     level = 0.0 if where == "aux_off" else null_code

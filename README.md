@@ -75,7 +75,8 @@ doc/replicas.rst and doc/bias_generator.rst record such runs.
 on the extracted whole block (after `signoff extract signoff/ds_preamp.toml
 ds_preamp`), at tt unless `--corner` names another. It takes the shortest
 window that holds whole cycles of both tones and whole steps, after the
-settled 500 ns pre-roll, and fails with the shortest such window when it is
+pre-roll of the design file's runs (500 ns for the coarse runs, 850 ns for
+the full ones), and fails with the shortest such window when it is
 longer than the design file's longest_window_s (2 us). Coarse runs of aux
 off and codes 0, 5, 10 and 15 place the null as the bench does; full runs
 (25 ps step, reltol 1e-6) of aux off and the two codes next to it (every
@@ -124,6 +125,12 @@ picks the least gate area that meets the constraints with margin. It runs
 as many ngspice runs side by side as the machine has cores (`--jobs N`
 sets another count), each on one thread in its own folder under
 build/size.
+
+The twotone and noise benches of the sign-off (`python3 -m darsize.bench`)
+deal the two-tone cases of one step (the coarse runs, the full runs) over
+two ngspice runs side by side where the process may use two cores or more,
+each in its own part_N folder; each case starts from its own operating
+point, so the figures are the same as from one run.
 
 ## 3 Files
 
