@@ -353,9 +353,13 @@ following table with its covering test or run and its status.
        pre-roll on free steps, the full runs at 25 ps, the acceptance checks
        inside darsize size, the generator on the stage's characterisation,
        the aux width search turned away at the ratio corner, pytest on every
-       core. The mismatch sample's ranking takes a second coarse code, which
-       adds a coarse run a sample, because the one-code line picked the
-       wrong code on the three lowest samples. The budget is not met.
+       core, and a bench's two-tone cases of one step run as two ngspice
+       runs side by side. The mismatch sample's ranking takes a second
+       coarse code, which adds a coarse run a sample, because the one-code
+       line picked the wrong code on the three lowest samples. The full
+       runs' window moved from 500 to 850 ns, where the nulls are settled,
+       at the same cost. The budget is not met: the CI of 329f403 took
+       6,270 s on two cores (run records, section 12.6).
    * - R14
      - A reduced RC netlist compared once then signs off every later layout.
      - The stand-in against the full RC netlist in every CI run.

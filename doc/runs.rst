@@ -837,7 +837,7 @@ not timed side by side, so the part of the machine in it is not known.
 12.1 Runs
 ---------
 
-Three runs of .ci/run on clean clones with an empty HOME give the figures of
+Four runs of .ci/run on clean clones with an empty HOME give the figures of
 this section. The machine has eight cores. Eight simultaneous ngspice runs
 each ran about 2.5 times slower than a lone run, so the times of a run
 depend on what else ran beside it.
@@ -865,6 +865,11 @@ depend on what else ran beside it.
      - two (taskset -c 0,1)
      - nothing else
      - 6,676 s (111 minutes), make check exit 0
+   * - repair, two cores
+     - 329f403
+     - two (taskset -c 0,1)
+     - nothing else
+     - 6,270 s (105 minutes), make check exit 0 (section 12.6)
 
 The times of the run before are not compared with the others, because the
 study runs shared the machine with it; its figures are the "before" of
@@ -1142,6 +1147,14 @@ runs beside it, so their times are given as ngspice's iteration counts.
      - pytest
      - 340 s on six cores beside other runs
      - 67 s on eight cores, 140 s on two
+   * - a bench's two-tone cases of one step dealt over two ngspice runs
+       side by side (329f403)
+     - the coarse runs of aux off and codes 0, 5, 10 and 15 at tt on the
+       extracted block, one run against two, with a sizing run beside them
+     - IM3L -102.152973, -112.813885, -141.131721, -117.309778 and
+       -113.283487 dBm; 86.2 s
+     - the same figures to the last printed digit, and the same phases;
+       67.4 s
 
 Every other figure of the sign-off (every row of the specification table at
 tt, ss, ff and over the 40 samples, and the noise figure) is equal to its
@@ -1224,12 +1237,13 @@ Both are misses of the pick, not of the trim step or of the quadrature
 part, and no further mend was made. The stretch row im3_mc_stretch holds
 (every sample over 12 dB) before and after.
 
-12.5 Settling of the null at tt
--------------------------------
+12.5 Settling of the null
+-------------------------
 
-The full runs read the IM3L after a pre-roll of 500 ns, ten gate bias time
-constants. At the tt null that reading is not settled. Full runs of code 5
-at tt on the extracted block, each with its window after a longer
+Until commit 329f403 the full runs read the IM3L after a pre-roll of
+500 ns, ten gate bias time constants of the plan, with the fixed step over
+the whole run. At the tt null that reading was not settled. Full runs of
+code 5 at tt on the extracted block, each with its window after a longer
 pre-roll, are listed in the following table (25 ps step, reltol 1e-6).
 
 .. list-table::
@@ -1254,14 +1268,221 @@ pre-roll, are listed in the following table (25 ps step, reltol 1e-6).
      - free steps to 1,100 ns, then the fixed step
      - -143.09 dBm
 
-After 700 ns the null reads about -143 dBm, against the aux-off IM3L of
--102.15 dBm about 41 dB of suppression, where the bench's 500 ns reads
-56 dB. Codes 4 and 6 read -129.83 and -128.17 dBm after 1,000 ns, so code 5
-stays the best code. The deep null at 500 ns lies on a slow transient that
-crosses near zero there; what in the block or the bench sets it was not
-found. The im3 row (12 dB) and the stretch row (20 dB) hold either way.
-With the window after 1,000 ns, free steps before the last 400 ns cost
-about as much as today's 600 ns run (68,803 transient iterations against
-62,753) and read the settled figure within 0.3 dB. The figure's pre-roll
-was not changed in this issue: every two-tone figure would move, and the
-samples' and the faults' with it.
+Codes 4 and 6 read -129.83 and -128.17 dBm after 1,000 ns, so code 5 stays
+the best code.
+
+The cause was found with one run of code 5 at tt on the fixed step from 0
+to 1.6 us, which saved the main and aux gate nets, ``vbm`` and ``vba``. Over
+100 ns windows every 50 ns, the main gate's mean voltage rose by 14.1, 8.8,
+5.4, 3.4, 2.1, 1.3 and 0.8 uV from one window to the next between 100 and
+450 ns, a ratio near 0.62 each 50 ns. This is a time constant of about
+105 ns, not the 50 ns of the plan (architecture, section 3.3). It is the
+hold of the bias generator, which the bias generator description
+(section 6) measured near 90 ns before the ``vbm`` decoupling was doubled.
+At 500 ns the main gate still had 0.7 uV to move, and at the null that
+moved IM3L from -143 to -158 dBm. The IM3L of the same run over 100 ns
+windows is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window from
+     - IM3L (dBm)
+   * - 300 ns
+     - -125.86
+   * - 400 ns
+     - -136.74
+   * - 500 ns
+     - -158.42
+   * - 600 ns
+     - -147.04
+   * - 700 ns
+     - -144.00
+   * - 800 ns
+     - -143.02
+   * - 1,000 ns to 1,500 ns, eleven windows
+     - -142.49 to -142.90
+
+The same kind of run was made at the nulls of ss (code 10) and ff (code 5),
+with their sign-off corners' model headers. A settled figure is taken here
+as the mean of the eleven windows from 1,000 to 1,500 ns of a run on the
+fixed step from 0: -142.71 dBm at tt, -134.05 dBm at ss and -133.88 dBm at
+ff. At ss the window from 500 ns read -138.99 dBm, 4.9 dB too deep, and
+the one from 750 ns still read 0.66 dB too deep.
+
+A pre-roll on free steps costs about 39 transient iterations a nanosecond
+against about 104 on the 25 ps step, but the change of step disturbs the
+gate bias, which then settles with the same time constant. The settings
+tried are listed in the following table, each on one core with up to seven
+runs beside it. They were run with the tree of commit 7be1436 and the
+sign-off's extracted netlist. "Off" is the reading less the settled figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Free steps to, window from
+     - tt code 5: IM3L, off
+     - ss code 10: IM3L, off
+     - ff code 5: IM3L, off
+     - Iterations at tt
+   * - fixed step from 0, 500 ns (the bench before)
+     - -158.42, 15.71 dB
+     - -138.99, 4.94 dB
+     - -134.98, 1.10 dB
+     - 62,753
+   * - 450 ns, 500 ns
+     - -147.78, 5.07 dB
+     -
+     -
+     - 33,015
+   * - 650 ns, 700 ns
+     - -149.83, 7.12 dB
+     -
+     -
+     - 40,693
+   * - 950 ns, 1,000 ns
+     - -147.31, 4.60 dB
+     -
+     -
+     - 52,318
+   * - 300 ns, 750 ns
+     - -142.35, 0.36 dB
+     - -134.75, 0.70 dB
+     - -133.74, 0.14 dB
+     - 69,047
+   * - 500 ns, 750 ns
+     - -142.73, 0.02 dB
+     - -134.98, 0.93 dB
+     - -133.80, 0.08 dB
+     - 55,869
+   * - 550 ns, 750 ns
+     - -142.92, 0.21 dB
+     - -135.07, 1.02 dB
+     -
+     - 52,518
+   * - 600 ns, 800 ns
+     - -144.01, 1.30 dB
+     - -134.96, 0.91 dB
+     -
+     - 54,470
+   * - 500 ns, 800 ns
+     - -143.21, 0.50 dB
+     - -134.83, 0.78 dB
+     -
+     - 61,093
+   * - 550 ns, 850 ns (taken)
+     - -142.60, 0.11 dB
+     - -134.51, 0.46 dB
+     - -133.80, 0.08 dB
+     - 62,964
+
+With only 50 ns of the fixed step before the window, the change of step
+leaves 4.6 to 7.1 dB at the tt null. A pre-roll on free steps at reltol
+1e-4 or 1e-5, with reltol 1e-6 set again at the change of step (500 ns,
+window from 750 ns), read -146.26 and -144.72 dBm at tt (3.55 and 2.01 dB
+off) and -138.61 dBm at ss at 1e-4 (4.56 dB off), so the pre-roll keeps
+reltol 1e-6. Commit 329f403 takes free steps to 550 ns and the window from
+850 ns, the last 300 ns of the pre-roll on the fixed step. It reads the
+three nulls within 0.5 dB of the settled figure at the cost of the runs
+before (62,964 iterations against 62,753), so it is a repair and not a cut.
+The codes 4 and 6 at tt, run with free steps to 300 ns and the window from
+750 ns, read -129.76 and -128.20 dBm, within 0.1 dB of their figures after
+1,000 ns.
+
+The coarse runs keep their window from 500 ns. They place the crossing
+from codes away from the null and give the aux-off IM3L, which is not near
+a null. The schematic stage alone, without the bias generator's hold,
+reads the same IM3L from 850 ns as the settled run does from 500 ns:
+-102.21 and -102.20 dBm at aux off, and -122.01 dBm at both at the null
+code (tests/test_twotone_accuracy.py, run on 329f403). The sizing's
+two-tone offset runs on the stage take the full runs' settings too, and
+the sizing record was written again: the nulls moved by up to 0.53 uA
+(ss 93.70 to 93.17 uA), the ss two-tone offset from 11.7 to 11.4 mV, and
+the predicted suppression at tt and ss from 60.0 and 48.0 to 57.4 and
+43.2 dB. The trim plan did not change.
+
+12.6 The two-core run of 329f403
+--------------------------------
+
+Commit 329f403 holds the full runs' window from 850 ns (section 12.5) and
+the two-tone cases of one step dealt over two ngspice runs side by side
+(section 12.3). Its CI, on a clean clone held to cores 0 and 1 with nothing
+else running, took 6,270 s against the 6,676 s of c534b7b. The stage times
+of the two runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - c534b7b (s)
+     - 329f403 (s)
+   * - pytest
+     - 140
+     - 137
+   * - darsize size
+     - 749
+     - 726
+   * - signoff spec
+     - 4,855
+     - 4,757
+   * - signoff faults
+     - 895
+     - 622
+   * - total (make check exit 0)
+     - 6,676
+     - 6,270
+
+The faults check fell by 273 s: the aux width fault's copy, which the
+sign-off runs one bench at a time, took 616 s against 890 s. The spec
+check fell by 98 s; in it the noise bench's three corners took 285 s of
+run time against 394 s. The twotone bench over the 40 samples held
+7,324 s of run time against 7,303 s, 117 s a full run against 114 s.
+On its own it needs 3,662 s of wall time on two cores, more than the
+2,400 s of the whole budget.
+
+The budget tool times each run from its deck to its newest file. Where a
+bench's runs go side by side while the sign-off keeps both cores busy, each
+run's time includes the time it waited for a core, so in this run the rows
+of single steps (coarse, full, ranking) count more than the cores gave:
+2,890 s for 80 coarse runs over the samples against 1,776 s for 40
+before, and 10,283 s for the spec and faults stages against 2 x 5,379 s
+of the cores. The whole bench rows and the stage times hold.
+
+Every figure that the window moved is listed in the following table.
+The best code of every mismatch sample is the same in both runs, since the
+coarse runs did not change, and so are the noise bench's codes and its
+figures (NF 8.7087, 8.6470 and 8.6253 dB at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - c534b7b, window from 500 ns
+     - 329f403, window from 850 ns
+   * - im3 at tt
+     - 56.27 dB at code 5 (code 5 -158.42, code 6 -129.79 dBm)
+     - 40.45 dB at code 5 (code 5 -142.60, code 6 -128.18 dBm)
+   * - im3 at ss
+     - 37.63 dB at code 10 (code 10 -138.99, code 9 -134.69 dBm)
+     - 44.12 dB at code 9 (code 10 -134.51, code 9 -145.47 dBm)
+   * - im3 at ff
+     - 32.29 dB at code 5 (code 5 -134.98, code 4 -134.12 dBm)
+     - 31.70 dB at code 4 (code 5 -133.80, code 4 -134.39 dBm)
+   * - im3 over the 40 samples
+     - 30.87 (sample 8) to 63.87 dB (sample 6)
+     - 28.76 (sample 8) to 42.96 dB (sample 19); a sample's figure fell
+       by 6.3 dB on average, by up to 25.0 dB (sample 6) and rose by up to
+       4.8 dB (sample 3)
+   * - aux_width_doubled fault, tt, ss, ff
+     - 17.29, 31.32, 21.61 dB at codes 0, 1, 1
+     - 16.77, 28.11, 26.90 dB at codes 0, 1, 0
+
+The im3 row (12 dB), the stretch row im3_tt_stretch (20 dB) and the
+stretch row im3_mc_stretch (every sample over 12 dB) hold in both runs,
+and the aux width fault is still not caught. At ss and ff the settled full
+runs put the best code one below the code nearer the coarse crossing. The
+noise bench takes that nearer code (10 at ss, 5 at ff), so at those
+corners its code now differs from the twotone bench's best code by one.
+Sample 8, the only one under 30 dB, has its null at 5.52 (section 12.4),
+midway between two codes.
+
