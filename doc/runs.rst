@@ -837,7 +837,7 @@ not timed side by side, so the part of the machine in it is not known.
 12.1 Runs
 ---------
 
-Four runs of .ci/run on clean clones with an empty HOME give the figures of
+Five runs of .ci/run on clean clones with an empty HOME give the figures of
 this section. The machine has eight cores. Eight simultaneous ngspice runs
 each ran about 2.5 times slower than a lone run, so the times of a run
 depend on what else ran beside it.
@@ -870,6 +870,13 @@ depend on what else ran beside it.
      - two (taskset -c 0,1)
      - nothing else
      - 6,270 s (105 minutes), make check exit 0 (section 12.6)
+   * - repair, eight cores
+     - 15f3aeb (329f403 and these records)
+     - eight
+     - nothing else
+     - 2,738 s (pytest 69 s, darsize size 307 s, signoff spec 1,763 s,
+       faults 566 s), make check exit 0, the same figures as the two-core
+       run
 
 The times of the run before are not compared with the others, because the
 study runs shared the machine with it; its figures are the "before" of
