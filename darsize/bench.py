@@ -37,12 +37,12 @@ def environment():
 SIDE_BY_SIDE = 2
 
 
-def case_groups(cases, jobs):
-    """The cases dealt in turn over jobs runs: (indices, cases) a run."""
+def case_groups(count, jobs):
+    """The indices of count cases dealt in turn over jobs runs, a list a run."""
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise BenchError(f"{jobs!r} runs side by side: a whole number from 1")
-    jobs = min(jobs, len(cases))
-    return [(list(range(k, len(cases), jobs)), list(cases[k::jobs])) for k in range(jobs)]
+    jobs = min(jobs, count)
+    return [list(range(k, count, jobs)) for k in range(jobs)]
 
 
 def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
@@ -55,23 +55,20 @@ def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
     folder = Path(folder) / name
     if not cases:
         raise BenchError(f"{name}: no two-tone case to run")
-    groups = case_groups(cases, jobs or min(spice.cores(), SIDE_BY_SIDE))
+    groups = case_groups(len(cases), jobs or min(spice.cores(), SIDE_BY_SIDE))
     where = ([folder] if len(groups) == 1
              else [folder / f"part_{k + 1}" for k in range(len(groups))])
 
-    def run(path, group):
+    def run(path, indices):
+        group = [cases[i] for i in indices]
         deck = runs.block_deck(data, group, accuracy, head, "darsize bench")
         spice.run_ngspice(spice.write(path / "twotone.sp", deck), path)
-        return [runs.analyse(data, path, index, accuracy, gate=False)
-                for index in range(len(group))]
+        return [(i, runs.analyse(data, path, k, accuracy, gate=False))
+                for k, i in enumerate(indices)]
 
-    found = spice.side_by_side([(run, (path, group)) for path, (_, group) in zip(where, groups)],
-                               len(groups))
-    figures = [None] * len(cases)
-    for (indices, _), results in zip(groups, found):
-        for index, result in zip(indices, results):
-            figures[index] = result
-    return figures
+    found = spice.side_by_side([(run, pair) for pair in zip(where, groups)], len(groups))
+    by_index = dict(pair for part in found for pair in part)
+    return [by_index[i] for i in range(len(cases))]
 
 
 def ranked_codes(data, folder, head, sample=False, off=True):

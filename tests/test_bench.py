@@ -76,21 +76,21 @@ def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, seco
 # runs side by side
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("cases, jobs, groups", [
-    ([None, 0, 5, 10, 15], 2, [([0, 2, 4], [None, 5, 15]), ([1, 3], [0, 10])]),
-    ([6, 7], 2, [([0], [6]), ([1], [7])]),
-    ([7, 6], 2, [([0], [7]), ([1], [6])]),
-    ([None, 5], 1, [([0, 1], [None, 5])]),
-    ([11], 2, [([0], [11])])],
-    ids=["corner_coarse", "full_pair", "full_pair_swapped", "one_run", "one_case"])
-def test_case_groups(cases, jobs, groups):
-    assert bench.case_groups(cases, jobs) == groups
+@pytest.mark.parametrize("count, jobs, groups", [
+    (5, 2, [[0, 2, 4], [1, 3]]),
+    (2, 2, [[0], [1]]),
+    (2, 1, [[0, 1]]),
+    (1, 2, [[0]]),
+    (3, 5, [[0], [1], [2]])],
+    ids=["corner_coarse", "full_pair", "one_run", "one_case", "more_jobs_than_cases"])
+def test_case_groups(count, jobs, groups):
+    assert bench.case_groups(count, jobs) == groups
 
 
 @pytest.mark.parametrize("jobs", [0, -1, True, 1.5, "2"])
 def test_case_groups_rejects(jobs):
     with pytest.raises(BenchError):
-        bench.case_groups([None, 5], jobs)
+        bench.case_groups(2, jobs)
 
 
 @pytest.mark.parametrize("jobs", [1, 2, 3])
@@ -108,6 +108,8 @@ def test_split_runs_keep_the_order_of_the_cases(tmp_path, monkeypatch, jobs):
     monkeypatch.setattr(bench.spice, "run_ngspice", lambda deck, folder: "")
     cases = [None, 0, 5, 10, 15]
     found = bench.two_tone({}, tmp_path, "", cases, {}, "coarse", jobs=jobs)
+    assert [f["case"] for f in bench.two_tone({}, tmp_path / "swapped", "", cases[::-1], {},
+                                              "coarse", jobs=jobs)] == cases[::-1]
     assert [f["case"] for f in found] == cases
     folders = {f["folder"] for f in found}
     assert folders == ({"coarse"} if jobs == 1 else {f"part_{k + 1}" for k in range(jobs)})
