@@ -173,8 +173,9 @@ fix, covering test or run, and status.
        are read from ngspice's own time points and fail unless every step in
        them is the fixed step. No shorter pre-roll is used. The whole
        block's gate bias settles with a time constant near 105 ns, not the
-       50 ns of the plan, because of the bias generator's hold, so a window
-       from 500 ns read the nulls up to 15.7 dB too deep (tt, code 5). The
+       50 ns of the plan, in the bias generator (the stage alone settles by
+       500 ns), so a window from 500 ns read the nulls up to 15.7 dB too
+       deep (tt, code 5). The
        full runs now read from 850 ns, within 0.5 dB of a 1.5 us run at the
        nulls of tt, ss and ff, at the cost of the earlier 600 ns runs (run
        records, section 12.5). The noise bench takes its code from the

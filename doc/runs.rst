@@ -1283,9 +1283,12 @@ to 1.6 us, which saved the main and aux gate nets, ``vbm`` and ``vba``. Over
 100 ns windows every 50 ns, the main gate's mean voltage rose by 14.1, 8.8,
 5.4, 3.4, 2.1, 1.3 and 0.8 uV from one window to the next between 100 and
 450 ns, a ratio near 0.62 each 50 ns. This is a time constant of about
-105 ns, not the 50 ns of the plan (architecture, section 3.3). It is the
-hold of the bias generator, which the bias generator description
-(section 6) measured near 90 ns before the ``vbm`` decoupling was doubled.
+105 ns, not the 50 ns of the plan (architecture, section 3.3). The stage
+alone, without the bias generator, reads the same IM3L at its null from
+500 and from 850 ns (the end of this section), so the slow part lies in
+the generator; its hold was measured near 90 ns in the bias generator
+description (section 6), before the ``vbm`` decoupling was doubled. No run
+isolated the hold itself.
 At 500 ns the main gate still had 0.7 uV to move, and at the null that
 moved IM3L from -143 to -158 dBm. The IM3L of the same run over 100 ns
 windows is listed in the following table.
@@ -1308,7 +1311,7 @@ windows is listed in the following table.
    * - 800 ns
      - -143.02
    * - 1,000 ns to 1,500 ns, eleven windows
-     - -142.49 to -142.90
+     - -142.55 to -142.90
 
 The same kind of run was made at the nulls of ss (code 10) and ff (code 5),
 with their sign-off corners' model headers. A settled figure is taken here
