@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from darsize import design, noise, ranking, runs, sizing, spice, twotone
+from darsize import design, noise, ranking, rcview, runs, sizing, spice, twotone
 
 
 class BenchError(RuntimeError):
@@ -19,6 +19,9 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------
 
 def environment():
+    """The run folder, and the deck heads of the stand-in (written in the
+    folder) and of the signoff's own netlist, each after the corner's
+    header."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -27,8 +30,16 @@ def environment():
     for path in (folder, header, netlist):
         if not Path(path).exists():
             raise BenchError(f"{path}: missing")
-    head = f".include {header}\n.include {netlist}\n"
-    return Path(folder), head
+    text, _ = rcview.stand_in(Path(netlist).read_text())
+    stand = spice.write(Path(folder) / STAND_IN, text)
+    return (Path(folder), f".include {header}\n.include {stand}\n",
+            f".include {header}\n.include {netlist}\n")
+
+
+# the stand-in of the RC extraction that the benches simulate, in each run
+# folder, and the corner where the twotone bench places the null on both
+STAND_IN     = "stand_in.spice"
+CHECK_CORNER = "tt"
 
 
 # ngspice runs of one bench side by side, at most: the sign-off runs a
@@ -71,30 +82,38 @@ def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
     return [by_index[i] for i in range(len(cases))]
 
 
-def ranked_codes(data, folder, head, sample=False, off=True):
+def block_coarse(data):
+    """The coarse runs' settings on the extracted block: reltol from
+    block_reltol, the rest as the stage's."""
+    coarse = dict(data["twotone"]["coarse"])
+    coarse["reltol"] = coarse["block_reltol"]
+    return coarse
+
+
+def ranked_codes(data, folder, head, sample=False, off=True, name="coarse"):
     """Coarse runs of aux off (unless off is false) and of the fit's codes,
-    or on a mismatch sample of aux off and two codes: the aux-off figures or
-    None, the coarse IM3L by code, the two codes next to the null, the
-    nearer first, and the null's fractional code."""
-    coarse = data["twotone"]["coarse"]
+    or on a mismatch sample of aux off and two codes, in folder/name: the
+    aux-off figures or None, the coarse IM3L by code, the two codes next to
+    the null, the nearer first, and the null's fractional code."""
+    coarse = block_coarse(data)
     if sample:
         # The aux g3 does not grow in step with the DAC fingers, so a line
         # from aux off through one code put nulls near code 10 at code 7; a
         # second code on the null's side and a quadratic through aux off
         # place it instead.
         code = coarse["sample_code"]
-        figures = two_tone(data, folder, head, [None, code], coarse, "coarse")
+        figures = two_tone(data, folder, head, [None, code], coarse, name)
         reference = figures[0]["im3l_phasor"]
         second = ranking.second_code(reference, figures[1]["im3l_phasor"],
                                      *coarse["sample_second"])
-        more = two_tone(data, folder, head, [second], coarse, "coarse_second")[0]
+        more = two_tone(data, folder, head, [second], coarse, name + "_second")[0]
         kept, found = ranking.sample_bracket(reference, {code: figures[1]["im3l_phasor"],
                                                          second: more["im3l_phasor"]},
                                              data["generator"]["aux"]["pedestal"])
         return figures[0], {code: figures[1]["im3l_dbm"], second: more["im3l_dbm"]}, kept, found
     codes = list(coarse["codes"])
     cases = ([None] if off else []) + codes
-    figures = two_tone(data, folder, head, cases, coarse, "coarse")
+    figures = two_tone(data, folder, head, cases, coarse, name)
     by_code = figures[1:] if off else figures
     coarse_dbm = {code: f["im3l_dbm"] for code, f in zip(codes, by_code)}
     kept, found = ranking.bracket({code: f["im3l_phasor"] for code, f in zip(codes, by_code)},
@@ -116,9 +135,17 @@ def kept_count(full, seed):
 # ------------------------------------------------------------------
 
 def twotone_bench(data):
-    folder, head = environment()
+    folder, head, full_head = environment()
     seed = os.environ.get("SIGNOFF_SEED")
     off, coarse_dbm, kept, found = ranked_codes(data, folder, head, sample=bool(seed))
+    check = []
+    if os.environ.get("SIGNOFF_CORNER") == CHECK_CORNER and not seed:
+        # the same coarse runs on the signoff's own netlist place its null
+        full_off, _, full_kept, full_found = ranked_codes(data, folder, full_head,
+                                                          name="full_netlist")
+        check = [rcview.null_line((full_found, full_kept), (found, kept)),
+                 f"* RC stand-in: aux-off IM3L {off['im3l_dbm']:.2f} dBm, full RC netlist "
+                 f"{full_off['im3l_dbm']:.2f} dBm (coarse runs)"]
     kept = kept[:kept_count(data["twotone"]["full"], seed)]
 
     full = two_tone(data, folder, head, kept, data["twotone"]["full"], "full")
@@ -136,6 +163,7 @@ def twotone_bench(data):
              + (f"{found:.2f}" if found is not None else "none: the null lies past an end"),
              "* full IM3L of the kept codes: " + ", ".join(f"{c} {v:.2f}"
                                                            for c, v in full_dbm.items())]
+    lines += check
     shortened = {code: f["shortened_steps"] for code, f in zip(kept, full) if f["shortened_steps"]}
     if shortened:
         lines.append("* full runs resampled onto the window grid where ngspice shortened steps: "
@@ -144,7 +172,7 @@ def twotone_bench(data):
 
 
 def noise_bench(data):
-    folder, head = environment()
+    folder, head, _ = environment()
     _, coarse_dbm, kept, found = ranked_codes(data, folder, head)
     best = kept[0]
 
@@ -157,7 +185,7 @@ def noise_bench(data):
 
     lines = [f"nf_db = {value:.4f}",
              f"* noise at trim code {best}, share of output noise power:"]
-    groups = noise.netlist_groups(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    groups = noise.netlist_groups((folder / STAND_IN).read_text())
     for group, share in noise.breakdown(contributions, groups):
         lines.append(f"*   {group} {share:.1f} %")
     return lines
@@ -176,7 +204,8 @@ def main(argv=None):
     try:
         data = design.load_biased(args.design, args.sizing)
         lines = twotone_bench(data) if args.bench == "twotone" else noise_bench(data)
-    except (BenchError, ranking.RankingError, design.DesignError, sizing.SizingError,
+    except (BenchError, ranking.RankingError, rcview.RcViewError, design.DesignError,
+            sizing.SizingError,
             twotone.TwoToneError, noise.NoiseError, RuntimeError, OSError,
             ValueError) as error:
         print(f"darsize bench: {error}", file=sys.stderr)

@@ -44,7 +44,7 @@ KINDS  = (["sizing: " + name for name in SIZING]
           + ["sizing: doubled prediction"])
 BENCHES = ("op", "sp", "dac", "startup", "twotone", "noise")
 INNER   = {"twotone": {"coarse": "coarse", "coarse_second": "coarse, second code",
-                       "full": "full"},
+                       "full": "full", "full_netlist": "coarse, full RC netlist"},
            "noise":   {"coarse": "ranking", "noise": "noise run"}}
 WHERE   = ("at the corners", "over the samples")
 

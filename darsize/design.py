@@ -31,7 +31,7 @@ REQUIRED      = {
     "sp":               ("fstart_hz", "fstop_hz", "points", "f0_hz"),
     "search":           ("null_offset_max_mv", "im3_error_max_db"),
     "twotone":          TRAN_KEYS,
-    "twotone.coarse":   TRAN_KEYS,
+    "twotone.coarse":   TRAN_KEYS + ("block_reltol",),
     "twotone.full":     TRAN_KEYS,
     "generator":               ("iref_ua", "iptat_ua", "bits", "nominal_code"),
     "generator.main":          ("reference", "replica", "pullup", "feed"),

@@ -363,5 +363,14 @@ following table with its covering test or run and its status.
        6,270 s on two cores (run records, section 12.6).
    * - R14
      - A reduced RC netlist compared once then signs off every later layout.
-     - The stand-in against the full RC netlist in every CI run.
-     - Not built: CI signs off on the capacitance-only extraction.
+     - The stand-in against the full RC netlist in every CI run, and the
+       comparison at tt, ss and ff of doc/rc_extraction.rst, section 7.5.
+     - Covered: CI signs off on the RC extraction. op, sp, dac and startup
+       simulate signoff's RC netlist; the twotone and noise benches a
+       stand-in that darsize writes in each run from that netlist, so it
+       follows every layout. At tt the twotone bench places the aux null on
+       both netlists in every sign-off and fails when they lie more than
+       half a trim code apart (darsize/rcview.py, tests/test_rcview.py and
+       tests/test_bench.py). The stand-in keeps every capacitor but those
+       between two pieces of vdd, so the coupling that K depends on stays,
+       and sp runs on the full RC netlist.

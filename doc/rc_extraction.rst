@@ -6,11 +6,14 @@ signoff extracts every cell with Magic and simulates the extracted
 netlists. With parasitics = "c" the netlist holds the devices and the
 wiring capacitance; with "rc" Magic's resistance extraction adds the
 resistance of the wiring, the contacts and the wells. signoff/ds_preamp.toml
-takes the choice from its variable ``extraction``, "c" unless a run says
-``-D extraction=rc``. CI signs off on "c". This document records the first
-runs of the whole block on "rc", what they found in the layout, the change
-that followed, the rows at tt, ss and ff on both extractions, three
-crossings on "rc", and the parts of the aux null's shift.
+takes the choice from its variable ``extraction``. Up to the commit that
+added section 7 it was "c" and CI signed off on "c"; from that commit it
+is "rc", and ``-D extraction=c`` gives the capacitance-only table. This
+document records the first runs of the whole block on "rc", what they
+found in the layout, the change that followed, the rows at tt, ss and ff
+on both extractions, three crossings on "rc", the parts of the aux null's
+shift, and where the cost of the RC netlist lies, with the stand-in that
+the twotone and noise benches simulate in its place (section 7).
 
 All runs below were made outside CI, on the tree of the commit that added
 this document, with the design, sizing record and layout of that tree,
@@ -611,15 +614,275 @@ wiring that the RC extraction sees; or a wider aux device, whose null lies
 lower on its g3 curve. Either moves the trim plan away from the "c" nulls
 on which CI signs off, so it waits for a sign-off on "rc".
 
-7 What was not run
+7 Where the RC cost lies, and the stand-in
+==========================================
+
+The runs of this section were made outside CI on the tree of 6aee503 (the
+layout of sections 3 to 6), with ``signoff extract signoff/ds_preamp.toml
+ds_preamp`` for the "c" netlist and ``-D extraction=rc`` for the RC one,
+and with decks written by darsize's own functions (``runs.block_deck``,
+the noise bench's template) in scratch folders. The scripts that ran them,
+that changed a netlist for a trial or that read a netlist's resistors and
+capacitors, were written outside the repository and are not committed.
+Unless a table says otherwise, a case is the twotone bench's coarse case
+at tt with aux off: 600 ns, free steps to 300 ns, then the fixed 100 ps
+step, window from 500 ns. Several trials ran side by side on the 8-core
+machine, so wall times are indicative; the first two rows of 7.1 ran with
+one other run on the machine.
+
+7.1 Where the time goes
+-----------------------
+
+ngspice's ``rusage all`` after one coarse case, aux off, reltol 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Equations
+     - Time points accepted, rejected
+     - Newton iterations
+     - Device load (s)
+     - Matrix factor (s)
+     - Wall (s)
+   * - c
+     - 1,938
+     - 3,810, 400
+     - 11,057
+     - 19.7
+     - 2.5
+     - 32.2
+   * - rc
+     - 3,726
+     - 3,109, 29
+     - 7,936
+     - 19.0
+     - 101.4
+     - 136.4
+
+The RC netlist takes fewer steps and iterations; its whole extra cost is
+the factoring of the matrix, 12.8 ms an iteration against 0.23 ms. Of the
+RC netlist's 1,846 nodes, 1,841 end a resistor and 1,686 of those carry
+no capacitor; the least time constant of a node (its capacitance over the
+conductance of its resistors) is 0.04 fs and the median 0.11 ps, far under
+any step. The resistors form meshes on ``vss`` (3,540) and ``vdd``
+(2,669), between the terminals of most devices, and the meshes set the
+fill of the factored matrix.
+
+7.2 Magic's own settings
+------------------------
+
+signoff's extraction runs ``extresist`` with tolerance 1e-6, threshold 0,
+simplify off and ``extresist all``. Magic's own settings were tried on
+the same flattened layout, each in one Magic run (about 7 s) that wrote
+the raw ext2spice netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Resistors
+     - Capacitors
+     - Nets extracted
+   * - signoff's
+     - 15,014
+     - 5,653
+     - 53
+   * - tolerance 1, 10 or 0.1, without ``all``
+     - 13,702
+     - 4,945
+     - 14
+   * - signoff's with ``ignore vdd``
+     - 10,302
+     - 2,502
+     - 52
+   * - signoff's with ``skip pwell``
+     - 13,669
+     - 5,671
+     - 53
+   * - simplify on, threshold as the default
+     - 15,014
+     - 5,653
+     - 53
+
+(The last three rows ran on a flattening of the layout made here, which
+holds 26 more resistors than signoff's.) Two findings kept these netlists
+out of the sign-off:
+
+- Magic's raw RC netlist holds 3.99 pF of capacitance against the 2.53 pF
+  of the capacitance-only extraction: the capacitance of each extracted
+  net is written again, to ``vss``, on its pieces (``in`` to ``vss`` 691 fF
+  against 116 fF). signoff's RC netlist holds 2.53 pF. A coarse case on the
+  raw netlist read the tone at the load 3.7 dB low.
+- Magic's own ``flatten -dotoplabels`` of the hierarchical layout left the
+  MIM units' top plates on nets of their own, unconnected; a flattening
+  that drops the subcells' labels first keeps them connected.
+
+So the stand-in is not a Magic netlist: darsize writes it, in every bench
+run, from the RC netlist that signoff hands the bench.
+
+7.3 Trials on the RC netlist
+----------------------------
+
+Copies of signoff's RC netlist, each with one class of parasitics changed,
+on the coarse case, aux off, reltol 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Equations
+     - Wall (s)
+     - IM3L (dBm)
+     - Tone at load (dBm)
+   * - rc as written
+     - 3,726
+     - 136.4
+     - -97.69
+     - -27.975
+   * - pieces of ``vdd`` joined into the pin's node
+     - 3,160
+     - 54.3
+     - -97.71
+     - -27.978
+   * - resistors above 1 Mohm left out
+     - 3,726
+     - 97.4
+     - -97.69
+     - -27.975
+   * - both (the stand-in)
+     - 3,160
+     - 79.7
+     - -97.71
+     - -27.978
+   * - pieces of ``vss`` joined
+     - 3,408
+     - 82.9
+     - -101.93
+     - -27.917
+   * - pieces joined across resistors above 1 kohm on ``vdd`` and ``vss``
+     - 2,342
+     - 46.8
+     - -101.87
+     - -28.091
+   * - coupling capacitors between nets left out
+     - 3,726
+     - 58.2
+     - -105.20
+     - -27.937
+   * - c
+     - 1,938
+     - 32.2
+     - -102.15
+     - -27.895
+
+Joining ``vss`` or leaving out coupling moves the figures by 4 to 8 dB:
+the ``vss`` wiring is what moves the aux null (section 6). Joining
+``vdd``'s pieces, the bias generator's supply wiring and its n-wells, and
+leaving out the resistors above 1 Mohm, which join substrate and well
+pieces, move neither figure by more than 0.02 dB. That pair is the
+stand-in (``darsize/rcview.py``, with tests in tests/test_rcview.py).
+
+7.4 Coarse accuracy on the RC netlist
+-------------------------------------
+
+Near the null the coarse runs at reltol 1e-4 read a floor on the RC
+netlist: at code 12 on the stand-in, -98.28 dBm where the full run reads
+-140.87 dBm, and aux off at -97.71 dBm where the full run (reltol 1e-6,
+25 ps, window from 850 ns) reads -101.09 dBm. At reltol 1e-5 the same
+coarse case reads aux off at -100.95 dBm, 0.14 dB from the full run, and
+shortens no step in its window. The whole block's coarse runs therefore
+take ``block_reltol = 1e-5`` ([twotone.coarse] of design/ds_preamp.toml);
+the sizing's runs of the stage keep reltol 1e-4. On the schematic block,
+which no bench runs, 1e-5 shortens about 40 steps of the window and reads
+aux off 0.42 dB from the full run (a listed miss in
+tests/test_twotone_accuracy.py). A coarse case at 1e-5 cost about 1.2 to
+1.5 times one at 1e-4 in these trials.
+
+The op, sp, dac and startup decks now name KLU and a 1e15 ohm shunt at
+every node, as the twotone deck did (section 2): on the RC netlist the op
+bench's seventeen operating points took 467 s on ngspice's default solver
+and 58 s on KLU, with the same idd (2.762491 and 2.762492 mA). The noise
+bench keeps the default solver: ngspice 45 runs no noise analysis on KLU.
+
+7.5 The stand-in against the full RC netlist
+--------------------------------------------
+
+Full runs (reltol 1e-6, 25 ps, window from 850 ns) of the two codes next
+to each null, the aux-off coarse case at reltol 1e-5 and the noise run at
+the best code, on both netlists, at tt, ss and ff. The null is where the
+in-phase part along the aux-off IM3L crosses zero between the two full
+runs; at ss and ff both codes keep the aux-off sense, so the null lies
+above code 15 on both. im3 is the aux-off coarse IM3L less the lower full
+IM3L, as the bench takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full IM3L, full RC (dBm)
+     - Full IM3L, stand-in (dBm)
+     - Aux off, full RC / stand-in (dBm)
+     - Null
+     - im3, full RC / stand-in (dB)
+     - NF, full RC / stand-in (dB)
+   * - tt
+     - code 11 -143.17 at 138.8 deg, code 12 -141.88 at 38.5 deg
+     - code 11 -143.93 at 130.6 deg, code 12 -140.87 at 35.6 deg
+     - -100.99 / -100.95
+     - 11.44 / 11.35
+     - 42.18 / 42.98
+     - 9.0533 / 9.0543 (code 12)
+   * - ss
+     - code 14 -124.53, code 15 -125.82
+     - code 14 -124.69, code 15 -125.98
+     - -100.52 / -100.55
+     - above 15 on both
+     - 25.30 / 25.43
+     - 8.9854 / 8.9858 (code 15)
+   * - ff
+     - code 14 -122.58, code 15 -122.70
+     - code 14 -122.75, code 15 -122.87
+     - -100.85 / -100.85
+     - above 15 on both
+     - 21.85 / 22.02
+     - 9.0133 / 9.0144 (code 15)
+
+The nulls lie 0.09 code apart at tt and past the same end at ss and ff,
+within half a code. im3 moves by 0.80, 0.13 and 0.17 dB, against a tenth
+of its margin of 3.0, 1.3 and 1.0 dB (the full RC figures less 12 dB, over
+ten); im3_tt_stretch by 0.80 dB against 2.2 dB. NF moves by 0.001 dB,
+against a tenth of the stretch row's distance from 8 dB, 0.1 dB. The tt
+aux-off figure of the full RC netlist is that of its coarse run at
+reltol 1e-5 in the bench run below.
+
+A full run took 608 to 1,317 s on the full RC netlist, 337 to 718 s on
+the stand-in and 195 s on "c" in the same hours on the shared machine;
+the full RC netlist's runs ran side by side with seven others.
+
+``signoff sim signoff/ds_preamp.toml twotone --corner tt --samples 0`` on
+the tree of this section's commit ran the bench as CI runs it: the coarse
+cases on the stand-in placed the crossing at code 12.47 (aux off
+-100.95 dBm), the same cases on the full RC netlist at 12.47 (aux off
+-100.99 dBm), 0.01 code apart, and the bench kept codes 12 and 13. Its
+coarse runs took 5 minutes on the stand-in and 8 on the full RC netlist,
+two ngspice runs side by side each, with other runs on the machine.
+
+Every CI run repeats that comparison: at tt the twotone bench runs its
+coarse cases on the signoff's own netlist too and fails when the two
+crossings lie more than half a trim code apart, or when the null lies
+past an end on one netlist only (finding R14).
+
+
+8 What was not run
 ==================
 
-- The 40 mismatch samples on "rc", and the crossings on "rc" but the three
-  of section 5. A coarse twotone case takes ten times as long on "rc"
-  (section 2), and a sign-off of every corner and sample would take hours,
-  so CI signs off on "c" and the pending row darsize:layout:extracted_table
-  stays listed.
-- The planted faults on "rc".
+- The crossings on "rc" with the full runs' window from 850 ns and the
+  stand-in. The three of section 5 were run on an earlier layout, with the
+  window from 500 ns and the full RC netlist; the rest were not run on
+  "rc".
+- A comparison of the stand-in with the full RC netlist over the samples
+  or at the crossings; section 7.5 compares them at tt, ss and ff only.
 - The Magic reading of the guard ring on the layout with the vss bus.
 - A run that separates the last 1.6 codes of the shift at tt (section 6),
   and any run of the shift's parts at ss and ff.

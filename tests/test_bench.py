@@ -2,9 +2,10 @@
 # test_bench.py  sign-off environment, kept runs, runs side by side and block deck
 # ------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from darsize import bench
+from darsize import bench, design
 from darsize.bench import BenchError
 
 
@@ -64,12 +65,85 @@ def test_sample_ranks_on_a_second_code_on_the_null_side(monkeypatch, part5, seco
         return [{"im3l_phasor": parts[c] + 0j, "im3l_dbm": -100.0} for c in cases]
 
     monkeypatch.setattr(bench, "two_tone", two_tone)
-    data = {"twotone": {"coarse": {"sample_code": 5, "sample_second": [0, 10]}},
+    data = {"twotone": {"coarse": {"sample_code": 5, "sample_second": [0, 10],
+                                   "reltol": 1e-4, "block_reltol": 1e-5}},
             "generator": {"aux": {"pedestal": 14}}}
     _, coarse_dbm, got, _ = bench.ranked_codes(data, "run", "* head\n", sample=True)
     assert asked == [("coarse", [None, 5]), ("coarse_second", [second])]
     assert sorted(coarse_dbm) == sorted([5, second])
     assert got == kept
+
+
+def test_block_coarse_takes_the_block_reltol():
+    data = {"twotone": {"coarse": {"reltol": 1e-4, "block_reltol": 1e-5, "step_s": 1e-10}}}
+    assert bench.block_coarse(data) == {"reltol": 1e-5, "block_reltol": 1e-5, "step_s": 1e-10}
+    assert data["twotone"]["coarse"]["reltol"] == 1e-4
+
+
+# ------------------------------------------------------------------
+# the null on the signoff's own netlist at tt
+# ------------------------------------------------------------------
+
+RC_NETLIST = """\
+.subckt ds_preamp in out vdd vss
+X0 out in vss__c1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X1 vdd__d1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+Rw0 vss vss__c1 0.5
+Rw1 vdd vdd__d1 7e12
+.ends
+"""
+
+
+def fake_block(monkeypatch, tmp_path, corner, seed, stand_null, full_null):
+    """A sign-off environment and two_tone runs whose in-phase part falls
+    on a straight line through each netlist's null, 1 at aux off."""
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RC_NETLIST)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_CORNER", corner),
+                        ("SIGNOFF_SEED", seed)):
+        monkeypatch.setenv(name, str(value))
+    asked = []
+
+    def two_tone(data, folder, head, cases, accuracy, name, jobs=None):
+        null = full_null if str(netlist) in head else stand_null
+        asked.append((name, "full" if str(netlist) in head else "stand-in", list(cases)))
+        parts = [1.0 if c is None else (null - c) / 20.0 for c in cases]
+        return [{"im3l_phasor": p + 0j, "im3l_dbm": -100.0 + 20 * np.log10(abs(p) + 1e-9),
+                 "tone1_dbm": -28.0, "shortened_steps": 0} for p in parts]
+
+    monkeypatch.setattr(bench, "two_tone", two_tone)
+    return asked
+
+
+def test_twotone_places_the_null_on_both_netlists_at_tt(tmp_path, monkeypatch):
+    asked = fake_block(monkeypatch, tmp_path, "tt", "", 11.2, 11.6)
+    lines = bench.twotone_bench(design.load_biased())
+    assert ("full_netlist", "full", [None, 0, 5, 10, 15]) in asked
+    assert ("coarse", "stand-in", [None, 0, 5, 10, 15]) in asked
+    assert not any(who == "full" and name != "full_netlist" for name, who, _ in asked)
+    assert any("RC stand-in: aux null at code 11.20, full RC netlist 11.60, 0.40 codes apart"
+               in line for line in lines)
+    assert "* RC stand-in: aux-off IM3L -100.00 dBm, full RC netlist -100.00 dBm (coarse runs)" \
+        in lines
+    # the stand-in in the run folder, with vdd's pieces joined
+    assert "vdd__d1" not in (tmp_path / bench.STAND_IN).read_text()
+
+
+@pytest.mark.parametrize("corner, seed", [("ss", ""), ("tt", "10001")])
+def test_no_null_check_off_tt_or_on_a_sample(tmp_path, monkeypatch, corner, seed):
+    asked = fake_block(monkeypatch, tmp_path, corner, seed, 11.2, 13.0)
+    lines = bench.twotone_bench(design.load_biased())
+    assert not any(who == "full" for _, who, _ in asked)
+    assert not any("RC stand-in" in line for line in lines)
+
+
+def test_twotone_fails_where_the_stand_in_moves_the_null(tmp_path, monkeypatch, capsys):
+    fake_block(monkeypatch, tmp_path, "tt", "", 11.2, 11.8)
+    assert bench.main(["twotone"]) == 1
+    assert "0.60 codes apart" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------
@@ -138,16 +212,21 @@ def test_block_deck_sets_auxen_and_codes():
     assert "* head\n\nxdut" in deck
 
 
-def test_block_deck_shunts_every_node_for_klu():
+@pytest.mark.parametrize("deck", ["twotone", "op", "sp", "dac", "startup", "noise"])
+def test_block_decks_shunt_every_node_for_klu(deck):
     # KLU finds the RC extraction's matrix singular without a shunt a node;
-    # the shunt must stay far above any resistor of the extraction (7e12)
-    from darsize import design, runs
-    data = design.load_sized()
-    deck = runs.block_deck(data, [None], data["twotone"]["full"], "", "test")
-    options = [l for l in deck.splitlines() if l.startswith(".options")]
-    assert len(options) == 1 and "klu" in options[0].split()
-    shunt = [w for w in options[0].split() if w.startswith("rshunt=")]
-    assert shunt and float(shunt[0].split("=")[1]) >= 1e15
+    # the shunt must stay far above any resistor of the extraction (7e12);
+    # ngspice 45 runs no noise analysis on KLU
+    from darsize import design, runs, spice
+    data = design.load_biased()
+    if deck == "twotone":
+        text = runs.block_deck(data, [None], data["twotone"]["full"], "", "test")
+    else:
+        text = spice.render(f"{deck}.sp.j2", source="test", code=5, **data)
+    words = [w for l in text.splitlines() if l.startswith(".options") for w in l.split()]
+    assert ("klu" in words) == (deck != "noise")
+    shunt = [w for w in words if w.startswith("rshunt=")]
+    assert len(shunt) == 1 and float(shunt[0].split("=")[1]) >= 1e15
 
 
 @pytest.mark.parametrize("cases", [[], [16], [-1], [True], [2.0]],

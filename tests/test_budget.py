@@ -114,6 +114,18 @@ def test_split_runs_count_each_part(tmp_path):
         ("fault aux_width_doubled", 1, pytest.approx(45.0))]
 
 
+def test_null_check_on_the_full_netlist(tmp_path):
+    # the twotone bench's coarse runs on the signoff's own netlist at tt
+    command_run(tmp_path, f"{SPEC}/twotone/tt", 90.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/tt/coarse", 25.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/tt/full_netlist/part_1", 40.0)
+    deck_run(tmp_path, f"{SPEC}/twotone/tt/full_netlist/part_2", 35.0)
+    assert budget.by_kind(budget.read_runs(tmp_path)) == [
+        ("twotone at the corners: whole bench", 1, pytest.approx(90.0)),
+        ("twotone at the corners: coarse", 1, pytest.approx(25.0)),
+        ("twotone at the corners: coarse, full RC netlist", 2, pytest.approx(75.0))]
+
+
 def test_split_run_of_unknown_name(tmp_path):
     tiny_build(tmp_path)
     deck_run(tmp_path, f"{SPEC}/twotone/tt/full/piece_1", 5.0)

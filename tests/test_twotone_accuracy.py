@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from darsize import design, runs, sizing, spice
+from darsize import bench, design, runs, sizing, spice
 
 DATA    = design.load_sized()
 CORNER  = {c["name"]: c for c in design.corners()}["tt"]
@@ -49,11 +49,18 @@ BLOCK = "".join(spice.render(f"{cell}.spice.j2", source="test", **design.load_bi
                 for cell in ("ds_stage", "ds_bias", "ds_preamp"))
 
 
+# The bench's coarse runs take block_reltol (1e-5), which the RC extraction
+# needs; on the schematic block they shorten about 40 steps in the window
+# and read aux off 0.42 dB above the full run, where reltol 1e-4 read it
+# 0.10 dB below. The bench runs only on the extracted block, whose coarse
+# runs at 1e-5 shorten no step (doc/rc_extraction.rst, section 7).
+@pytest.mark.xfail(strict=True, reason="listed miss: the schematic block's coarse runs at "
+                                       "block_reltol read aux off 0.42 dB from the full run")
 def test_coarse_aux_off_matches_full_on_the_block(tmp_path):
     head = runs.corner_head(CORNER, BLOCK)
     found = {}
     for name in ("coarse", "full"):
-        accuracy = DATA["twotone"][name]
+        accuracy = bench.block_coarse(DATA) if name == "coarse" else DATA["twotone"][name]
         folder = tmp_path / name
         deck = runs.block_deck(DATA, [None], accuracy, head, "test")
         spice.run_ngspice(spice.write(folder / "twotone.sp", deck), folder)

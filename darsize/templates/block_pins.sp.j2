@@ -16,3 +16,12 @@ xpio   iptat pi    0     0     {{ sink.model }} w={{ sink.w_um }} l={{ sink.l_um
 {{ "b" ~ name }}{{ " " * (9 - name | length) }}{{ name }}{{ " " * (8 - name | length) }}0       v = v(vdd) * v(s{{ name }})
 {% endfor %}
 xdut   in out vdd 0 iref iptat bm0 bm1 bm2 bm3 ba0 ba1 ba2 ba3 auxen ds_preamp
+
+* KLU, with a 1e15 ohm shunt at every node: on the RC extraction the
+* substrate and well pieces of vss and vdd hang on resistors of up to
+* 7e12 ohm, where KLU alone finds the matrix singular and the default
+* solver took 467 s for the operating points that KLU solves in 58 s
+* (doc/rc_extraction.rst, section 7); 8 pS over the block's nodes moves
+* no figure. The noise bench keeps the default solver, since ngspice 45
+* runs no noise analysis on KLU.
+.options {% if klu | default(true) %}klu {% endif %}rshunt=1e15

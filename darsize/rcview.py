@@ -1,0 +1,147 @@
+# ------------------------------------------------------------------
+# rcview.py  the stand-in netlist of the RC extraction for the twotone
+#            and noise benches, and its null check
+# ------------------------------------------------------------------
+"""The signoff's RC netlist of the whole block splits every net into
+pieces, NET__PIECE, joined by the extracted resistors. Its matrix takes
+about forty times as long to factor as the capacitance-only one, and most
+of that lies in the supply's and the substrate's pieces (doc/rc_extraction.rst,
+section 7). The stand-in is the same netlist with two changes:
+
+- every piece of ``vdd`` is joined into the pin's node: the bias
+  generator's supply wiring and its n-wells, which carry no signal current;
+- every resistor above OPEN_OHM (1 Mohm) is left out: the substrate and
+  well pieces hang on resistors of up to 7e12 ohm, against the 50 ohm of
+  the ports and the kilohms of the bias networks.
+
+Devices, capacitors and every other resistor are kept as written. The
+twotone and noise benches simulate the stand-in; the twotone bench places
+the aux null at tt on both netlists and fails when they lie more than half
+a trim code apart (HALF_CODE).
+"""
+
+import math
+
+JOINED    = ("vdd",)
+OPEN_OHM  = 1e6
+HALF_CODE = 0.5
+
+
+class RcViewError(RuntimeError):
+    pass
+
+
+def _net(node):
+    return node.split("__", 1)[0]
+
+
+def _value(field, line):
+    try:
+        value = float(field)
+    except ValueError:
+        raise RcViewError(f"unreadable value {field!r} in: {line}") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise RcViewError(f"value {field!r} is not a positive number in: {line}")
+    return value
+
+
+def _terminals(fields, line):
+    """Index of an X line's model name: the last field that is no
+    parameter; the terminals lie between the instance name and it."""
+    plain = [k for k, field in enumerate(fields) if "=" not in field]
+    if len(plain) < 3:
+        raise RcViewError(f"an instance with no terminal or no model: {line}")
+    return plain[-1]
+
+
+def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
+    """The stand-in of an extracted netlist of one subcircuit, with counts:
+    (text, {"joined": nodes renamed, "opened": resistors left out,
+    "kept": resistors kept})."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise RcViewError("the netlist must hold one .subckt and its .ends")
+    ports = lines[starts[0]].split()[2:]
+    for net in joined:
+        if net not in ports:
+            raise RcViewError(f"{net} is not a port of the subcircuit")
+    if any(line.startswith("+") for line in lines):
+        raise RcViewError("continuation lines are not read")
+
+    def join(node):
+        return _net(node) if _net(node) in joined else node
+
+    renamed = set()
+    counts = {"joined": 0, "opened": 0, "kept": 0}
+    out = []
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if not starts[0] < k < ends[0] or not fields or line.startswith("*"):
+            out.append(line)
+            continue
+        kind = fields[0][0].upper()
+        if kind in "RC":
+            if len(fields) < 4:
+                raise RcViewError(f"a two-terminal element needs two nodes and a value: {line}")
+            value = _value(fields[3], line)
+            nodes = [join(n) for n in fields[1:3]]
+            renamed |= {n for n in fields[1:3] if join(n) != n}
+            if nodes[0] == nodes[1]:
+                continue
+            if kind == "R":
+                if value > open_ohm:
+                    counts["opened"] += 1
+                    continue
+                counts["kept"] += 1
+            out.append(" ".join([fields[0]] + nodes + fields[3:]))
+        elif kind == "X":
+            model = _terminals(fields, line)
+            renamed |= {n for n in fields[1:model] if join(n) != n}
+            out.append(" ".join([fields[0]] + [join(n) for n in fields[1:model]]
+                                + fields[model:]))
+        else:
+            raise RcViewError(f"an element that the stand-in does not read: {line}")
+    counts["joined"] = len(renamed)
+    return "\n".join(out) + "\n", counts
+
+
+def null_shift(full, stand):
+    """Trim codes between the aux nulls of the full RC netlist and of the
+    stand-in, each given as (found, kept) from ranking.bracket: the null's
+    fractional code, or None past an end, and the two codes next to it,
+    the nearer first. A null past the same end on both gives 0 and that
+    end; RcViewError when the two cannot be compared: a null past an end on
+    one netlist only, past different ends, or not a number."""
+    (full_code, full_kept), (stand_code, stand_kept) = full, stand
+    for name, code in (("full RC netlist", full_code), ("stand-in", stand_code)):
+        if code is not None and (isinstance(code, bool) or not isinstance(code, (int, float))
+                                 or not math.isfinite(code)):
+            raise RcViewError(f"the aux null {code!r} on the {name} is not a number")
+    if full_code is None and stand_code is None:
+        if full_kept[0] != stand_kept[0]:
+            raise RcViewError(f"the aux null lies past code {full_kept[0]} on the full RC "
+                              f"netlist and past code {stand_kept[0]} on the stand-in")
+        return 0.0, full_kept[0]
+    if full_code is None or stand_code is None:
+        placed = "stand-in" if full_code is None else "full RC netlist"
+        raise RcViewError(f"the aux null lies within the trim range on the {placed} only "
+                          "(full RC netlist "
+                          + (f"{full_code:.2f}" if full_code is not None else f"past {full_kept[0]}")
+                          + ", stand-in "
+                          + (f"{stand_code:.2f}" if stand_code is not None else f"past {stand_kept[0]}")
+                          + ")")
+    return abs(full_code - stand_code), None
+
+
+def null_line(full, stand, limit=HALF_CODE):
+    """The twotone bench's line of the null check; RcViewError past the limit."""
+    shift, end = null_shift(full, stand)
+    if end is not None:
+        return f"* RC stand-in: aux null past code {end} on both netlists"
+    line = (f"* RC stand-in: aux null at code {stand[0]:.2f}, full RC netlist {full[0]:.2f}, "
+            f"{shift:.2f} codes apart (at most {limit})")
+    if shift > limit:
+        raise RcViewError(line[2:] + ": the stand-in does not hold the null")
+    return line

@@ -93,12 +93,18 @@ model header that a sign-off run wrote for one mismatch sample
 the corner's models, so that `--all-codes` gives every code of that sample.
 
 signoff/ds_preamp.toml takes the extraction of every cell from its
-variable `extraction`: "c" (wiring capacitance only), on which CI signs
-off, unless a command says `-D extraction=rc`, which adds Magic's
-resistance extraction. `signoff sim signoff/ds_preamp.toml BENCH --corner
-tt -D extraction=rc` runs a bench on the RC netlist, and `signoff extract
-signoff/ds_preamp.toml ds_preamp -D extraction=rc` writes it for `darsize
-tonepair --netlist`. A twotone run takes about ten times as long on it.
+variable `extraction`: "rc", Magic's resistance and capacitance
+extraction, on which CI signs off, unless a command says
+`-D extraction=c` (wiring capacitance only). The op, sp, dac and startup
+benches simulate signoff's RC netlist as it is. The twotone and noise
+benches simulate a stand-in that darsize writes from it in each run folder
+(stand_in.spice, darsize/rcview.py): the pieces of `vdd` joined into the
+pin's node and the resistors above 1 Mohm left out, which cuts the time of
+a two-tone case by about half. At tt the twotone bench runs its coarse
+cases on signoff's own netlist as well and fails when the two place the
+aux null more than half a trim code apart. `signoff extract
+signoff/ds_preamp.toml ds_preamp` writes the RC netlist for `darsize
+tonepair --netlist`.
 doc/rc_extraction.rst compares the rows at tt, ss and ff on both extractions.
 
 `darsize bias` sizes the bias generator; `darsize size` runs it after the
