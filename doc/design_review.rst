@@ -345,7 +345,9 @@ following table with its covering test or run and its status.
        budget table at its end. The two-core run and the eight-core run of
        the landing are in the run records, section 12. The wall time on two
        cores is over the budget; darsize:ci:two_core_budget stays in
-       signoff/pending with the measured time.
+       signoff/pending with the measured time. The sign-off on the RC
+       extraction (run records, section 13) has an eight-core run and the
+       estimate of its budget table only.
    * - R13
      - The two-tone run count cannot fit the budget.
      - The budget table with counts and costs, and the same case before and
@@ -360,7 +362,10 @@ following table with its covering test or run and its status.
        line picked the wrong code on the three lowest samples. The full
        runs' window moved from 500 to 850 ns, where the nulls are settled,
        at the same cost. The budget is not met: the CI of 329f403 took
-       6,270 s on two cores (run records, section 12.6).
+       6,270 s on two cores (run records, section 12.6). On the RC
+       extraction the CI of 856be38 took 7,699 s on eight cores, and its
+       budget table puts it at 23,891 s on two cores; no two-core run of
+       it was made (run records, section 13).
    * - R14
      - A reduced RC netlist compared once then signs off every later layout.
      - The stand-in against the full RC netlist in every CI run, and the

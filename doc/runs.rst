@@ -1496,3 +1496,165 @@ corners its code now differs from the twotone bench's best code by one.
 Sample 8, the only one under 30 dB, has its null at 5.52 (section 12.4),
 midway between two codes.
 
+
+
+13 Sign-off on the RC extraction
+================================
+
+Commit 856be38 moves the sign-off onto the RC extraction: op, sp, dac and
+startup simulate signoff's RC netlist, the twotone and noise benches the
+stand-in that darsize writes from it, and the twotone bench at tt places
+the aux null on both (doc/rc_extraction.rst, section 7). Its CI ran on a
+clean clone with an empty HOME on the eight cores of the machine, with
+nothing else running: make check exit 0 in 7,699 s (pytest 91 s, darsize
+size 403 s, signoff run 7,164 s: spec 5,062 s, faults 2,100 s), SIGNOFF
+OPEN with spec 25 of 28 (the three model rows are listed) and faults 4 of
+5 (aux_width_doubled is listed). The CI of 6aee503 on the
+capacitance-only extraction, the same machine and cores, took 2,935 s
+(spec 1,936 s, faults 436 s).
+
+No run held to two cores was made. The budget that this CI printed from
+its own log and run folders puts the run at 23,891 s on two cores (6.6
+hours), against 9,605 s for the CI of 6aee503 by the same estimate; the
+measured two-core time of 329f403 on "c" was 6,270 s (section 12.6).
+
+13.1 Where the time went
+------------------------
+
+Core-seconds by kind of run, from the budget table of each CI's log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind of run
+     - 6aee503, "c"
+     - 856be38, "rc"
+   * - op bench, 43 runs
+     - 685
+     - 3,281
+   * - sp bench, 43 runs
+     - 193
+     - 839
+   * - dac bench, 43 runs
+     - 1,253
+     - 5,167
+   * - startup bench, 3 runs
+     - 182
+     - 473
+   * - twotone at the corners, whole bench
+     - 1,196
+     - 2,884, of which 1,093 the coarse runs on the full RC netlist at tt
+   * - twotone over the samples, whole bench
+     - 11,144
+     - 24,940
+   * - noise at the corners, whole bench
+     - 472
+     - 1,103
+   * - fault aux_width_doubled
+     - 421
+     - 2,080
+   * - fault lsb_half_width
+     - 43
+     - 356
+
+The samples' twotone bench took 2.2 times as long: the stand-in (about
+half the full RC netlist's time) and the coarse runs at reltol 1e-5 (1.2
+to 1.5 times those at 1e-4). op, sp and dac take 4 to 5 times as long on
+the full RC netlist. The faults check takes 4.8 times as long: the aux
+width fault's copy runs its three twotone corners one bench at a time,
+with the null check at tt.
+
+13.2 The rows before and after
+------------------------------
+
+Each row's worst figure and where, in the CI of 6aee503 on "c" and of
+856be38 on "rc":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - "c"
+     - "rc"
+   * - idd
+     - 2.8603 mA, ff
+     - 2.8615 mA, ff
+   * - s21
+     - 1.5972 dB, ss
+     - 1.4986 dB, ss
+   * - s11
+     - -19.279 dB, ss
+     - -17.205 dB, ss
+   * - k
+     - 3.6503, ss
+     - 4.4357, ss
+   * - mu
+     - 1.0537, ss
+     - 1.0524, ss
+   * - im3
+     - 31.70 dB, ff (tt 40.45 at code 5, ss 44.12 at code 9)
+     - 22.02 dB, ff at code 15 (tt 39.92 at code 12, ss 25.43 at code 15)
+   * - dac_main_dnl, dac_aux_dnl
+     - 0.0419, 0.0692 LSB
+     - 0.0495, 0.0351 LSB
+   * - dac_main_lsb, dac_aux_lsb (worst)
+     - 1.0277, 1.0692
+     - 1.0321, 1.0351
+   * - startup
+     - 3.044 us, ss
+     - 3.148 us, ss
+   * - idd_mc
+     - 2.9281 mA, sample 20
+     - 2.9330 mA, sample 20
+   * - s21_mc
+     - 1.6964 dB, sample 2
+     - 1.6320 dB, sample 2
+   * - s11_mc
+     - -25.426 dB, sample 2
+     - -21.995 dB, sample 2
+   * - k_mc
+     - 3.7805, sample 27
+     - 4.5418, sample 20
+   * - dac_main_dnl_mc, dac_aux_dnl_mc
+     - 0.1884, 0.3294 LSB
+     - 0.1864, 0.3262 LSB
+   * - dac_main_lsb_mc, dac_aux_lsb_mc (worst)
+     - 1.0883, 1.1224
+     - 1.0914, 1.0851
+   * - im3_tt_stretch (stretch)
+     - 40.45 dB
+     - 39.92 dB
+   * - nf_stretch (stretch)
+     - 8.7087 dB, tt (missed)
+     - 9.0543 dB, tt (missed)
+   * - im3_mc_stretch (stretch), im3 over the samples
+     - 1; 28.76 (sample 8) to 42.96 dB
+     - 1; 20.59 (sample 40) to 49.04 dB (sample 32)
+
+Every binding row holds on "rc". im3 falls most: at ss and ff the null
+lies above the trim range, so the best code is 15 and the figure 25.43
+and 22.02 dB, as doc/rc_extraction.rst section 5 found. Over the samples
+four lie under 30 dB, each at the top of the range: sample 40 at 20.59 dB
+and sample 17 at 21.19 dB with no crossing inside the range (best code
+15), sample 18 at 23.27 dB with its coarse crossing at 15.49, and sample 7
+at 26.69 dB with its crossing at 14.50, against 30.33, 36.53, 36.24 and
+40.97 dB at codes 11, 10, 9 and 7 on "c". The trim plan, made on the
+capacitance-only view, is what the pending row darsize:sizing:rc_null
+covers.
+
+The null check at tt read the coarse crossing at code 12.47 on the stand-in
+and at 12.47 on the full RC netlist, and aux off at -100.95 and
+-100.99 dBm. In the aux width fault's copy it read the null past code 0 on
+both netlists.
+
+13.3 The planted faults on "rc"
+-------------------------------
+
+gate_short (lvs), cut_spacing (drc), guard_ring_removed (the guard ring
+check) and lsb_half_width (dac_aux_lsb) failed as planted. The doubled aux
+width is not caught: its copy gives im3 30.07 dB at tt (code 0, the null
+past code 0), 27.56 dB at ss (code 2, crossing at 1.84) and 13.44 dB at ff
+(code 0, the null past code 0), against 16.77, 28.11 and 26.90 dB on "c"
+(CI of 329f403). On "rc" the nominal nulls lie higher in the range, so
+the doubled device's nulls lie nearer its lower end; at ff the fault's
+figure lies 1.44 dB above the 12 dB row.

@@ -38,7 +38,10 @@ noise breakdown, signoff/pending and its own elapsed time. It keeps its log
 in build/ci.log and ends with the CI budget that `python3 -m darsize.budget
 --log build/ci.log` reads from that log and the run folders: the count and
 core-seconds of each kind of run and the wall time on two cores (doc/runs.rst,
-section 12). A log or run folder that the budget cannot read fails the job.
+sections 12 and 13). A log or run folder that the budget cannot read fails
+the job. Signed off on the RC extraction, the job took 7,699 s on eight
+cores in the CI of 856be38 (doc/runs.rst, section 13); no run held to two
+cores was made on it.
 Every ngspice
 run is one thread in its own run folder. ngspice starts two threads unless
 its start-up lines say `set num_threads=1`, which the sign-off
