@@ -877,10 +877,10 @@ past an end on one netlist only (finding R14).
 8 What was not run
 ==================
 
-- The crossings on "rc" with the full runs' window from 850 ns and the
-  stand-in. The three of section 5 were run on an earlier layout, with the
-  window from 500 ns and the full RC netlist; the rest were not run on
-  "rc".
+- The crossings on "rc" but three: fs_hot_low, ff_hot_low and
+  ss_hot_lowrc ran with the stand-in and the window from 850 ns on the
+  tree of 856be38 (Run records, section 13.4), and in section 5 on an
+  earlier layout; the rest were not run on "rc".
 - A comparison of the stand-in with the full RC netlist over the samples
   or at the crossings; section 7.5 compares them at tt, ss and ff only.
 - The Magic reading of the guard ring on the layout with the vss bus.

@@ -1658,3 +1658,45 @@ past code 0), 27.56 dB at ss (code 2, crossing at 1.84) and 13.44 dB at ff
 (CI of 329f403). On "rc" the nominal nulls lie higher in the range, so
 the doubled device's nulls lie nearer its lower end; at ff the fault's
 figure lies 1.44 dB above the 12 dB row.
+
+13.4 Three crossings on "rc"
+----------------------------
+
+The three crossings with the highest nulls on "c" ran once on the RC
+extraction, outside CI, on the tree of 856be38, with the twotone bench as
+CI runs it (the stand-in, coarse runs at reltol 1e-5, full runs from
+850 ns); they took 12.6 minutes side by side on the eight-core machine:
+
+::
+
+   signoff sim signoff/ds_preamp.crossings.toml twotone --corner fs_hot_low,ff_hot_low,ss_hot_lowrc --samples 0 -j 3 --out build/crossings_rc
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - im3
+     - Best code
+     - Aux off (coarse)
+     - Full IM3L at codes 15 and 14
+   * - fs_hot_low (fs, 85 C, 0.76 V)
+     - 15.87 dB
+     - 15
+     - -102.17 dBm
+     - -118.04, -117.65 dBm
+   * - ff_hot_low (ff, 85 C, 0.76 V)
+     - 17.28 dB
+     - 15
+     - -102.32 dBm
+     - -119.60, -119.46 dBm
+   * - ss_hot_lowrc (ss, 85 C, 0.76 V, low R and C)
+     - 20.41 dB
+     - 15
+     - -103.83 dBm
+     - -124.24, -123.57 dBm
+
+At each the in-phase part keeps the aux-off sense over every coarse code:
+the null lies above code 15, as on the earlier layout (doc/rc_extraction.rst,
+section 5: 15.46, 16.74 and 19.82 dB at code 15, window from 500 ns and
+the full RC netlist). Each holds the im3 row's 12 dB; fs_hot_low holds it
+by 3.87 dB. The other crossings were not run on "rc".
