@@ -5,6 +5,8 @@
 import math
 import re
 
+from darsize import rcview
+
 TOTAL     = "onoise_spectrum"
 TOLERANCE = 0.01
 LINE      = re.compile(r"^(onoise[._]\S+)\s*=\s*(\S+)$")
@@ -176,7 +178,7 @@ def _net_is(net, name):
     at the top or under an instance path (xstage_gm, xstage.gm, xstage/gm).
     On the RC extraction a net's other pieces are NET__PIECE, each read as
     its net."""
-    net = net.lower().split("__", 1)[0]
+    net = rcview.net_of(net).lower()
     return net == name or net.endswith(("_" + name, "." + name, "/" + name))
 
 

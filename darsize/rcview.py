@@ -31,7 +31,8 @@ class RcViewError(RuntimeError):
     pass
 
 
-def _net(node):
+def net_of(node):
+    """The net of a node of the RC netlist: a piece NET__PIECE is its net."""
     return node.split("__", 1)[0]
 
 
@@ -71,7 +72,7 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
         raise RcViewError("continuation lines are not read")
 
     def join(node):
-        return _net(node) if _net(node) in joined else node
+        return net_of(node) if net_of(node) in joined else node
 
     renamed = set()
     counts = {"joined": 0, "opened": 0, "kept": 0}
@@ -125,13 +126,12 @@ def null_shift(full, stand):
                               f"netlist and past code {stand_kept[0]} on the stand-in")
         return 0.0, full_kept[0]
     if full_code is None or stand_code is None:
+        def where(code, kept):
+            return f"past {kept[0]}" if code is None else f"{code:.2f}"
         placed = "stand-in" if full_code is None else "full RC netlist"
         raise RcViewError(f"the aux null lies within the trim range on the {placed} only "
-                          "(full RC netlist "
-                          + (f"{full_code:.2f}" if full_code is not None else f"past {full_kept[0]}")
-                          + ", stand-in "
-                          + (f"{stand_code:.2f}" if stand_code is not None else f"past {stand_kept[0]}")
-                          + ")")
+                          f"(full RC netlist {where(full_code, full_kept)}, "
+                          f"stand-in {where(stand_code, stand_kept)})")
     return abs(full_code - stand_code), None
 
 
