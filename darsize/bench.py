@@ -42,10 +42,11 @@ STAND_IN     = "stand_in.spice"
 CHECK_CORNER = "tt"
 
 
-# ngspice runs of one bench side by side, at most: the sign-off runs a
-# planted fault's copy one bench at a time, and its twotone corners held
-# one core of two for most of the faults check
-SIDE_BY_SIDE = 2
+# ngspice runs of one bench side by side, at most: the five coarse cases
+# of a corner at once. The sign-off runs a planted fault's copy one bench
+# at a time, so the aux width fault's three twotone corners follow one
+# another while the other cores stand idle
+SIDE_BY_SIDE = 5
 
 
 def case_groups(count, jobs):

@@ -312,7 +312,10 @@ def cells(data):
 
 
 def dac_deck(data, corner, seed=None):
-    deck = spice.render("dac.sp.j2", source="darsize bias", **data)
+    # Plain ops, without the sign-off deck's start in gmin stepping: the
+    # generator record was made with them, and that start moves the
+    # schematic's currents by up to 2e-6.
+    deck = spice.render("dac.sp.j2", source="darsize bias", gmin_stepping=False, **data)
     head = spice.model_header(corner, seed) + f".param vdd={corner['vdd']}\n" + cells(data)
     if "\nxdut" not in deck:
         raise BiasError("the dac bench has no block instance")

@@ -10,11 +10,13 @@ section 7). The stand-in is the same netlist with two changes:
 
 - every piece of ``vdd`` is joined into the pin's node: the bias
   generator's supply wiring and its n-wells, which carry no signal current;
-- every resistor above OPEN_OHM (1 Mohm) is left out: the substrate and
-  well pieces hang on resistors of up to 7e12 ohm, against the 50 ohm of
-  the ports and the kilohms of the bias networks.
+- every resistor above OPEN_OHM (10 kohm) is left out: most are the
+  substrate's mesh between the pieces of vss, and every node keeps a path
+  through the lower ones;
+- every capacitor below FLOOR_F (10 aF) is left out: 707 of the 1,884,
+  2.2 fF in all.
 
-Devices, capacitors and every other resistor are kept as written. The
+Devices and every other resistor and capacitor are kept as written. The
 twotone and noise benches simulate the stand-in; the twotone bench places
 the aux null at tt on both netlists and fails when they lie more than half
 a trim code apart (HALF_CODE).
@@ -23,7 +25,8 @@ a trim code apart (HALF_CODE).
 import math
 
 JOINED    = ("vdd",)
-OPEN_OHM  = 1e6
+OPEN_OHM  = 1e4
+FLOOR_F   = 1e-17
 HALF_CODE = 0.5
 
 
@@ -55,10 +58,10 @@ def _terminals(fields, line):
     return plain[-1]
 
 
-def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
+def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM, floor_f=FLOOR_F):
     """The stand-in of an extracted netlist of one subcircuit, with counts:
     (text, {"joined": nodes renamed, "opened": resistors left out,
-    "kept": resistors kept})."""
+    "kept": resistors kept, "dropped": capacitors left out})."""
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -75,7 +78,8 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
         return net_of(node) if net_of(node) in joined else node
 
     renamed = set()
-    counts = {"joined": 0, "opened": 0, "kept": 0}
+    wired, held = set(), set()
+    counts = {"joined": 0, "opened": 0, "kept": 0, "dropped": 0}
     out = []
     for k, line in enumerate(lines):
         fields = line.split()
@@ -92,10 +96,15 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
             if nodes[0] == nodes[1]:
                 continue
             if kind == "R":
+                wired |= set(nodes)
                 if value > open_ohm:
                     counts["opened"] += 1
                     continue
                 counts["kept"] += 1
+                held |= set(nodes)
+            elif value < floor_f:
+                counts["dropped"] += 1
+                continue
             out.append(" ".join([fields[0]] + nodes + fields[3:]))
         elif kind == "X":
             model = _terminals(fields, line)
@@ -104,6 +113,11 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM):
                                 + fields[model:]))
         else:
             raise RcViewError(f"an element that the stand-in does not read: {line}")
+    # a node on opened resistors only would float in the stand-in
+    floating = sorted(wired - held)
+    if floating:
+        more = f" and {len(floating) - 1} more" if len(floating) > 1 else ""
+        raise RcViewError(f"no resistor up to {open_ohm:g} ohm is left at {floating[0]}{more}")
     counts["joined"] = len(renamed)
     return "\n".join(out) + "\n", counts
 

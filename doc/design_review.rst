@@ -376,6 +376,6 @@ following table with its covering test or run and its status.
        follows every layout. At tt the twotone bench places the aux null on
        both netlists in every sign-off and fails when they lie more than
        half a trim code apart (darsize/rcview.py, tests/test_rcview.py and
-       tests/test_bench.py). The stand-in keeps every capacitor but those
-       between two pieces of vdd, so the coupling that K depends on stays,
-       and sp runs on the full RC netlist.
+       tests/test_bench.py). The stand-in leaves out the capacitors under
+       10 aF and those between two pieces of vdd (section 7.6), and sp,
+       which K and mu come from, runs on the full RC netlist.

@@ -780,8 +780,9 @@ Joining ``vss`` or leaving out coupling moves the figures by 4 to 8 dB:
 the ``vss`` wiring is what moves the aux null (section 6). Joining
 ``vdd``'s pieces, the bias generator's supply wiring and its n-wells, and
 leaving out the resistors above 1 Mohm, which join substrate and well
-pieces, move neither figure by more than 0.02 dB. That pair is the
-stand-in (``darsize/rcview.py``, with tests in tests/test_rcview.py).
+pieces, move neither figure by more than 0.02 dB. That pair was the first
+stand-in (``darsize/rcview.py``, with tests in tests/test_rcview.py);
+section 7.6 gives the sparser one that the benches simulate now.
 
 7.4 Coarse accuracy on the RC netlist
 -------------------------------------
@@ -872,6 +873,126 @@ Every CI run repeats that comparison: at tt the twotone bench runs its
 coarse cases on the signoff's own netlist too and fails when the two
 crossings lie more than half a trim code apart, or when the null lies
 past an end on one netlist only (finding R14).
+
+7.6 A sparser stand-in
+----------------------
+
+On the first stand-in the matrix factor still took 3.4 ms of each Newton
+iteration against 0.23 ms on "c". The fill comes from two meshes: the
+substrate's resistors between the pieces of ``vss`` (1,905 of its 2,539
+resistors lie above 1 kohm, the median at 10.6 kohm) and the coupling
+capacitors under 10 aF, which tie pieces of different nets together. The
+stand-in now leaves out every resistor above 10 kohm (2,547 in all, with
+those above 1 Mohm) and every capacitor under 10 aF (707 of 1,884, 2.2 fF
+of the block's 2.53 pF). Every node keeps a resistor: darsize fails the
+bench when a node would keep none (``rcview.stand_in``), since a gate at
+the end of a long poly line hangs on resistors above 1 kohm.
+
+Trials of one coarse case with aux off then code 12 at tt, one ngspice run
+each, three side by side on the eight-core machine, gave the analysis
+time of the aux-off case and the coarse IM3L:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the first stand-in
+     - Analysis (s)
+     - Factor (s)
+     - Aux off (dBm)
+     - Code 12 (dBm)
+   * - as written
+     - 62.5
+     - 37.2
+     - -100.95
+     - -141.59
+   * - resistors above 100 kohm left out
+     - 58.0
+     - 33.4
+     - -100.97
+     - -141.55
+   * - resistors above 10 kohm left out
+     - 49.3
+     - 24.7
+     - -100.96
+     - -140.99
+   * - and capacitors under 10 aF (the new stand-in)
+     - 41.8
+     - 17.9
+     - -100.97
+     - -142.73
+
+Leaving out every resistor above 1 kohm left 39 device terminals on no
+resistor. Joining the pieces across resistors under 0.1, 1 and 3 ohm as
+well took 36.0, 38.9 and 49.2 s and moved code 12 to -142.33, -133.68 and
+-124.42 dBm: the null feels the ohms of the sources, so no piece is joined
+but those of ``vdd``.
+
+The new stand-in was run against the full RC netlist as in section 7.5:
+full runs of the same two codes at each corner, the aux-off coarse case and
+the noise run, on the RC netlist of the CI of 856be38 (the same layout),
+six runs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full IM3L, full RC (dBm)
+     - Full IM3L, new stand-in (dBm)
+     - Aux off, full RC / new (dBm)
+     - Null, full RC / new
+     - im3, full RC / new (dB)
+     - NF, full RC / new (dB)
+   * - tt
+     - code 11 -143.17, code 12 -141.88
+     - code 11 -143.75 at 134.8 deg, code 12 -141.33 at 35.8 deg
+     - -100.99 / -100.97
+     - 11.44 / 11.38
+     - 42.18 / 42.78
+     - 9.0533 / 9.0548 (code 12)
+   * - ss
+     - code 14 -124.53, code 15 -125.82
+     - code 14 -124.62, code 15 -125.93
+     - -100.52 / -100.55
+     - above 15 on both
+     - 25.30 / 25.39
+     - 8.9854 / 8.9864 (code 15)
+   * - ff
+     - code 14 -122.58, code 15 -122.70
+     - code 14 -122.70, code 15 -122.82
+     - -100.85 / -100.84
+     - above 15 on both
+     - 21.85 / 21.98
+     - 9.0133 / 9.0150 (code 15)
+
+The nulls lie 0.06 code apart at tt and past the same end at ss and ff.
+im3 moves by 0.60, 0.09 and 0.13 dB against a tenth of its margin of 3.0,
+1.3 and 1.0 dB, and NF by at most 0.002 dB: each lies nearer the full RC
+netlist than the first stand-in's (0.80, 0.13 and 0.17 dB). The full runs
+took 249 to 294 s, the coarse ones 59 to 63 s and the noise runs 8 to
+12 s, with up to eight runs on the machine.
+
+One coarse and one full run of code 12 at tt on each netlist, all six side
+by side, timed the three netlists in the same hours:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Coarse (s)
+     - Factor in the coarse run (s)
+     - Full (s)
+   * - full RC
+     - 185
+     - 126.9
+     - 1,102
+   * - first stand-in
+     - 99
+     - 47.5
+     - 463
+   * - new stand-in
+     - 69
+     - 20.6
+     - 274
 
 
 8 What was not run

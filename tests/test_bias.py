@@ -274,6 +274,17 @@ def test_dnl_sigma_just_past_its_bound_fails():
 
 
 # ------------------------------------------------------------------
+# dac deck
+# ------------------------------------------------------------------
+
+def test_dac_deck_keeps_plain_ops(monkeypatch):
+    monkeypatch.setattr(bias.spice, "model_header", lambda corner, seed=None: "")
+    data = design.load_biased(ROOT / design.DESIGN, ROOT / design.SIZING)
+    deck = bias.dac_deck(data, design.corners()[0])
+    assert "\nxdut" in deck and "noopiter" not in deck
+
+
+# ------------------------------------------------------------------
 # reference pins
 # ------------------------------------------------------------------
 

@@ -16,15 +16,18 @@ X0 out__a1 in__b1 vss__c1 vss__c2 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 X1 vdd__d1 in__b2 vdd__d2 vdd__d3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 X2 in__b2 vss__c1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 Rw0 in in__b1 2.5
-Rw1 in__b1 in__b2 1e6
+Rw1 in__b1 in__b2 1e4
 Rw2 vss vss__c1 0.0024
-Rw3 vss__c1 vss__c2 1.000001e6
+Rw3 vss__c1 vss__c2 1.000001e4
 Rw4 vdd vdd__d1 12.0
 Rw5 vdd__d1 vdd__d2 7e12
 Rw6 out out__a1 3.0
+Rw7 vss vss__c2 5.0
 Cw0 in__b1 vss__c1 1e-15
 Cw1 vdd__d1 vdd__d2 2e-16
 Cw2 vdd__d3 out__a1 3e-16
+Cw3 in__b1 out__a1 1e-17
+Cw4 in__b2 out__a1 9.99999e-18
 .ends ds_preamp
 """
 
@@ -37,7 +40,7 @@ def lines_of(text):
 # stand-in
 # ------------------------------------------------------------------
 
-def test_joins_the_supply_and_opens_the_largest_resistors():
+def test_joins_the_supply_and_leaves_out_the_extremes():
     text, counts = rcview.stand_in(NETLIST)
     lines = lines_of(text)
     # every piece of vdd is the pin's node, inside a device and a capacitor
@@ -45,20 +48,24 @@ def test_joins_the_supply_and_opens_the_largest_resistors():
     assert "Cw2 vdd out__a1 3e-16" in lines
     # a resistor or a capacitor with both ends on vdd is gone
     assert not any(line.startswith(("Rw4", "Rw5", "Cw1")) for line in lines)
-    # 1 Mohm is kept, just past it is left out
-    assert "Rw1 in__b1 in__b2 1e6" in lines
+    # 10 kohm is kept, just past it is left out; 10 aF is kept, just under
+    # it is left out
+    assert "Rw1 in__b1 in__b2 1e4" in lines
     assert not any(line.startswith("Rw3") for line in lines)
+    assert "Cw3 in__b1 out__a1 1e-17" in lines
+    assert not any(line.startswith("Cw4") for line in lines)
     # the rest as written
     assert "Rw2 vss vss__c1 0.0024" in lines
     assert "X0 out__a1 in__b1 vss__c1 vss__c2 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5" in lines
     assert "X2 in__b2 vss__c1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in lines
-    assert counts == {"joined": 3, "opened": 1, "kept": 4}
+    assert counts == {"joined": 3, "opened": 1, "kept": 5, "dropped": 1}
 
 
 def test_a_netlist_without_pieces_is_kept_as_written():
     plain = ".subckt ds_preamp in out vdd vss\nX0 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n" \
             "C0 in vss 1e-15\n.ends\n"
-    assert rcview.stand_in(plain) == (plain, {"joined": 0, "opened": 0, "kept": 0})
+    assert rcview.stand_in(plain) == (plain, {"joined": 0, "opened": 0, "kept": 0,
+                                              "dropped": 0})
 
 
 @pytest.mark.parametrize("text, message", [
@@ -72,6 +79,8 @@ def test_a_netlist_without_pieces_is_kept_as_written():
     (NETLIST.replace("Cw0 in__b1", "+ in__b1"), "continuation"),
     (NETLIST.replace("Cw0 in__b1 vss__c1 1e-15", "L0 in__b1 vss__c1 1e-9"), "does not read"),
     (NETLIST.replace("X2 in__b2 vss__c1 sky130", "X2 sky130"), "no terminal"),
+    # a piece on opened resistors only would float
+    (NETLIST.replace("Rw7 vss vss__c2 5.0", "Rw7 vss vss__c2 2e4"), "no resistor up to 10000 ohm is left at vss__c2$"),
 ])
 def test_garbled_netlist_fails(text, message):
     with pytest.raises(RcViewError, match=message):

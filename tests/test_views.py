@@ -103,6 +103,15 @@ def test_benches_name_cell_and_supply(tmp_path):
                          flags=re.MULTILINE), path.name
 
 
+def test_dac_and_op_benches_start_in_gmin_stepping(tmp_path):
+    decks = {path.stem: path.read_text() for path in cli.write_benches(DATA, SOURCE, tmp_path)}
+    for bench, text in decks.items():
+        options = re.findall(r"^\.options noopiter itl2=20$", text, flags=re.MULTILINE)
+        assert len(options) == (1 if bench in ("dac", "op") else 0), bench
+        if options:
+            assert text.index(options[0]) < text.index("\n.control"), bench
+
+
 # ------------------------------------------------------------------
 # committed views
 # ------------------------------------------------------------------

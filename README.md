@@ -102,8 +102,9 @@ extraction, on which CI signs off, unless a command says
 benches simulate signoff's RC netlist as it is. The twotone and noise
 benches simulate a stand-in that darsize writes from it in each run folder
 (stand_in.spice, darsize/rcview.py): the pieces of `vdd` joined into the
-pin's node and the resistors above 1 Mohm left out, which cuts the time of
-a two-tone case by about half. At tt the twotone bench runs its coarse
+pin's node, the resistors above 10 kohm and the capacitors under 10 aF
+left out, which cuts the time of a two-tone case to about 40 % of the full
+RC netlist's (doc/rc_extraction.rst, section 7.6). At tt the twotone bench runs its coarse
 cases on signoff's own netlist as well and fails when the two place the
 aux null more than half a trim code apart. `signoff extract
 signoff/ds_preamp.toml ds_preamp` writes the RC netlist for `darsize
