@@ -139,17 +139,24 @@ def twotone_bench(data):
     folder, head, full_head = environment()
     seed = os.environ.get("SIGNOFF_SEED")
     off, coarse_dbm, kept, found = ranked_codes(data, folder, head, sample=bool(seed))
-    check = []
-    if os.environ.get("SIGNOFF_CORNER") == CHECK_CORNER and not seed:
+
+    def null_check(pair):
         # the same coarse runs on the signoff's own netlist place its null
         full_off, _, full_kept, full_found = ranked_codes(data, folder, full_head,
                                                           name="full_netlist")
-        check = [rcview.null_line((full_found, full_kept), (found, kept)),
-                 f"* RC stand-in: aux-off IM3L {off['im3l_dbm']:.2f} dBm, full RC netlist "
-                 f"{full_off['im3l_dbm']:.2f} dBm (coarse runs)"]
-    kept = kept[:kept_count(data["twotone"]["full"], seed)]
+        return [rcview.null_line((full_found, full_kept), (found, pair)),
+                f"* RC stand-in: aux-off IM3L {off['im3l_dbm']:.2f} dBm, full RC netlist "
+                f"{full_off['im3l_dbm']:.2f} dBm (coarse runs)"]
 
-    full = two_tone(data, folder, head, kept, data["twotone"]["full"], "full")
+    # the check runs beside the full runs, which need only the stand-in's codes
+    calls = [(two_tone, (data, folder, head, kept[:kept_count(data["twotone"]["full"], seed)],
+                         data["twotone"]["full"], "full"))]
+    if os.environ.get("SIGNOFF_CORNER") == CHECK_CORNER and not seed:
+        calls.append((null_check, (kept,)))
+    done = spice.side_by_side(calls, len(calls))
+    full, check = done[0], (done[1] if len(done) > 1 else [])
+    kept = kept[:len(full)]
+
     off_dbm = off["im3l_dbm"]
     full_dbm = {code: f["im3l_dbm"] for code, f in zip(kept, full)}
     value, best = ranking.suppression(off_dbm, full_dbm)

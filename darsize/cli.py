@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from darsize import bias, design, layout, ranking, replicas, runs, sizing, spice, tonepair, twotone
+from darsize import (bias, design, layout, ranking, replicas, runs, sizing, sourceres, spice,
+                     tonepair, twotone)
 
 BENCHES = ("op", "sp", "dac", "startup")
 
@@ -283,7 +284,14 @@ def main(argv=None):
                          help="the tree the runs were made on, for the table and the plot "
                               "(default: the commit of this tree)")
 
+    command = commands.add_parser("sourceres", help="source resistance of the stage's main and "
+                                                    "aux devices on the RC netlist")
+    command.add_argument("--netlist", default="build/extracted/ds_preamp.spice",
+                         help="RC netlist of the whole block (signoff extract -D extraction=rc)")
+
     args = parser.parse_args(argv)
+    if args.command == "sourceres":
+        return sourceres.main([args.netlist])
     try:
         if args.command == "size":
             return size(args)

@@ -39,7 +39,8 @@ def net_of(node):
     return node.split("__", 1)[0]
 
 
-def _value(field, line):
+def positive(field, line):
+    """The value of an element's field, a positive finite number."""
     try:
         value = float(field)
     except ValueError:
@@ -49,7 +50,20 @@ def _value(field, line):
     return value
 
 
-def _terminals(fields, line):
+def subcircuit(text):
+    """The lines of a netlist of one subcircuit, the subcircuit's ports and
+    the indices of its .subckt and .ends lines."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise RcViewError("the netlist must hold one .subckt and its .ends")
+    if any(line.startswith("+") for line in lines):
+        raise RcViewError("continuation lines are not read")
+    return lines, lines[starts[0]].split()[2:], starts[0], ends[0]
+
+
+def terminals(fields, line):
     """Index of an X line's model name: the last field that is no
     parameter; the terminals lie between the instance name and it."""
     plain = [k for k, field in enumerate(fields) if "=" not in field]
@@ -62,17 +76,10 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM, floor_f=FLOOR_F):
     """The stand-in of an extracted netlist of one subcircuit, with counts:
     (text, {"joined": nodes renamed, "opened": resistors left out,
     "kept": resistors kept, "dropped": capacitors left out})."""
-    lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise RcViewError("the netlist must hold one .subckt and its .ends")
-    ports = lines[starts[0]].split()[2:]
+    lines, ports, start, end = subcircuit(text)
     for net in joined:
         if net not in ports:
             raise RcViewError(f"{net} is not a port of the subcircuit")
-    if any(line.startswith("+") for line in lines):
-        raise RcViewError("continuation lines are not read")
 
     def join(node):
         return net_of(node) if net_of(node) in joined else node
@@ -83,14 +90,14 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM, floor_f=FLOOR_F):
     out = []
     for k, line in enumerate(lines):
         fields = line.split()
-        if not starts[0] < k < ends[0] or not fields or line.startswith("*"):
+        if not start < k < end or not fields or line.startswith("*"):
             out.append(line)
             continue
         kind = fields[0][0].upper()
         if kind in "RC":
             if len(fields) < 4:
                 raise RcViewError(f"a two-terminal element needs two nodes and a value: {line}")
-            value = _value(fields[3], line)
+            value = positive(fields[3], line)
             nodes = [join(n) for n in fields[1:3]]
             renamed |= {n for n in fields[1:3] if join(n) != n}
             if nodes[0] == nodes[1]:
@@ -107,7 +114,7 @@ def stand_in(text, joined=JOINED, open_ohm=OPEN_OHM, floor_f=FLOOR_F):
                 continue
             out.append(" ".join([fields[0]] + nodes + fields[3:]))
         elif kind == "X":
-            model = _terminals(fields, line)
+            model = terminals(fields, line)
             renamed |= {n for n in fields[1:model] if join(n) != n}
             out.append(" ".join([fields[0]] + [join(n) for n in fields[1:model]]
                                 + fields[model:]))

@@ -346,8 +346,9 @@ following table with its covering test or run and its status.
        the landing are in the run records, section 12. The wall time on two
        cores is over the budget; darsize:ci:two_core_budget stays in
        signoff/pending with the measured time. The sign-off on the RC
-       extraction (run records, section 13) has an eight-core run and the
-       estimate of its budget table only.
+       extraction has eight-core runs and the estimates of their budget
+       tables only: 7,699 s and 23,891 s for 856be38 (run records, section
+       13), 5,160 s and 16,823 s for 00731ca (section 14).
    * - R13
      - The two-tone run count cannot fit the budget.
      - The budget table with counts and costs, and the same case before and
@@ -364,8 +365,11 @@ following table with its covering test or run and its status.
        at the same cost. The budget is not met: the CI of 329f403 took
        6,270 s on two cores (run records, section 12.6). On the RC
        extraction the CI of 856be38 took 7,699 s on eight cores, and its
-       budget table puts it at 23,891 s on two cores; no two-core run of
-       it was made (run records, section 13).
+       budget table puts it at 23,891 s on two cores (run records, section
+       13). A sparser stand-in of the RC netlist, operating points that
+       start in gmin stepping and up to five two-tone cases of a bench side
+       by side brought the CI of 00731ca to 5,160 s and 16,823 s (section
+       14). No two-core run on the RC extraction was made.
    * - R14
      - A reduced RC netlist compared once then signs off every later layout.
      - The stand-in against the full RC netlist in every CI run, and the

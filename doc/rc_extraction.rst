@@ -574,6 +574,12 @@ voltage at the aux device's when the 1 A flows into the main's.
      - 5.0
      - -7.0
 
+``darsize sourceres --netlist FILE`` now reads the three resistances from
+an RC netlist (darsize/sourceres.py, with tests in
+tests/test_sourceres.py). On the RC netlist of the CI of 856be38, the
+layout of this section, it printed 0.9104, 3.5088 and 0.2235 ohm, the
+figures of the table's first row.
+
 Read against "c": the aux device's contacts move the null up by 4.8
 codes, the wiring by 3.5, and the main device's contacts down by 2.9; the
 parts add to 5.4 of the 7.0 codes, and the rest, 1.6 codes, lies in the

@@ -1700,3 +1700,171 @@ the null lies above code 15, as on the earlier layout (doc/rc_extraction.rst,
 section 5: 15.46, 16.74 and 19.82 dB at code 15, window from 500 ns and
 the full RC netlist). Each holds the im3 row's 12 dB; fs_hot_low holds it
 by 3.87 dB. The other crossings were not run on "rc".
+
+
+14 Cuts of the RC sign-off's CI time
+====================================
+
+The CI of 856be38 took 7,699 s on eight cores (section 13), over the
+7,200 s that a CI run may take. Commit 00731ca cuts its cost in three
+places, with the same rows, corners, samples, seeds and faults:
+
+- The stand-in that the twotone and noise benches simulate leaves out the
+  resistors above 10 kohm (up from 1 Mohm) and the capacitors under 10 aF.
+  Its comparison with the full RC netlist at tt, ss and ff is
+  doc/rc_extraction.rst, section 7.6.
+- The op and dac decks start each operating point in gmin stepping
+  (``.options noopiter itl2=20``). On the RC netlist ngspice's plain first
+  pass had failed on most codes after its 100 iterations before it fell
+  back to gmin stepping.
+- A bench runs up to five of its two-tone cases side by side, up from two,
+  so that the aux width fault's copy, which signoff runs one bench at a
+  time, spreads its cases over the idle cores.
+
+14.1 The operating points
+-------------------------
+
+Each deck of the CI of 856be38 ran again beside its new form, on two
+cores, in scratch copies of that CI's run folders (the decks and the
+reference runs at reltol 1e-6 were written outside the repository and are
+not committed). Wall time, and the largest relative difference of a
+current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Wall, old / new (s)
+     - Newton iterations, old / new
+     - Largest difference
+   * - dac, tt
+     - 94.0 / 55.3
+     - 7,633 / 4,158
+     - 9.0e-8
+   * - dac, ss
+     - 79.9 / 52.4
+     - 6,690 / 4,352
+     - 7.7e-6 (aux code 15)
+   * - dac, ff
+     - 120.3 / 121.8
+     - 10,444 / 11,322
+     - 7.2e-7
+   * - dac, samples 1, 7 and 23
+     - 99.2 / 54.5, 102.0 / 61.9, 84.1 / 59.6
+     - 7,249 / 4,343, 8,016 / 4,609, 6,139 / 4,554
+     - 1.9e-7, 4.9e-7, 1.9e-6
+   * - op, tt, ss and ff
+     - 52.6 / 35.8, 46.9 / 32.6, 59.0 / 76.5
+     - 3,856 / 2,359, 3,371 / 2,308, 4,479 / 5,496
+     - 2.6e-7, 3.3e-8, 2.9e-9
+   * - op, samples 1, 7 and 23
+     - 38.8 / 24.7, 34.3 / 26.3, 49.0 / 27.1
+     - 2,826 / 1,998, 2,445 / 2,120, 3,479 / 2,045
+     - 6.8e-7, 8.0e-7, 1.2e-7
+
+The differences above 1e-6 lie in the old figures: where ngspice's plain
+pass converged it stopped loosely, and runs at reltol 1e-6 agree with the
+new figures to 8e-8. At ff gmin stepping backs off near 1e-7 and the op
+deck runs slower. A DC sweep over the codes would not start each point
+from the last, since signoff's start-up lines set ngspice's HSPICE
+compatibility, in which a sweep solves every point from nothing.
+``darsize bias`` keeps plain operating points in its own dac runs on the
+schematic, on which the generator record was made.
+
+14.2 The CI run
+---------------
+
+.ci/run on a clean clone of 00731ca with an empty HOME, on the eight cores
+of the machine with nothing else running, ended with make check exit 0 in
+5,160 s (pytest 124 s, darsize size 381 s, signoff run 4,622 s: spec
+3,511 s, faults 1,110 s) and SIGNOFF OPEN: spec 25 of 28 (the three model
+rows are listed) and faults 4 of 5 (aux_width_doubled is listed). Its
+budget table puts the run at 16,823 s on two cores, against 23,891 s for
+the CI of 856be38. No run held to two cores was made.
+
+Core-seconds by kind of run, from the budget table of each CI's log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind of run
+     - 856be38
+     - 00731ca
+   * - op bench, 43 runs
+     - 3,281
+     - 2,255
+   * - sp bench, 43 runs
+     - 839
+     - 834
+   * - dac bench, 43 runs
+     - 5,167
+     - 3,663
+   * - startup bench, 3 runs
+     - 473
+     - 636
+   * - twotone at the corners, whole bench
+     - 2,884
+     - 1,743
+   * - twotone over the samples, whole bench
+     - 24,940
+     - 18,025
+   * - noise at the corners, whole bench
+     - 1,103
+     - 468
+   * - fault aux_width_doubled (wall)
+     - 2,080
+     - 1,092
+   * - spec, all runs
+     - 38,688
+     - 27,625
+
+14.3 The rows before and after
+------------------------------
+
+Every row of the op, sp, dac and startup benches kept its figure to 1e-7
+but dac_aux_dnl and dac_aux_lsb, which moved by 1.3e-5 at ff and by up to
+1.4e-4 over the samples (dac_aux_dnl_mc at sample 33, 0.100819 to
+0.100957 LSB, against 0.5), as section 14.1 explains. The twotone and noise
+rows moved with the stand-in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 856be38
+     - 00731ca
+   * - im3 at tt, ss and ff
+     - 39.92 (code 12), 25.43 and 22.02 dB (code 15)
+     - 40.36 (code 12), 25.39 and 21.98 dB (code 15)
+   * - im3 over the samples
+     - 20.59 (sample 40) to 49.04 dB
+     - 20.55 (sample 40) to 49.90 dB (sample 32)
+   * - nf_stretch (stretch) at tt, ss and ff
+     - 9.0543 (code 12), 8.9858, 9.0144 dB
+     - 9.0390 (code 13), 8.9864, 9.0150 dB
+
+At tt the coarse crossing moved from code 12.47 to 12.63 on the stand-in
+(12.47 on the full RC netlist in both runs, 0.15 codes apart), so the
+noise bench, which takes the nearer code, ran at code 13. Over the samples
+the median move of im3 is 0.22 dB. Four samples took another code:
+sample 24 fell from 44.66 dB at code 10 to 35.93 dB at code 11, sample 4
+from 41.82 to 39.96 dB (code 12 to 11), and samples 10 and 7 rose from
+30.23 to 32.47 dB and 26.69 to 27.74 dB (one code up each). A sample takes
+one full run at the code nearer its coarse null, so where the null lies
+near half a code a small move of the crossing picks the other code, and
+the figure moves by up to the trim step's midway loss. The same four
+samples lie under 30 dB: 40, 17, 18 and 7 (20.55, 21.13, 23.18 and
+27.74 dB), each at code 15.
+
+The aux width fault's copy gave 29.88, 27.43 and 13.43 dB at tt, ss and ff
+(codes 0, 2 and 0), against 30.07, 27.56 and 13.44 dB; it is still not
+caught. The other four faults failed as planted.
+
+14.4 After that run
+-------------------
+
+The commit that adds this section runs the tt bench's null check beside
+its full runs, since the check needs only the stand-in's codes, so that
+the aux width fault's copy waits for the longer of the two and not for
+both. It changes no figure. Its CI time was not in hand when this record
+was written.

@@ -123,6 +123,7 @@ def test_twotone_places_the_null_on_both_netlists_at_tt(tmp_path, monkeypatch):
     lines = bench.twotone_bench(design.load_biased())
     assert ("full_netlist", "full", [None, 0, 5, 10, 15]) in asked
     assert ("coarse", "stand-in", [None, 0, 5, 10, 15]) in asked
+    assert ("full", "stand-in", [11, 12]) in asked
     assert not any(who == "full" and name != "full_netlist" for name, who, _ in asked)
     assert any("RC stand-in: aux null at code 11.20, full RC netlist 11.60, 0.40 codes apart"
                in line for line in lines)

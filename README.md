@@ -39,8 +39,8 @@ in build/ci.log and ends with the CI budget that `python3 -m darsize.budget
 --log build/ci.log` reads from that log and the run folders: the count and
 core-seconds of each kind of run and the wall time on two cores (doc/runs.rst,
 sections 12 and 13). A log or run folder that the budget cannot read fails
-the job. Signed off on the RC extraction, the job took 7,699 s on eight
-cores in the CI of 856be38 (doc/runs.rst, section 13); no run held to two
+the job. Signed off on the RC extraction, the job took 5,160 s on eight
+cores in the CI of 00731ca (doc/runs.rst, section 14); no run held to two
 cores was made on it.
 Every ngspice
 run is one thread in its own run folder. ngspice starts two threads unless
@@ -103,13 +103,17 @@ benches simulate signoff's RC netlist as it is. The twotone and noise
 benches simulate a stand-in that darsize writes from it in each run folder
 (stand_in.spice, darsize/rcview.py): the pieces of `vdd` joined into the
 pin's node, the resistors above 10 kohm and the capacitors under 10 aF
-left out, which cuts the time of a two-tone case to about 40 % of the full
-RC netlist's (doc/rc_extraction.rst, section 7.6). At tt the twotone bench runs its coarse
-cases on signoff's own netlist as well and fails when the two place the
-aux null more than half a trim code apart. `signoff extract
-signoff/ds_preamp.toml ds_preamp` writes the RC netlist for `darsize
-tonepair --netlist`.
-doc/rc_extraction.rst compares the rows at tt, ss and ff on both extractions.
+left out. A coarse two-tone case on it takes 37 % of the time on the full
+RC netlist, a full run 25 % (doc/rc_extraction.rst, section 7.6). At tt
+the twotone bench runs its coarse cases on signoff's own netlist as well
+and fails when the two place the aux null more than half a trim code
+apart. `signoff extract signoff/ds_preamp.toml ds_preamp -D
+extraction=rc` writes the RC netlist for `darsize tonepair --netlist` and
+for `darsize sourceres --netlist`, which prints the source resistance of
+the stage's main and aux devices and their common one (1 A into a
+device's source terminals, shared equally, out at the vss pin).
+doc/rc_extraction.rst compares the rows at tt, ss and ff on both
+extractions.
 
 `darsize bias` sizes the bias generator; `darsize size` runs it after the
 stage (`--stage-only` leaves it out). It takes the least unit pfet area
