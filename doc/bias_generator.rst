@@ -37,7 +37,8 @@ The ports of the cell are listed in the following table.
      - PTAT reference current, 10 uA at 27 C, drawn out of the cell
    * - bm0 to bm3
      - input
-     - main DAC code, rail-to-rail levels, bm0 the LSB
+     - main DAC code, rail-to-rail levels, bm0 the LSB; the specification
+       holds at the nominal code 8 (below the table)
    * - ba0 to ba3
      - input
      - aux DAC trim code, rail-to-rail levels, ba0 the LSB
@@ -50,6 +51,15 @@ The ports of the cell are listed in the following table.
    * - vba
      - output
      - aux gate bias, to the stage's aux bias resistor
+
+The rows of the specification are met at the nominal main code 8 of the
+design file: every bench of the whole block runs at it, and only the dac
+bench steps the other main codes, for the DAC rows. Above code 8 the supply
+current can exceed the specification's 3 mA row. At code 15 it does at every
+corner and crossing: the sizing record gives the stage's main current alone
+there as 3.39 to 3.89 mA, before the aux device and the generator add
+theirs. The lowest code at which the supply current passes 3 mA has not been
+run.
 
 
 2 Circuit
@@ -65,10 +75,27 @@ therefore not diode connected. Each reference pin is the drain of its
 reference fingers and the gate of an input nfet. The input nfet's current
 is mirrored by a pfet pair onto the DAC's mirror line, which an xhigh_po
 resistor pulls down, and a MIM capacitor from the line to the pin makes the
-two-stage loop stable. The loop holds the pin at the input nfet's Vgs, 0.41
-to 0.62 V over the sign-off corners and the crossings (doc/replicas.rst), and
-the reference fingers run at about the Vsd of the outputs. The main loop's input nfet has the main device's kind
-and length, and the aux loop's has the aux device's.
+two-stage loop stable. The loop holds the pin at the input nfet's Vgs, and
+the reference fingers run at about the Vsd of the outputs. The main loop's
+input nfet has the main device's kind and length, and the aux loop's has the
+aux device's.
+
+The replica comparison (Main replica closures, section 3) puts both pins at
+0.41 to 0.62 V at the sign-off corners and its seven crossings. The crossing
+list holds more crossings than those seven, and over all of them the pins
+range wider: the sizing record's generator range, from the dac bench on the
+schematic at main code 8 with the aux DAC off, puts them at 0.291 to 0.663 V.
+The low end is the iref pin at sf, -40 C and 0.76 V, where the main loop runs
+out of headroom. Its mirror line sits within 1 mV of vss (one op of that dac
+bench at that crossing, run outside CI for this text), so its reference
+fingers are fully on and still deliver less than iref (the bench sink draws
+9.59 of its 10 uA in that op); the pin falls below the replica comparison's
+range, and the main DAC gives less current than its code asks. By the sizing
+record's main current at codes 0 and 15, its mean step there is 0.164 mA a
+code, against the 0.175 mA that 2 fingers of 2.5 uA times 35 ask, and 0.177 mA
+at tt. The aux loop's line sits at 37 mV in the same op, nearly out too. The
+iref pin still holds the least pin voltage of 0.2 V of the design review
+(section 2, row 1).
 
 2.2 Main DAC and replica
 ------------------------
