@@ -5,6 +5,10 @@
 import numpy as np
 
 CODES = 16
+# a null within this many codes of half-way between two codes is a tie, which
+# goes to the lower code: the fits put an exact half at 2.5 +- 4e-16 or so,
+# and on which side depends on the numpy version
+TIE = 1e-9
 
 
 class RankingError(ValueError):
@@ -70,9 +74,17 @@ def bracket(phasors, codes=CODES, reference=None):
         if abs(phasors[ends[-1]]) < abs(phasors[ends[0]]):
             return [codes - 1, codes - 2], None
         return [0, 1], None
+    return nearer_first(found, codes), found
+
+
+def nearer_first(found, codes=CODES):
+    """The two trim codes about a fractional null, the nearer first; a tie
+    within TIE goes to the lower code."""
     low = min(max(int(np.floor(found)), 0), codes - 2)
-    pair = [low, low + 1]
-    return sorted(pair, key=lambda code: (abs(code - found), code)), found
+    high = low + 1
+    if abs((found - low) - (high - found)) <= TIE or found - low < high - found:
+        return [low, high]
+    return [high, low]
 
 
 def second_code(off, phasor, below, above):
@@ -113,8 +125,7 @@ def sample_bracket(off, phasors, pedestal, lsb=2, codes=CODES):
         return bracket(phasors, codes, reference=off)
     outside = lambda r: max(low - r, r - high, 0.0)
     found = min(roots, key=lambda r: (outside(r), r))
-    first = min(max(int(np.floor(found)), 0), codes - 2)
-    return sorted([first, first + 1], key=lambda code: (abs(code - found), code)), found
+    return nearer_first(found, codes), found
 
 
 def suppression(off_dbm, full_dbm):

@@ -38,6 +38,19 @@ def test_bracket_by_hand():
     assert kept == [2, 3]
 
 
+
+@pytest.mark.parametrize("found, kept", [
+    (2.5, [2, 3]),
+    (2.5 + 4e-16, [2, 3]),         # a half put just above by rounding
+    (2.5 - 4e-16, [2, 3]),         # and just below
+    (2.5 + 2e-9, [3, 2]),          # just past the tie, above
+    (2.5 - 2e-9, [2, 3]),          # and below
+    (0.2, [0, 1]), (0.8, [1, 0]),
+    (14.6, [15, 14]), (15.0, [15, 14]), (-0.5, [0, 1]),
+])
+def test_nearer_first_breaks_a_tie_to_the_lower_code(found, kept):
+    assert ranking.nearer_first(found) == kept
+
 @pytest.mark.parametrize("zero, kept", [(3.4, [3, 4]), (3.6, [4, 3])])
 def test_bracket_takes_the_nearer_code_first(zero, kept):
     # parts on a line of slope -1 through zero at the given code
