@@ -6,8 +6,8 @@ import numpy as np
 
 CODES = 16
 # a null within this many codes of half-way between two codes is a tie, which
-# goes to the lower code: the fits put an exact half at 2.5 +- 4e-16 or so,
-# and on which side depends on the numpy version
+# goes to the lower code: under numpy 2.4.6 the quadratic fit puts the exact
+# half of tests/test_ranking.py's by-hand case at 2.5000000000000004
 TIE = 1e-9
 
 
@@ -82,9 +82,7 @@ def nearer_first(found, codes=CODES):
     within TIE goes to the lower code."""
     low = min(max(int(np.floor(found)), 0), codes - 2)
     high = low + 1
-    if abs((found - low) - (high - found)) <= TIE or found - low < high - found:
-        return [low, high]
-    return [high, low]
+    return [low, high] if (found - low) - (high - found) <= TIE else [high, low]
 
 
 def second_code(off, phasor, below, above):

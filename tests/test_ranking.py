@@ -38,7 +38,6 @@ def test_bracket_by_hand():
     assert kept == [2, 3]
 
 
-
 @pytest.mark.parametrize("found, kept", [
     (2.5, [2, 3]),
     (2.5 + 4e-16, [2, 3]),         # a half put just above by rounding
@@ -50,6 +49,7 @@ def test_bracket_by_hand():
 ])
 def test_nearer_first_breaks_a_tie_to_the_lower_code(found, kept):
     assert ranking.nearer_first(found) == kept
+
 
 @pytest.mark.parametrize("zero, kept", [(3.4, [3, 4]), (3.6, [4, 3])])
 def test_bracket_takes_the_nearer_code_first(zero, kept):
